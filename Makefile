@@ -1,0 +1,52 @@
+# navpix build
+
+IVERILOG ?= iverilog
+BUILD    ?= build
+CONFIG   := signoff/navpix.toml
+VENV     := $(BUILD)/venv
+PYTHON   := $(VENV)/bin/python3
+
+.PHONY: all cosim column venv unit signoff test clean
+
+all: cosim
+
+# sequencer for d_cosim
+
+SEQUENCER_RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
+SEQUENCER_VVP := $(BUILD)/cosim/sequencer_cosim.vvp
+
+cosim: $(SEQUENCER_VVP)
+
+$(SEQUENCER_VVP): $(SEQUENCER_RTL)
+	@mkdir -p $(dir $@)
+	@echo "Compiling $@"
+	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(SEQUENCER_RTL)
+
+# whole column at typical, with its reads
+
+column: cosim
+	signoff sim $(CONFIG) column --corner tt
+
+# Python for the measurement scripts
+
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	@echo "Creating $(VENV)"
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
+
+# tests
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+# The benches' post scripts call python3, so the environment goes first on PATH
+signoff: cosim venv
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf $(BUILD)

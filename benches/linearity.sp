@@ -1,0 +1,150 @@
+navpix linearity over nine photocurrents
+.include $ROOT/cells/column.spice
+.include $ROOT/benches/include/fixture.spice
+.include $ROOT/benches/include/two_rows.spice
+
+* supplies and references
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+Xref IBIAS VRST VREF 0 references
+
+* rows 0 and 1 read after the timing table, the rest held in reset
+Xcol VDD 0 VDDD IBIAS VRST VREF IOUT
++ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
++ SELBL0 SELBL1 OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL
++ RSTL0 RSTL1 ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL
++ SAMPLEL XFERL
++ column
+Xdrive SELBL0 SELBL1 RSTL0 RSTL1 SAMPLEL XFERL OFFL ONL VDDD 0 two_rows vddd={vddd}
+
+* rows 0 and 1 take two photocurrents a run: the nine points from 0 to 100 pA, then 1 nA
+.param ipa=0 ipb=12.5p
+Xpd0 PD0 0 photodiode iph={ipa}
+Xpd1 PD1 0 photodiode iph={ipb}
+Xpd2 PD2 0 photodiode
+Xpd3 PD3 0 photodiode
+Xpd4 PD4 0 photodiode
+Xpd5 PD5 0 photodiode
+Xpd6 PD6 0 photodiode
+Xpd7 PD7 0 photodiode
+Xpd8 PD8 0 photodiode
+Xpd9 PD9 0 photodiode
+Xpd10 PD10 0 photodiode
+Xpd11 PD11 0 photodiode
+Xpd12 PD12 0 photodiode
+Xpd13 PD13 0 photodiode
+Xpd14 PD14 0 photodiode
+Xpd15 PD15 0 photodiode
+
+* pair harness: a second pixel, amplifier and bias, with ammeters on the tail and the pixel's drain
+Xhbias HIBIAS HTAILB HJ HPED HVCP HVCN HVCNO HVMID VDD 0 bias
+Ihbias HIBIAS 0 5u
+Vhtail HTAILB HTAIL 0
+Xhpix HPD HVRST HVRST HVRST 0 VDD VDD VDD 0 VDD VDD VDD HVRST HTAIL HCOLDP 0 pixel4
+Vhcold HCOLDP HCOLD 0
+Xhamp HTAIL HCOLD HCOL HVREF HVCP 0 column_amp
+Vhvrst HVRST 0 1.1
+Vhvref HVREF 0 0.85
+Vhcol HCOL 0 1.0
+Vhj HJ 0 1.0
+Vhpd HPD 0 0.85
+* pixel current less half the tail, 1 V per uA
+Bunbalance HUNBALANCE 0 V={(i(Vhcold) - i(Vhtail)/2)*1e6}
+
+* next stage: IOUT near 1.4 V at full scale
+Vns VNS 0 {vdd - 0.1}
+Xns IOUT VNS next_stage
+
+* the kit's poly resistors stall the step control at the default abstol, chgtol and vntol
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5
+.tran 100n 55u
+.save i(Vns) v(IOUT) v(PD0) v(HUNBALANCE)
+.control
+* balance point: the sense-node voltage at which the pixel carries half the tail
+dc Vhpd 0.6 1.1 5m
+meas dc balance_v when v(HUNBALANCE)=0
+let balance_offset_mv = (balance_v - 0.85)*1000
+echo "balance_offset_mv = $&balance_offset_mv"
+
+* reads at the end of clock 18 of rows 0 and 1 in frame 1, two photocurrents a run
+alterparam ipa = 0
+alterparam ipb = 12.5p
+reset
+run
+meas tran ia find i(Vns) at=52.45u
+meas tran ib find i(Vns) at=54.45u
+set ia0 = $&ia
+set ib0 = $&ib
+meas tran window_dark_v find v(PD0) at=51.35u
+set window_dark = $&window_dark_v
+
+alterparam ipa = 25p
+alterparam ipb = 37.5p
+reset
+run
+meas tran ia find i(Vns) at=52.45u
+meas tran ib find i(Vns) at=54.45u
+set ia1 = $&ia
+set ib1 = $&ib
+
+alterparam ipa = 50p
+alterparam ipb = 62.5p
+reset
+run
+meas tran ia find i(Vns) at=52.45u
+meas tran ib find i(Vns) at=54.45u
+set ia2 = $&ia
+set ib2 = $&ib
+
+alterparam ipa = 75p
+alterparam ipb = 87.5p
+reset
+run
+meas tran ia find i(Vns) at=52.45u
+meas tran ib find i(Vns) at=54.45u
+set ia3 = $&ia
+set ib3 = $&ib
+
+alterparam ipa = 100p
+alterparam ipb = 1n
+reset
+run
+meas tran ia find i(Vns) at=52.45u
+meas tran ib find i(Vns) at=54.45u
+set ia4 = $&ia
+set ib4 = $&ib
+
+* sense-node window at the end of the signal sample, and IOUT at full scale
+meas tran window_full_v find v(PD0) at=51.35u
+meas tran iout_full_v find v(IOUT) at=52.45u
+set window_full = $&window_full_v
+
+* nine points for the endpoint fit
+setplot new
+let iph = vector(9)*12.5e-12
+let iout = vector(9)
+let iout[0] = -$ia0
+let iout[1] = -$ib0
+let iout[2] = -$ia1
+let iout[3] = -$ib1
+let iout[4] = -$ia2
+let iout[5] = -$ib2
+let iout[6] = -$ia3
+let iout[7] = -$ib3
+let iout[8] = -$ia4
+setscale iph
+set wr_singlescale
+set wr_vecnames
+wrdata linearity.txt iout
+
+* a 1 nA pixel must read above the 100 pA one
+let read100_ua = -$ia4*1e6
+let read1n_ua = -$ib4*1e6
+let overexposed_ok = read1n_ua gt read100_ua
+let window_mid_v = ($window_dark + $window_full)/2
+echo "read100_ua = $&read100_ua"
+echo "read1n_ua = $&read1n_ua"
+echo "overexposed_ok = $&overexposed_ok"
+echo "window_mid_v = $&window_mid_v"
+.endc
+.end

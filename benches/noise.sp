@@ -1,0 +1,143 @@
+navpix read noise from .noise
+.include $ROOT/cells/column.spice
+.include $ROOT/benches/include/fixture.spice
+
+* supplies and references
+Vdd VDD 0 {vdd}
+Xref IBIAS VRST VREF 0 references
+
+* column with its memory output joined to COL
+Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
++ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
++ SEL OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP
++ OFFN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN
++ SAMPLE SAMPLEB XFER
++ column_core
+
+* row 0 selected, the other rows held in reset
+Vsel SELSRC 0 0
+Rsel SELSRC SEL 1k
+Voffp OFFPSRC 0 {vdd}
+Roffp OFFPSRC OFFP 1k
+Voffn OFFN 0 0
+Vonn ONNSRC 0 {vdd}
+Ronn ONNSRC ONN 1k
+
+* switch drive, sampling to start with
+Vsa SASRC 0 {vdd}
+Rsa SASRC SAMPLE 1k
+Vsb SBSRC 0 0
+Rsb SBSRC SAMPLEB 1k
+Vx XSRC 0 0
+Rx XSRC XFER 1k
+
+* sense node of row 0 at the dark level, held through a noiseless resistor
+Vpd0 PDSRC 0 dc 1.07 ac 1
+Rpd0 PDSRC PD0 1m noisy=0
+Iac 0 PD0 dc 0 ac 0
+Xpd0 PD0 0 photodiode
+Xpd1 PD1 0 photodiode
+Xpd2 PD2 0 photodiode
+Xpd3 PD3 0 photodiode
+Xpd4 PD4 0 photodiode
+Xpd5 PD5 0 photodiode
+Xpd6 PD6 0 photodiode
+Xpd7 PD7 0 photodiode
+Xpd8 PD8 0 photodiode
+Xpd9 PD9 0 photodiode
+Xpd10 PD10 0 photodiode
+Xpd11 PD11 0 photodiode
+Xpd12 PD12 0 photodiode
+Xpd13 PD13 0 photodiode
+Xpd14 PD14 0 photodiode
+Xpd15 PD15 0 photodiode
+
+* next stage, with the output current copied to a noiseless sense node
+Vns VNS 0 4.5
+Vmeas IOUT IOUTNS 0
+Xns IOUTNS VNS next_stage
+Hout ISENSE 0 Vmeas 1
+
+* held memory gate, tied to its sampled voltage once the switch opens
+Vhold HOLDSRC 0 0
+Rhold HOLDSRC xc.xhold.g 1e15 noisy=0
+
+* dark current at this temperature, for its shot noise
+Bdark DARK 0 V={1e-15*pow(2, (temper - 25)/8)}
+
+.options sparse method=gear reltol=1e-4
+.control
+set sqrnoise
+set wr_singlescale
+set wr_vecnames
+
+* sense-node capacitance from the impedance at 100 kHz
+alter @rpd0[resistance] = 1e12
+alter @iac[acmag] = 1
+ac lin 1 100k 100k
+let csense = 1/(2*pi*100e3*mag(v(PD0)))
+set csense_value = $&csense
+alter @rpd0[resistance] = 1e-3
+alter @iac[acmag] = 0
+
+* sampling: memory gate voltage
+op
+set vgate_value = $&v(xc.xhold.g)
+set vdd_value = $&v(VDD)
+set idark_value = $&v(DARK)
+ac lin 1 10 10
+let gain = mag(v(xc.xhold.g))
+set gain_sample_value = $&gain
+noise v(xc.xhold.g) vpd0 dec 20 10 10g 1
+setplot previous
+set sample_plot = $curplot
+
+
+* holding: output current through the transfer switch
+alter @vsa[dc] = 0
+alter @vsb[dc] = $vdd_value
+alter @vx[dc] = $vdd_value
+alter @vhold[dc] = $vgate_value
+op
+ac dec 20 10 10g
+let gain = mag(v(ISENSE)[0])
+set gain_hold_value = $&gain
+let corner_gain = gain/sqrt(2)
+let isense_mag = mag(v(ISENSE))
+meas ac output_pole_hz when isense_mag=corner_gain fall=1
+set output_pole_value = $&output_pole_hz
+noise v(ISENSE) vpd0 dec 20 10 10g 1
+setplot previous
+set hold_plot = $curplot
+
+
+* group each block's noise, per phase
+setplot $sample_plot
+let pixel = "onoise_n.xc.xpix0.xmin0.nsg13_hv_pmos" + "onoise_n.xc.xpix0.xmsel0.nsg13_hv_pmos" + "onoise_n.xc.xpix0.xmrst0.nsg13_hv_nmos"
+let reference = "onoise_n.xc.xamp.xmref.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrsel.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrc.nsg13_hv_pmos"
+let load = "onoise_n.xc.xamp.xml1.nsg13_hv_nmos" + "onoise_n.xc.xamp.xml2.nsg13_hv_nmos"
+let memory = "onoise_n.xc.xhold.xmm.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmmc.nsg13_hv_nmos"
+let switch = "onoise_n.xc.xhold.xms.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmd.nsg13_hv_nmos"
+let j = "onoise_n.xc.xbias.xmj1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjc.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjd.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmn1.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmn0.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmb1.nsg13_hv_pmos"
+let tail = "onoise_n.xc.xbias.xmt1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmb0.nsg13_hv_pmos"
+let output = "onoise_n.xc.xout.xmx.nsg13_hv_nmos" + "onoise_n.xc.xout.xmo.nsg13_hv_nmos" + "onoise_n.xc.xout.xmc.nsg13_hv_nmos" + "onoise_n.xc.xout.xmcc.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmp.nsg13_hv_pmos"
+wrdata spectrum_sample.txt onoise_spectrum pixel reference load memory switch j tail output
+
+setplot $hold_plot
+let pixel = "onoise_n.xc.xpix0.xmin0.nsg13_hv_pmos" + "onoise_n.xc.xpix0.xmsel0.nsg13_hv_pmos" + "onoise_n.xc.xpix0.xmrst0.nsg13_hv_nmos"
+let reference = "onoise_n.xc.xamp.xmref.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrsel.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrc.nsg13_hv_pmos"
+let load = "onoise_n.xc.xamp.xml1.nsg13_hv_nmos" + "onoise_n.xc.xamp.xml2.nsg13_hv_nmos"
+let memory = "onoise_n.xc.xhold.xmm.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmmc.nsg13_hv_nmos"
+let switch = "onoise_n.xc.xhold.xms.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmd.nsg13_hv_nmos"
+let j = "onoise_n.xc.xbias.xmj1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjc.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjd.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmn1.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmn0.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmb1.nsg13_hv_pmos"
+let tail = "onoise_n.xc.xbias.xmt1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmb0.nsg13_hv_pmos"
+let output = "onoise_n.xc.xout.xmx.nsg13_hv_nmos" + "onoise_n.xc.xout.xmo.nsg13_hv_nmos" + "onoise_n.xc.xout.xmc.nsg13_hv_nmos" + "onoise_n.xc.xout.xmcc.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmp.nsg13_hv_pmos"
+wrdata spectrum_hold.txt onoise_spectrum pixel reference load memory switch j tail output
+
+echo "csense_f = $csense_value"
+echo "gain_sample_v_per_v = $gain_sample_value"
+echo "gain_hold_a_per_v = $gain_hold_value"
+echo "idark_a = $idark_value"
+echo "output_pole_hz = $output_pole_value"
+.endc
+.end

@@ -1,0 +1,66 @@
+* navpix bias
+.subckt bias IBIAS TAIL JOUT PED VCP VCN VCNO VMID VDD VSS
+
+* reference diode
+* unit of the tail mirror: Vov near 0.2 V at 5 uA leaves the tail 0.25 V of headroom at ss_cold
+XMb0 IBIAS IBIAS VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+
+* filter the reference gate line
+* 800 kohm and 2 pF put the pole at 100 kHz, so the reference's noise stays out of the tail
+XRbp IBIAS VBP VSS rhigh w=0.5u l=270u
+XCbp VBP VDD cap_cmim w=36.5u l=36.5u
+
+* tail, four units of 5 uA
+XMt1 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMt2 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMt3 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMt4 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+
+* NMOS reference, from the unfiltered diode so that kicks on the tail's gate line stay out of J
+XMb1 VBN IBIAS VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMn0 VBN VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+
+* J reference: long PMOS diode at 0.8 V overdrive for low noise conductance
+XMn1 VJD VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMjd VJD VJD VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+XRj VJD VJ VSS rhigh w=0.5u l=270u
+XCj VJ VDD cap_cmim w=36.5u l=36.5u
+
+* J, four units of 5 uA behind a cascode
+XMj1 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+XMj2 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+XMj3 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+XMj4 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+XMjc JOUT VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+
+* J cascode bias, VDD less two diodes
+XMn2 VJC VBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1
+XMk1 K1 K1 VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMk2 VJC VJC K1 K1 sg13_hv_pmos w=4u l=1u ng=1
+
+* pedestal, 2 uA from the J line: 0.8 V overdrive and 20 um2 keep its offset small
+XMp PED VJ VDD VDD sg13_hv_pmos w=2u l=10u ng=1
+
+* PMOS cascode bias, 5 uA into 100 kohm
+* a fixed 0.5 V keeps M_ref saturated at ss_cold and COL inside the cascode's range at ff_hot
+* rppd holds it to 10% over the corners, where a diode would follow the NMOS threshold
+XMb2 VCP VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XRcp VCP VSS VSS rppd w=0.5u l=180u
+
+* memory cascode bias, two diodes near 1.45 V
+XMb3 VCN VBP VDD VDD sg13_hv_pmos w=5.6u l=2u ng=1
+XMna NA NA VSS VSS sg13_hv_nmos w=8u l=1u ng=1
+XMnb VCN VCN NA VSS sg13_hv_nmos w=8u l=1u ng=1
+
+* output cascode bias, two narrower diodes near 1.8 V
+XMb4 VCNO VBP VDD VDD sg13_hv_pmos w=5.6u l=2u ng=1
+XMnd NC NC VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XMne VCNO VCNO NC VSS sg13_hv_nmos w=2u l=2u ng=1
+
+* mid-rail for the level shifters: two equal PMOS diodes, each in its own well, split VDD in half
+* about 1 uA, so the 34 shifters' cascode gates see 0.5 Mohm behind the 1 pF
+XMv1 VMID VMID VDD VDD sg13_hv_pmos w=0.3u l=5u ng=1
+XMv2 VSS VSS VMID VMID sg13_hv_pmos w=0.3u l=5u ng=1
+XCv VMID VSS cap_cmim w=25.8u l=25.8u
+
+.ends bias

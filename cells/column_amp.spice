@@ -1,0 +1,17 @@
+* navpix column amplifier
+.subckt column_amp TAIL COLD COL VREF VCP VSS
+
+* reference half of the pair
+* select dummy matches the pixel's select drop
+XMrsel SR VSS TAIL TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1
+* unit device of the pixel input, so the pair balances at VREF
+XMref DR VREF SR TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1
+* cascode: Vov near 0.1 V keeps M_ref 0.2 V inside saturation with COL up to VCP + |Vth|; own well on its source
+XMrc COL VCP DR DR sg13_hv_pmos w=8u l=0.5u ng=2
+
+* load mirror
+* long devices for output resistance at COL and for matching; Vov near 0.35 V at 10 uA
+XMl1 COLD COLD VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMl2 COL COLD VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+
+.ends column_amp

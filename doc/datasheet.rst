@@ -1,0 +1,125 @@
+navpix column datasheet
+=======================
+
+navpix reads sixteen current-mode pixels through one column on IHP SG13G2,
+with every analog device a 3.3 V thick-oxide transistor. Each pixel integrates
+its photocurrent on its sense node for one 50 us frame. When the row is read,
+the pixel's input PMOS and the column's reference PMOS share a 20 uA tail, the
+sample-and-hold stores the column current, the pixel is reset, and the output
+carries the difference of the two samples on a 2 uA pedestal. Light raises the
+output current.
+
+Operation
+---------
+
+A row slot is 20 clocks of the 10 MHz clock, and a frame is 25 slots, rows 0
+to 15 in slots 0 to 15. One START pulse after RST_N begins continuous frames.
+Later START pulses are ignored, and only RST_N stops the frames. Until START
+every pixel is held in reset, so the reads of frame 0 are flagged as not valid.
+
+.. list-table:: Timing of the slot of row k
+   :header-rows: 1
+
+   * - Clock
+     - Action
+   * - 0
+     - SELB[k] low, SAMPLE high: the sample-and-hold tracks the signal current
+   * - 8
+     - SAMPLE low and XFER high on the same edge: the signal current is held and
+       COL joins the output mirror
+   * - 9
+     - RST[k] high for one clock
+   * - 10 to 18
+     - the reset current settles, STROBE high in clocks 17 and 18
+   * - end of 18
+     - the next stage samples IOUT on the falling edge of STROBE
+   * - end of 19
+     - XFER low, SELB[k] high, ROW advances, which leaves IOUT steady for 100 ns
+       after STROBE falls
+
+In idle slots SAMPLE stays closed, so COL always has SAMPLE or XFER closed.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog, pixels and level-shifter outputs
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer and level-shifter inputs
+   * - IBIAS
+     - input
+     - 5 uA sunk from the column
+     - reference of every bias current
+   * - VRST
+     - input
+     - 1.10 V
+     - pixel reset level
+   * - VREF
+     - input
+     - 0.85 V
+     - pair reference, at the middle of the sense-node window
+   * - IOUT
+     - output
+     - 2 uA pedestal plus signal, held between 1.4 and 2.6 V by the next stage
+     - current sunk from the next stage's input
+   * - CLK, RST_N, START
+     - input
+     - VDDD logic
+     - 10 MHz clock, asynchronous reset, frame start
+   * - STROBE, ROW[3:0]
+     - output
+     - VDDD logic
+     - the next stage samples IOUT on the falling edge of STROBE
+
+PERFORMANCE_TABLE
+
+Changes from the 0.35 um design
+-------------------------------
+
+The reference architecture is the differential accumulation circuit of
+Chmielewski, "Analysis and design of an image sensor in 0.35 um CMOS for data
+compression at the focal plane of digital cameras", M.Sc. dissertation,
+COPPE/UFRJ, 2009, section 5.2.3. It ran from 3.3 V with an NMOS input pair.
+navpix changes it as follows.
+
+Supply
+   navpix must work down to 3.0 V at ss and -20 C. The tail and J are simple
+   and cascoded PMOS sources, and the pixel's well sits on TAIL, which leaves
+   more than 0.45 V across the tail device at that corner.
+
+Threshold
+   The reference design's thresholds were 0.50 and -0.65 V (its Table 5.1).
+   The thick-oxide devices reach about 0.64 and -0.73 V at ss and -20 C, and
+   more with body effect. There is no room for an NMOS pair above an NMOS reset
+   level at 3.0 V, so the input device is a PMOS and the reset level is 1.10 V.
+
+Junction capacitance
+   The photodiode is 10 fF; the input gate, the reset junction and the wiring
+   bring the sense node to the measured capacitance in the table above. Full
+   scale is 100 pA for 50 us.
+
+Swing
+   The sense node swings from about 1.06 V after reset to about 0.62 V at full
+   scale, centred on VREF. The reset sample follows a new reset, so the reset
+   kTC noise is not cancelled and is reported apart.
+
+Plots
+-----
+
+The plots are made by ``scripts/plot_datasheet.py`` from a signoff run; each
+names its corner and commit.
+
+.. image:: figures/linearity.png
+.. image:: figures/loop_gain.png
+.. image:: figures/noise.png

@@ -1,0 +1,107 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was built, its cause and
+the fix. Figures are from schematic runs at the corner named.
+
+Column amplifier and bias
+-------------------------
+
+M_ref's cascode bias followed the NMOS threshold
+   The cascode gate VCP first came from a wide NMOS diode. At ss_cold it rose
+   to 0.65 V, which put M_ref's drain at 1.59 V against a saturation edge of
+   1.58 V. VCP must stay within about 0.1 V of 0.5 V at every corner, because
+   COL has to stay under VCP plus the PMOS threshold at ff_hot and M_ref has to
+   stay saturated at ss_cold. VCP is now 5 uA from the tail's reference line
+   into a 100 kohm rppd, which holds it between 0.42 and 0.50 V.
+
+Tail kicks reached J through its reference
+   J's reference current was first mirrored from the filtered tail gate line.
+   When the pixel reset moved TAIL by 0.2 V, the tail devices' gate-drain
+   capacitance kicked that line by about 1 mV, which recovered with the
+   filter's 1.6 us time constant and moved J by 60 nA between the two samples
+   (0.9% of full scale of settling error at typical). J's reference now comes
+   from the unfiltered reference diode; J's own line keeps its filter. The
+   settling error fell to 0.08%.
+
+Sampled noise with 1 pF of hold capacitance
+   With 1 pF on the memory gate the sampling loop settled with a time constant
+   of 8.5 ns, and the sampled noise alone was 42 e- at 85 C. The memory's
+   overdrive cannot rise without lifting COL out of the cascode's range, so the
+   hold capacitor went to 3 pF. The time constant is now about 23 ns and the
+   sampled noise 26 e-.
+
+Level shifters
+--------------
+
+PMOS cascodes on VMID
+   With the PMOS cascode gates on VMID a latch node could not fall below
+   VMID plus the PMOS threshold, so the latch stuck half-flipped at typical and
+   drew 70 uA. The PMOS cascodes are gated from VDDD, which is never lower than
+   VDD less 3.3 V.
+
+Slow first edge after a long state
+   The low latch node leaked down to about VDDD, so the holding PMOS had 1.9 V
+   of drive and the first edge took up to 25 ns at ss_cold. Longer latch PMOS
+   and wider cascodes fixed it.
+
+Latch node at 85 C
+   At ss, 85 C, 3.6 V the low latch node floated down to 0.41 V through the
+   cascode's junction leakage, which put 3.25 V across the latch PMOS. Two
+   minimum NMOS clamps from VDDD hold it near 0.76 V.
+
+Output stage fight and cascode stress
+   At ss_hot the output PMOS fought the output NMOS until the latch flipped,
+   and the output cascodes reached 3.25 V while the output switched. The output
+   NMOS is 3 um with a 6 um cascode, the PMOS 1.5 um, and each cascode is wider
+   than the device below it.
+
+Weak mid-rail
+   The first VMID stack ran at 0.25 uA. With 34 shifters on it the operating
+   point of the whole column failed. The stack now runs at about 1 uA.
+
+Sequencer and co-simulation
+---------------------------
+
+Port wider than 32 bits
+   The first wrapper had one 40-bit output, and the run hung until its
+   time-out because the Icarus bridge of d_cosim holds at most 32 bits a port.
+   The outputs are split into a 32-bit and an 8-bit port.
+
+Time reversal in the Icarus bridge
+   With a 1 ns time unit, every rejected analog step after a digital event
+   printed "time reversal" from the bridge, and each such line voids a run. The
+   wrapper's time unit is 10 ns, with the clock toggling every 5 units, so a
+   rejected step that goes back less than 10 ns is legal.
+
+Floating sense nodes at the operating point
+   Before the digital side runs, every output of d_cosim is low, so no pixel
+   is in reset and all sixteen sense nodes float. The operating point failed.
+   The column benches start the sense nodes at the reset level with .ic, as
+   they are until START.
+
+Testbenches
+-----------
+
+Ideal current source on IBIAS
+   During gmin stepping the ideal 5 uA sink pulled IBIAS far below ground and
+   the poly resistor's model returned NaN. The testbench now sinks IBIAS through
+   an NMOS mirror, as the next block on a chip would.
+
+Time step held at 5 ns
+   With a 5 ns print step ngspice never took a step longer than 5 ns, which
+   made 11,000 steps in a quiet 55 us. The print step is 50 to 100 ns; edges
+   still get their own steps.
+
+Balance point from the transconductance peak
+   A first estimate took the balance point as the middle of the pair's
+   transconductance plateau, seen through the memory current. The load mirror
+   leaves saturation at one end, so the estimate was 180 mV off. The linearity
+   bench now has a separate pixel, amplifier and bias with ammeters on the tail
+   and on the pixel's drain, and finds where the pixel carries half the tail.
+
+Read noise integrated without the next stage
+   The first noise estimate integrated the live output noise to 10 GHz and gave
+   720 e-. The live sample is band-limited by the next stage, which is taken to
+   have the output mirror's bandwidth, so its spectrum is weighted by a
+   first-order pole at the measured output pole.

@@ -1,0 +1,89 @@
+"""Tests of the read-noise arithmetic"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+import read_noise  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCY = np.logspace(1, 10, 181)
+LOW = 1 / (2 * math.pi * read_noise.CDS_INTERVAL_S)
+VALUES = {"csense_f": 12e-15, "gain_sample_v_per_v": 0.2, "gain_hold_a_per_v": 2e-5, "idark_a": 1.8e-13, "output_pole_hz": 2e7}
+
+
+def spectra(folder, name, total, shares):
+    """A flat spectrum split among the groups in the given shares."""
+    names = ["frequency", "onoise_spectrum"] + read_noise.GROUPS
+    rows = [[f, total] + [total * shares.get(group, 0.0) for group in read_noise.GROUPS] for f in FREQUENCY]
+    path = folder / name
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n")
+    return measure.read(path)
+
+
+def test_flat_spectra_match_the_closed_form(tmp_path):
+    sample = spectra(tmp_path, "spectrum_sample.txt", 1e-16, {"memory": 0.5, "switch": 0.25})
+    hold = spectra(tmp_path, "spectrum_hold.txt", 4e-22, {"output": 1.0})
+    result = read_noise.read_noise(sample, hold, VALUES)
+
+    per_volt = VALUES["csense_f"] / measure.ELECTRON_CHARGE
+    sample_power = 1e-16 * (FREQUENCY[-1] - LOW) / 0.2**2
+    pole = VALUES["output_pole_hz"]
+    hold_power = 4e-22 * pole * (math.atan(FREQUENCY[-1] / pole) - math.atan(LOW / pole)) / 2e-5**2
+    dark = VALUES["idark_a"] * read_noise.INTEGRATION_S / measure.ELECTRON_CHARGE
+
+    assert result["sample_e"] == pytest.approx(per_volt * math.sqrt(sample_power), rel=1e-3)
+    assert result["hold_e"] == pytest.approx(per_volt * math.sqrt(hold_power), rel=0.02)
+    assert result["dark_shot_e"] == pytest.approx(math.sqrt(dark), rel=1e-9)
+    assert result["read_e"] == pytest.approx(math.sqrt(result["sample_e"] ** 2 + result["hold_e"] ** 2 + dark), rel=1e-9)
+    assert result["hold_ktc_e"] == pytest.approx(result["sample_e"] / 2, rel=1e-3)
+
+
+def test_pole_weights_only_the_hold_phase(tmp_path):
+    quiet = spectra(tmp_path, "quiet.txt", 1e-30, {})
+    loud = spectra(tmp_path, "loud.txt", 1e-16, {"memory": 1.0})
+    loud_in_sample = read_noise.read_noise(loud, quiet, {**VALUES, "gain_hold_a_per_v": 0.2})
+    loud_in_hold = read_noise.read_noise(quiet, loud, {**VALUES, "gain_hold_a_per_v": 0.2})
+    assert loud_in_hold["read_e"] < 0.5 * loud_in_sample["read_e"]
+    assert loud_in_sample["share_memory_pct"] == pytest.approx(100 * loud_in_sample["sample_e"] ** 2 / loud_in_sample["read_e"] ** 2, rel=1e-6)
+
+
+def test_shares_add_up(tmp_path):
+    sample = spectra(tmp_path, "a.txt", 1e-16, {"pixel": 0.3, "j": 0.3})
+    hold = spectra(tmp_path, "b.txt", 1e-22, {"output": 0.6})
+    result = read_noise.read_noise(sample, hold, VALUES)
+    total = sum(value for key, value in result.items() if key.startswith("share_"))
+    assert total == pytest.approx(100, rel=1e-9)
+    assert result["share_other_pct"] > 0
+
+
+def test_log_without_a_scalar_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("csense_f = 1.2e-14\ngain_sample_v_per_v = 0.2\n")
+    with pytest.raises(measure.MeasureError, match="gain_hold_a_per_v"):
+        read_noise.scalars(log)
+
+
+def test_log_with_a_garbled_scalar_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("csense_f = 1.2e-14\ngain_sample_v_per_v = 0.2\ngain_hold_a_per_v = nan\nidark_a = 1e-13\noutput_pole_hz = 2e7\n")
+    with pytest.raises(measure.MeasureError):
+        read_noise.scalars(log)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    (tmp_path / "run.log").write_text("\n".join(f"{name} = {value}" for name, value in VALUES.items()) + "\n")
+    spectra(tmp_path, "spectrum_sample.txt", 1e-16, {})
+    assert read_noise.main(["read_noise.py", str(tmp_path)]) == 1
+
+
+def test_negative_spectrum_fails(tmp_path):
+    sample = spectra(tmp_path, "a.txt", 1e-16, {"memory": -0.1})
+    hold = spectra(tmp_path, "b.txt", 1e-22, {})
+    with pytest.raises(measure.MeasureError, match="negative"):
+        read_noise.read_noise(sample, hold, VALUES)
