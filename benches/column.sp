@@ -29,10 +29,12 @@ Xns IOUT VNS next_stage
 
 * sense nodes start at the reset level, as they are until START
 .ic v(PD0)=1.1 v(PD1)=1.1 v(PD2)=1.1 v(PD3)=1.1 v(PD4)=1.1 v(PD5)=1.1 v(PD6)=1.1 v(PD7)=1.1 v(PD8)=1.1 v(PD9)=1.1 v(PD10)=1.1 v(PD11)=1.1 v(PD12)=1.1 v(PD13)=1.1 v(PD14)=1.1 v(PD15)=1.1
-* the kit's poly resistors stall the step control at the default abstol, chgtol and vntol
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5
+* Steps are held to 5 ns and Newton gets more iterations: a long step into the edges of
+* many switches at once ended in 'timestep too small'. reltol is 1e-3 here, which halves
+* the run time; the reads need 0.1% at most.
+.options method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-15 vntol=1e-5 itl1=500 itl4=100
 .save i(Vns) i(Vdd) i(Vdddcol) v(STROBE) v(VALID) v(IOUT) v(VDD) v(xcol.xcore.tail) v(PD0)
-.tran 50n 203u
+.tran 5n 203u
 .control
 run
 

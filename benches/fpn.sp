@@ -39,10 +39,11 @@ Xpd15 PD15 0 photodiode
 Vns VNS 0 {vdd + 1.2}
 Xns IOUT VNS next_stage
 
-* the kit's poly resistors stall the step control at the default abstol, chgtol and vntol
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5
+* Steps are held to 5 ns and Newton gets more iterations: a long step into the edges of
+* many switches at once ended in 'timestep too small'.
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5 itl1=500 itl4=100
 .save i(Vns)
-.tran 100n 55u
+.tran 5n 55u
 .control
 run
 

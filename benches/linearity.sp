@@ -55,9 +55,10 @@ Bunbalance HUNBALANCE 0 V={(i(Vhcold) - i(Vhtail)/2)*1e6}
 Vns VNS 0 {vdd - 0.1}
 Xns IOUT VNS next_stage
 
-* the kit's poly resistors stall the step control at the default abstol, chgtol and vntol
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5
-.tran 100n 55u
+* Steps are held to 5 ns and Newton gets more iterations: a long step into the edges of
+* many switches at once ended in 'timestep too small'.
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5 itl1=500 itl4=100
+.tran 5n 55u
 .save i(Vns) v(IOUT) v(PD0) v(HUNBALANCE)
 .control
 * balance point: the sense-node voltage at which the pixel carries half the tail

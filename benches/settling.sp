@@ -55,19 +55,20 @@ Xpd15 PD15 0 photodiode
 Vns VNS 0 {vdd + 1.2}
 Xns IOUT VNS next_stage
 
-* the kit's poly resistors stall the step control at the default abstol, chgtol and vntol
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5
+* Steps are held to 5 ns and Newton gets more iterations: a long step into the edges of
+* many switches at once ended in 'timestep too small'.
+.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5 itl1=500 itl4=100
 .save i(Vns)
 .control
 * 2 us row
-tran 2n 5.2u
+tran 5n 5.2u
 meas tran i_fast find i(Vns) at=4.9u
 set i_fast = $&i_fast
 
 * fast sample, slow reset phase
 alterparam tr=1u
 reset
-tran 2n 15.8u
+tran 5n 15.8u
 meas tran i_slow_reset find i(Vns) at=14.8u
 set i_slow_reset = $&i_slow_reset
 
