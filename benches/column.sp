@@ -73,7 +73,7 @@ let swing_ua = read100_ua - dark_ua
 let lag_pct = 100*(lag_ua - dark_ua)/swing_ua
 let hold_error_pct = 100*(i3_hold - i3)/(i3 - i1)
 let supply_ua = (abs(vdd_avg) + abs(vddd_avg))*1e6
-let read_ok = (dark_ua < read50_ua) & (read50_ua < read100_ua) & (valid1 > 0.6)
+let read_ok = (dark_ua lt read50_ua) * (read50_ua lt read100_ua) * (valid1 gt 0.6)
 echo "dark_ua = $&dark_ua"
 echo "read50_ua = $&read50_ua"
 echo "read100_ua = $&read100_ua"

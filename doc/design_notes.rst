@@ -88,10 +88,16 @@ Ideal current source on IBIAS
    the poly resistor's model returned NaN. The testbench now sinks IBIAS through
    an NMOS mirror, as the next block on a chip would.
 
-Time step held at 5 ns
-   With a 5 ns print step ngspice never took a step longer than 5 ns, which
-   made 11,000 steps in a quiet 55 us. The print step is 50 to 100 ns; edges
-   still get their own steps.
+Timestep too small after switching edges
+   With a 50 ns maximum step, about one run in thirty of the two-row benches,
+   and every whole-column run, stopped with 'timestep too small' just after an
+   edge that switches many devices at once (the START edge, the end of a slot,
+   a reset). The node named in the message was always a quiet bias node, and
+   the same runs with ideal resistors in place of the kit's failed in the same
+   way, so the resistors were not the cause. Each transient bench now holds
+   its step to 5 ns and gives Newton up to 100 iterations a point, with abstol,
+   chgtol and vntol relaxed to 0.1 nA, 1 aC and 10 uV. The whole-column bench
+   also runs at reltol 1e-3, which halves its run time.
 
 Balance point from the transconductance peak
    A first estimate took the balance point as the middle of the pair's
