@@ -82,7 +82,59 @@ Ports
      - VDDD logic
      - the next stage samples IOUT on the falling edge of STROBE
 
-PERFORMANCE_TABLE
+Performance
+-----------
+
+Figures are from schematic transistors with estimated wire loads, run by
+``signoff run`` on commit 2719071. Open items are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Specification
+   * - Output swing, dark to 100 pA
+     - tt; ff_hot
+     - 9.44 uA; 8.77 uA
+     - 6 uA at least
+   * - Nonlinearity, endpoint fit, nine points
+     - tt
+     - 1.44%
+     - 2% at most
+   * - Fixed-pattern sigma at 10 pA
+     - tt, 28 of 30 samples
+     - 48.1 nA
+     - 60 nA at most
+   * - Read noise at the sense node, estimate from .noise
+     - 85 C, four corners
+     - 46.8 to 47.6 e-
+     - 60 e- at most
+   * - Reset kTC noise, not cancelled
+     - computed from the sense-node capacitance
+     - 43 e- at 27 C, 47 e- at 85 C
+     - reported
+   * - Row settling, both samples
+     - ss_cold; tt in a development run
+     - open; 0.08%
+     - 0.5% at most
+   * - Supply current averaged over a row
+     - tt
+     - 72.8 uA
+     - 120 uA at most
+   * - Sample-and-hold phase margin, dark pixel
+     - four corners
+     - 88.8 to 89.0 deg
+     - 60 deg at least
+   * - Sense-node capacitance
+     - tt
+     - 11.4 fF
+     -
+   * - Conversion, IOUT per photocurrent
+     - tt
+     - 9.2 uA per 100 pA
+     -
 
 Changes from the 0.35 um design
 -------------------------------

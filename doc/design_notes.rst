@@ -111,3 +111,24 @@ Read noise integrated without the next stage
    720 e-. The live sample is band-limited by the next stage, which is taken to
    have the output mirror's bandwidth, so its spectrum is weighted by a
    first-order pole at the measured output pole.
+
+Comparisons in the control language
+   The whole-column bench first wrote its pass figure as a chain of ``<`` and
+   ``&``. ngspice's control language reads ``<`` as a redirect, so the figure
+   came out empty and the run had no value. The bench now uses ``lt``, ``gt``
+   and a product.
+
+Open failures
+-------------
+
+Operating point at ss_cold
+   The operating point of the whole column, and of the settling bench, does
+   not converge at ss_cold through gmin and source stepping. The level
+   shifters' latches are the first suspects, because the analog core without
+   them converges at ss_cold in the stability bench. Until this is mended,
+   the ss_cold rows are open.
+
+Next stage above its window
+   The whole-column bench's next stage runs from VDD plus 1.6 V and holds IOUT
+   at 3.4 V in the dark, above the 2.6 V top of the window. Its supply must
+   come down by about 0.85 V.

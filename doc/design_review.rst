@@ -25,8 +25,9 @@ Plan review
      - breaks linearity, model agreement
      - SAMPLE is high in clocks 0 to 7 and XFER from clock 8, on the same edge,
        RST is high in clock 9 only, and SAMPLE stays closed in idle slots.
-     - ``column`` bench prints ``lag_pct`` (a dark read after a 100 pA frame);
-       ``linearity`` row. The model row is open until the model exists.
+     - ``column`` bench prints ``lag_pct`` (a dark read after a 100 pA frame),
+       which is still 1.3% at typical and is open; ``linearity`` row. The model
+       row is open until the model exists.
    * - 2
      - STROBE falls on the edge on which XFER opens, so a next stage with any
        aperture delay loses the signal at ff_hot.
@@ -50,7 +51,9 @@ Plan review
      - costs margin
      - VRST 1.10 V and VREF 0.85 V. The pixel's well is tied to TAIL, which
        also removes most of the body effect.
-     - ``column`` bench prints ``tail_min_v`` at every corner.
+     - ``column`` bench prints ``tail_min_v`` at every corner (0.69 V at
+       typical). The ss_cold run does not yet reach its reads, so that corner
+       is open.
    * - 5
      - Putting most of the capacitance at COL does not help the phase margin,
        which is symmetric in the two capacitors, and a 100 fF hold capacitor
@@ -106,9 +109,10 @@ Plan review
        holds IOUT inside 1.4 to 2.6 V at every corner.
      - leaves a limit unverified
      - The testbenches set the next stage's supply for each end of the window.
-     - ``column`` bench holds IOUT near 2.6 V in the dark (``iout_dark_v``);
-       ``linearity`` bench holds it near 1.4 V at full scale (``iout_full_v``);
-       ``overexposed`` row.
+     - ``linearity`` bench holds IOUT near 1.4 V at full scale
+       (``iout_full_v``); ``overexposed`` row. The column bench's next stage
+       puts IOUT at 3.4 V in the dark, above the window, so the top end is
+       open.
    * - 13
      - At VDD 3.6 V the level shifters put 3.6 V across their devices.
      - reliability

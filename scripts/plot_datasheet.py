@@ -48,7 +48,7 @@ def loop(runs, out, label):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
     top.semilogx(frequency, 20 * np.log10(np.abs(gain)))
     top.set_ylabel("|T| (dB)")
-    top.set_title(f"Sample-and-hold loop gain, dark pixel, {label}", fontsize=9)
+    top.set_title(f"S/H loop gain, dark pixel, {label}", fontsize=8)
     bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))))
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")

@@ -23,7 +23,40 @@ The column works from 3.0 to 3.6 V and from -20 to 85 C with a 50 us frame of 25
   sequencer:      SystemVerilog on VDDD, run in ngspice by d_cosim on Icarus
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from schematic transistors with estimated wire loads, simulated by `signoff run` on commit 2719071 unless the row says otherwise. Open rows are listed in `signoff/pending` with their reasons.
+
+| Figure | Specification | Result | Run |
+|---|---|---|---|
+| Whole column with its sequencer reads dark, 50 pA and 100 pA in order | rising reads at every corner | met at tt (2.13, 6.89, 11.58 uA; pass figure from commit da554d7, which mended its comparison); open at ss_cold, where the operating point does not converge, and at ss_hot and ff_hot, where ngspice stops with 'timestep too small' | column bench, four corners |
+| Output swing, dark to 100 pA | at least 6 uA | 9.44 uA at tt; 8.77 uA at ff_hot from a run that stopped later; open at the other corners | column bench |
+| Nonlinearity, endpoint fit over nine points | within 2% | 1.44% | linearity bench, tt |
+| Fixed-pattern sigma at 10 pA | within 60 nA | 48.1 nA over 28 of 30 samples; 2 samples stopped, so the row is open | fpn bench, tt, 30 seeds |
+| Read noise at the sense node, 85 C, estimate from .noise | within 60 e- | 46.8 e- (tt, ff), 47.6 e- (ss) | noise bench, four corners at 85 C |
+| Row settling, both samples | within 0.5% | open: the operating point at ss_cold does not converge; 0.08% in a development run at tt | settling bench, ss_cold |
+| Column supply current over a row | within 120 uA | 72.8 uA | column bench, tt |
+| Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.8 to 89.0 deg | stability bench, four corners |
+| Model against transistors | within 3% | not built yet | |
+| Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | switches, 4.5 ns | level_shifter bench |
+| Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | 2.99 V | level_shifter bench, four corners |
+
+Other figures of the same run:
+
+| Figure | Value |
+|---|---|
+| Sense-node capacitance | 11.4 fF |
+| Reset kTC noise, computed as sqrt(kTC)/q from that capacitance | 43 e- at 27 C, 47 e- at 85 C |
+| Sense-node window, dark to full scale | 1.058 to 0.621 V, middle 0.840 V against VREF 0.85 V |
+| Pair balance point against VREF | +0.45 mV |
+| Hold kT/C share of the read noise | 1.9 e- |
+| Largest share of the read noise | the output mirror in the live sample, 32% |
+| Image lag, a dark read after a 100 pA frame | 1.32% of full scale (open) |
+| IOUT 50 ns after STROBE falls, against the strobed value | -0.003% of full scale |
+| Least voltage across the tail during a read | 0.69 V at tt |
+| A 1 nA pixel against a 100 pA pixel | 19.16 uA against 11.27 uA |
+
+One whole-column transient (203 us, four frames and a dark frame) took 36 minutes at tt while the other runs shared the 8 cores. A whole `signoff run` took about 72 minutes on 8 cores, set by the whole-column runs and by the settling bench's 40-minute limit at ss_cold. This is longer than the 20 minutes aimed at, and the whole-column bench is the one to shorten.
 
 ## Tools
 
