@@ -56,7 +56,7 @@ Other figures of the same run:
 | Least voltage across the tail during a read | 0.69 V at tt |
 | A 1 nA pixel against a 100 pA pixel | 19.16 uA against 11.27 uA |
 
-One whole-column transient (203 us, four frames and a dark frame) took 36 minutes at tt while the other runs shared the 8 cores. A whole `signoff run` took about 72 minutes on 8 cores, set by the whole-column runs and by the settling bench's 40-minute limit at ss_cold. This is longer than the 20 minutes aimed at, and the whole-column bench is the one to shorten.
+One whole-column transient (203 us, four frames and a dark frame) took 34 minutes at tt on commit da554d7 with one other run on the machine, and 36 minutes inside the whole run. A whole `signoff run` took about 72 minutes on 8 cores, set by the whole-column runs and by the settling bench's 40-minute limit at ss_cold. This is longer than the 20 minutes aimed at, and the whole-column bench is the one to shorten.
 
 ## Tools
 
