@@ -147,13 +147,14 @@ navpix changes it as follows.
 
 Supply
    navpix must work down to 3.0 V at ss and -20 C. The tail and J are simple
-   and cascoded PMOS sources, and the pixel's well sits on TAIL, which leaves
-   more than 0.45 V across the tail device at that corner.
+   and cascoded PMOS sources, and the pixel's well sits on TAIL. A development
+   run of the signal path alone left 0.56 V across the tail device at ss_cold
+   in the dark; the whole-column bench has not yet reached its reads there.
 
 Threshold
    The reference design's thresholds were 0.50 and -0.65 V (its Table 5.1).
-   The thick-oxide devices reach about 0.64 and -0.73 V at ss and -20 C, and
-   more with body effect. There is no room for an NMOS pair above an NMOS reset
+   A characterisation run of 1 um by 1 um thick-oxide devices gave about 0.64
+   and -0.73 V at ss and -20 C, and the body effect adds to that. There is no room for an NMOS pair above an NMOS reset
    level at 3.0 V, so the input device is a PMOS and the reset level is 1.10 V.
 
 Junction capacitance
