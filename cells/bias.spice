@@ -17,12 +17,12 @@ XMt3 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMt4 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 
 * NMOS reference, from the unfiltered diode so that kicks on the tail's gate line stay out of J
-XMb1 VBN IBIAS VDD VDD sg13_hv_pmos w=14u l=2u ng=2
-XMn0 VBN VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XMb1 VBN IBIAS VDD VDD sg13_hv_pmos w=14u l=2u ng=2 $ unit of the tail mirror, so the NMOS reference carries 5 uA
+XMn0 VBN VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ long for matching to XMn1 and XMn2; Vov near 0.3 V at 5 uA
 
 * J reference: long PMOS diode at 0.8 V overdrive for low noise conductance
-XMn1 VJD VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-XMjd VJD VJD VDD VDD sg13_hv_pmos w=2u l=4u ng=1
+XMn1 VJD VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ copies 5 uA into the J diode
+XMjd VJD VJD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 $ W/L 0.5 gives 0.8 V of overdrive at 5 uA
 XRj VJD VJ VSS rhigh w=0.5u l=270u
 XCj VJ VDD cap_cmim w=36.5u l=36.5u
 
@@ -31,12 +31,12 @@ XMj1 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 XMj2 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 XMj3 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 XMj4 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
-XMjc JOUT VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XMjc JOUT VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ Vov near 0.4 V at 20 uA; COL stays below VJC plus its threshold
 
 * J cascode bias, VDD less two diodes
-XMn2 VJC VBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1
-XMk1 K1 K1 VDD VDD sg13_hv_pmos w=1u l=4u ng=1
-XMk2 VJC VJC K1 K1 sg13_hv_pmos w=4u l=1u ng=1
+XMn2 VJC VBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1 $ W/L 0.2 of XMn0, about 1 uA through the cascode bias stack
+XMk1 K1 K1 VDD VDD sg13_hv_pmos w=1u l=4u ng=1 $ long, about 1.3 V at 1 uA
+XMk2 VJC VJC K1 K1 sg13_hv_pmos w=4u l=1u ng=1 $ wide, about 0.8 V at 1 uA, so VJC sits near VDD less 2.1 V
 
 * pedestal, 2 uA from the J line: 0.8 V overdrive and 20 um2 keep its offset small
 XMp PED VJ VDD VDD sg13_hv_pmos w=2u l=10u ng=1
@@ -44,18 +44,18 @@ XMp PED VJ VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 * PMOS cascode bias, 5 uA into 100 kohm
 * a fixed 0.5 V keeps M_ref saturated at ss_cold and COL inside the cascode's range at ff_hot
 * rppd holds it to 10% over the corners, where a diode would follow the NMOS threshold
-XMb2 VCP VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMb2 VCP VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2 $ unit of the tail mirror, 5 uA into the rppd
 XRcp VCP VSS VSS rppd w=0.5u l=180u
 
 * memory cascode bias, two diodes near 1.45 V
-XMb3 VCN VBP VDD VDD sg13_hv_pmos w=5.6u l=2u ng=1
-XMna NA NA VSS VSS sg13_hv_nmos w=8u l=1u ng=1
-XMnb VCN VCN NA VSS sg13_hv_nmos w=8u l=1u ng=1
+XMb3 VCN VBP VDD VDD sg13_hv_pmos w=5.6u l=2u ng=1 $ 0.4 of the unit, 2 uA for the memory cascode bias
+XMna NA NA VSS VSS sg13_hv_nmos w=8u l=1u ng=1 $ wide diode near threshold at 2 uA
+XMnb VCN VCN NA VSS sg13_hv_nmos w=8u l=1u ng=1 $ as XMna, stacked with body effect, puts VCN near 1.45 V
 
 * output cascode bias, two narrower diodes near 1.8 V
-XMb4 VCNO VBP VDD VDD sg13_hv_pmos w=5.6u l=2u ng=1
-XMnd NC NC VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-XMne VCNO VCNO NC VSS sg13_hv_nmos w=2u l=2u ng=1
+XMb4 VCNO VBP VDD VDD sg13_hv_pmos w=5.6u l=2u ng=1 $ 0.4 of the unit, 2 uA for the output cascode bias
+XMnd NC NC VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ narrower, about 0.8 V at 2 uA
+XMne VCNO VCNO NC VSS sg13_hv_nmos w=2u l=2u ng=1 $ as XMnd with body effect, puts VCNO near 1.8 V
 
 * mid-rail for the level shifters: two equal PMOS diodes, each in its own well, split VDD in half
 * about 1 uA, so the 34 shifters' cascode gates see 0.5 Mohm behind the 1 pF
