@@ -112,24 +112,16 @@ define stress(d, g, s, b) vecmax(larger(larger(abs(g - s), abs(g - d)), larger(a
 let vmax = 0
 let vmax = larger(vmax, stress(v(xdut.inb), v(in), v(vddd), v(vddd)))
 let vmax = larger(vmax, stress(v(xdut.inb), v(in), 0, 0))
-let vmax = larger(vmax, stress(v(xdut.nfootl), v(in), 0, 0))
-let vmax = larger(vmax, stress(v(xdut.nfootr), v(xdut.inb), 0, 0))
-let vmax = larger(vmax, stress(v(xdut.ntopl), v(vmid), v(xdut.nfootl), 0))
-let vmax = larger(vmax, stress(v(xdut.ntopr), v(vmid), v(xdut.nfootr), 0))
-let vmax = larger(vmax, stress(v(xdut.ntopl), v(vddd), v(xdut.latchl), v(xdut.latchl)))
-let vmax = larger(vmax, stress(v(xdut.ntopr), v(vddd), v(xdut.latchr), v(xdut.latchr)))
+let vmax = larger(vmax, stress(v(xdut.inbb), v(xdut.inb), v(vddd), v(vddd)))
+let vmax = larger(vmax, stress(v(xdut.inbb), v(xdut.inb), 0, 0))
+let vmax = larger(vmax, stress(v(outb), v(vmid), v(xdut.inb), 0))
+let vmax = larger(vmax, stress(v(out), v(vmid), v(xdut.inbb), 0))
+let vmax = larger(vmax, stress(v(outb), v(vddd), v(xdut.latchl), v(xdut.latchl)))
+let vmax = larger(vmax, stress(v(out), v(vddd), v(xdut.latchr), v(xdut.latchr)))
 let vmax = larger(vmax, stress(v(xdut.latchl), v(xdut.latchr), v(vdd), v(vdd)))
 let vmax = larger(vmax, stress(v(xdut.latchr), v(xdut.latchl), v(vdd), v(vdd)))
-let vmax = larger(vmax, stress(v(vddd), v(vddd), v(xdut.latchl), 0))
-let vmax = larger(vmax, stress(v(vddd), v(vddd), v(xdut.latchr), 0))
-let vmax = larger(vmax, stress(v(xdut.pstack), v(xdut.latchl), v(vdd), v(vdd)))
-let vmax = larger(vmax, stress(v(out), v(vddd), v(xdut.pstack), v(vdd)))
-let vmax = larger(vmax, stress(v(out), v(vmid), v(xdut.nstack), 0))
-let vmax = larger(vmax, stress(v(xdut.nstack), v(xdut.inb), 0, 0))
-let vmax = larger(vmax, stress(v(xdut.pstackb), v(xdut.latchr), v(vdd), v(vdd)))
-let vmax = larger(vmax, stress(v(outb), v(vddd), v(xdut.pstackb), v(vdd)))
-let vmax = larger(vmax, stress(v(outb), v(vmid), v(xdut.nstackb), 0))
-let vmax = larger(vmax, stress(v(xdut.nstackb), v(in), 0, 0))
+let vmax = larger(vmax, stress(v(xdut.latchl), v(outb), v(vddd), v(xdut.latchl)))
+let vmax = larger(vmax, stress(v(xdut.latchr), v(out), v(vddd), v(xdut.latchr)))
 
 * average the VDD current late in each static state
 let idle_high = -1

@@ -38,7 +38,9 @@ module sequencer_cosim (
 
     // Pack outputs
     // The Icarus shim of d_cosim handles at most 32 bits a port and hangs on a wider one, so the outputs are split in two.
-    assign row_drive    = {selb, rst};
-    assign column_drive = {sample, xfer, strobe, valid, row};
+    // SELB, RST and SAMPLE leave inverted and are inverted back by the kit's inverters. Every d_cosim output is
+    // low at the operating point, which then reads as the reset state: all rows deselected and in reset, SAMPLE closed.
+    assign row_drive    = {~selb, ~rst};
+    assign column_drive = {~sample, xfer, strobe, valid, row};
 
 endmodule

@@ -11,8 +11,8 @@ aseq_in [RST_N START] [d_rst_n d_start] seq_adc
 .model seq_adc adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=1n fall_delay=1n
 
 * Run the compiled RTL
-* d_cosim takes the Verilog ports in order and each vector most significant bit first, so row_drive ({selb, rst}) is listed
-* from SELB15 down to RST0, then column_drive ({sample, xfer, strobe, valid, row}) down to ROW0.
+* d_cosim takes the Verilog ports in order and each vector most significant bit first, so row_drive ({~selb, ~rst}) is listed
+* from SELB15 down to RST0, then column_drive ({~sample, xfer, strobe, valid, row}) down to ROW0.
 aseq [d_rst_n d_start]
 + [d_selb15 d_selb14 d_selb13 d_selb12 d_selb11 d_selb10 d_selb9 d_selb8
 + d_selb7 d_selb6 d_selb5 d_selb4 d_selb3 d_selb2 d_selb1 d_selb0
@@ -34,48 +34,49 @@ aseq_out [d_selb15 d_selb14 d_selb13 d_selb12 d_selb11 d_selb10 d_selb9 d_selb8
 + a_rst7 a_rst6 a_rst5 a_rst4 a_rst3 a_rst2 a_rst1 a_rst0
 + a_sample a_xfer a_strobe a_valid a_row3 a_row2 a_row1 a_row0]
 + seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd} input_load=1e-15 t_rise=1n t_fall=1n
+.model seq_dac dac_bridge out_low=0 out_high={vddd} out_undef=0 input_load=1e-15 t_rise=1n t_fall=1n
 
-* Buffer each output with a kit cell
-Xbuf_selb0 SELB0 a_selb0 VDDD VSS sg13g2_buf_1
-Xbuf_selb1 SELB1 a_selb1 VDDD VSS sg13g2_buf_1
-Xbuf_selb2 SELB2 a_selb2 VDDD VSS sg13g2_buf_1
-Xbuf_selb3 SELB3 a_selb3 VDDD VSS sg13g2_buf_1
-Xbuf_selb4 SELB4 a_selb4 VDDD VSS sg13g2_buf_1
-Xbuf_selb5 SELB5 a_selb5 VDDD VSS sg13g2_buf_1
-Xbuf_selb6 SELB6 a_selb6 VDDD VSS sg13g2_buf_1
-Xbuf_selb7 SELB7 a_selb7 VDDD VSS sg13g2_buf_1
-Xbuf_selb8 SELB8 a_selb8 VDDD VSS sg13g2_buf_1
-Xbuf_selb9 SELB9 a_selb9 VDDD VSS sg13g2_buf_1
-Xbuf_selb10 SELB10 a_selb10 VDDD VSS sg13g2_buf_1
-Xbuf_selb11 SELB11 a_selb11 VDDD VSS sg13g2_buf_1
-Xbuf_selb12 SELB12 a_selb12 VDDD VSS sg13g2_buf_1
-Xbuf_selb13 SELB13 a_selb13 VDDD VSS sg13g2_buf_1
-Xbuf_selb14 SELB14 a_selb14 VDDD VSS sg13g2_buf_1
-Xbuf_selb15 SELB15 a_selb15 VDDD VSS sg13g2_buf_1
-Xbuf_rst0 RST0 a_rst0 VDDD VSS sg13g2_buf_1
-Xbuf_rst1 RST1 a_rst1 VDDD VSS sg13g2_buf_1
-Xbuf_rst2 RST2 a_rst2 VDDD VSS sg13g2_buf_1
-Xbuf_rst3 RST3 a_rst3 VDDD VSS sg13g2_buf_1
-Xbuf_rst4 RST4 a_rst4 VDDD VSS sg13g2_buf_1
-Xbuf_rst5 RST5 a_rst5 VDDD VSS sg13g2_buf_1
-Xbuf_rst6 RST6 a_rst6 VDDD VSS sg13g2_buf_1
-Xbuf_rst7 RST7 a_rst7 VDDD VSS sg13g2_buf_1
-Xbuf_rst8 RST8 a_rst8 VDDD VSS sg13g2_buf_1
-Xbuf_rst9 RST9 a_rst9 VDDD VSS sg13g2_buf_1
-Xbuf_rst10 RST10 a_rst10 VDDD VSS sg13g2_buf_1
-Xbuf_rst11 RST11 a_rst11 VDDD VSS sg13g2_buf_1
-Xbuf_rst12 RST12 a_rst12 VDDD VSS sg13g2_buf_1
-Xbuf_rst13 RST13 a_rst13 VDDD VSS sg13g2_buf_1
-Xbuf_rst14 RST14 a_rst14 VDDD VSS sg13g2_buf_1
-Xbuf_rst15 RST15 a_rst15 VDDD VSS sg13g2_buf_1
-Xbuf_sample SAMPLE a_sample VDDD VSS sg13g2_buf_1
-Xbuf_xfer XFER a_xfer VDDD VSS sg13g2_buf_1
-Xbuf_strobe STROBE a_strobe VDDD VSS sg13g2_buf_1
-Xbuf_valid VALID a_valid VDDD VSS sg13g2_buf_1
-Xbuf_row0 ROW0 a_row0 VDDD VSS sg13g2_buf_1
-Xbuf_row1 ROW1 a_row1 VDDD VSS sg13g2_buf_1
-Xbuf_row2 ROW2 a_row2 VDDD VSS sg13g2_buf_1
-Xbuf_row3 ROW3 a_row3 VDDD VSS sg13g2_buf_1
+* Drive each line with a kit cell
+* Inverters restore SELB, RST and SAMPLE. An unknown output reads low, so every line then rests in the reset state.
+Xdrv_selb0 SELB0 a_selb0 VDDD VSS sg13g2_inv_1
+Xdrv_selb1 SELB1 a_selb1 VDDD VSS sg13g2_inv_1
+Xdrv_selb2 SELB2 a_selb2 VDDD VSS sg13g2_inv_1
+Xdrv_selb3 SELB3 a_selb3 VDDD VSS sg13g2_inv_1
+Xdrv_selb4 SELB4 a_selb4 VDDD VSS sg13g2_inv_1
+Xdrv_selb5 SELB5 a_selb5 VDDD VSS sg13g2_inv_1
+Xdrv_selb6 SELB6 a_selb6 VDDD VSS sg13g2_inv_1
+Xdrv_selb7 SELB7 a_selb7 VDDD VSS sg13g2_inv_1
+Xdrv_selb8 SELB8 a_selb8 VDDD VSS sg13g2_inv_1
+Xdrv_selb9 SELB9 a_selb9 VDDD VSS sg13g2_inv_1
+Xdrv_selb10 SELB10 a_selb10 VDDD VSS sg13g2_inv_1
+Xdrv_selb11 SELB11 a_selb11 VDDD VSS sg13g2_inv_1
+Xdrv_selb12 SELB12 a_selb12 VDDD VSS sg13g2_inv_1
+Xdrv_selb13 SELB13 a_selb13 VDDD VSS sg13g2_inv_1
+Xdrv_selb14 SELB14 a_selb14 VDDD VSS sg13g2_inv_1
+Xdrv_selb15 SELB15 a_selb15 VDDD VSS sg13g2_inv_1
+Xdrv_rst0 RST0 a_rst0 VDDD VSS sg13g2_inv_1
+Xdrv_rst1 RST1 a_rst1 VDDD VSS sg13g2_inv_1
+Xdrv_rst2 RST2 a_rst2 VDDD VSS sg13g2_inv_1
+Xdrv_rst3 RST3 a_rst3 VDDD VSS sg13g2_inv_1
+Xdrv_rst4 RST4 a_rst4 VDDD VSS sg13g2_inv_1
+Xdrv_rst5 RST5 a_rst5 VDDD VSS sg13g2_inv_1
+Xdrv_rst6 RST6 a_rst6 VDDD VSS sg13g2_inv_1
+Xdrv_rst7 RST7 a_rst7 VDDD VSS sg13g2_inv_1
+Xdrv_rst8 RST8 a_rst8 VDDD VSS sg13g2_inv_1
+Xdrv_rst9 RST9 a_rst9 VDDD VSS sg13g2_inv_1
+Xdrv_rst10 RST10 a_rst10 VDDD VSS sg13g2_inv_1
+Xdrv_rst11 RST11 a_rst11 VDDD VSS sg13g2_inv_1
+Xdrv_rst12 RST12 a_rst12 VDDD VSS sg13g2_inv_1
+Xdrv_rst13 RST13 a_rst13 VDDD VSS sg13g2_inv_1
+Xdrv_rst14 RST14 a_rst14 VDDD VSS sg13g2_inv_1
+Xdrv_rst15 RST15 a_rst15 VDDD VSS sg13g2_inv_1
+Xdrv_sample SAMPLE a_sample VDDD VSS sg13g2_inv_1
+Xdrv_xfer XFER a_xfer VDDD VSS sg13g2_buf_1
+Xdrv_strobe STROBE a_strobe VDDD VSS sg13g2_buf_1
+Xdrv_valid VALID a_valid VDDD VSS sg13g2_buf_1
+Xdrv_row0 ROW0 a_row0 VDDD VSS sg13g2_buf_1
+Xdrv_row1 ROW1 a_row1 VDDD VSS sg13g2_buf_1
+Xdrv_row2 ROW2 a_row2 VDDD VSS sg13g2_buf_1
+Xdrv_row3 ROW3 a_row3 VDDD VSS sg13g2_buf_1
 
 .ends sequencer_drive
