@@ -1,21 +1,20 @@
 navpix linearity over nine photocurrents
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/include/fixture.spice
-.include $ROOT/benches/include/two_rows.spice
+.include $ROOT/benches/include/core_rows.spice
 
 * supplies and references
 Vdd VDD 0 {vdd}
-Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * rows 0 and 1 read after the timing table, the rest held in reset
-Xcol VDD 0 VDDD IBIAS VRST VREF IOUT
+Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
-+ SELBL0 SELBL1 OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL
-+ RSTL0 RSTL1 ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL ONL
-+ SAMPLEL XFERL
-+ column
-Xdrive SELBL0 SELBL1 RSTL0 RSTL1 SAMPLEL XFERL OFFL ONL VDDD 0 two_rows vddd={vddd}
++ SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
++ RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
++ SAMPLE SAMPLEB XFER
++ column_core
+Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER OFF ON 0 core_rows vhigh={vdd}
 
 * rows 0 and 1 take two photocurrents a run: the nine points from 0 to 100 pA, then 1 nA
 .param ipa=0 ipb=12.5p
@@ -51,14 +50,14 @@ Vhpd HPD 0 0.85
 * pixel current less half the tail, 1 V per uA
 Bunbalance HUNBALANCE 0 V={(i(Vhcold) - i(Vhtail)/2)*1e6}
 
-* next stage: IOUT near 1.4 V at full scale
-Vns VNS 0 {vdd - 0.1}
+* next stage: IOUT near 1.5 V at full scale, inside the low end of its window
+Vns VNS 0 {vdd}
 Xns IOUT VNS next_stage
 
-* Steps are held to 5 ns and Newton gets more iterations: a long step into the edges of
-* many switches at once ended in 'timestep too small'.
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5 itl1=500 itl4=100
-.tran 5n 55u
+* Tolerances are tight because the held memory gate floats: with abstol 0.1 nA the 10 pA read
+* moved by 5 nA, and with these settings it stays within 0.5 nA of a reltol 1e-6 run.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
+.tran 5n 55u 0 50n
 .save i(Vns) v(IOUT) v(PD0) v(HUNBALANCE)
 .control
 * balance point: the sense-node voltage at which the pixel carries half the tail
