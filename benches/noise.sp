@@ -59,8 +59,12 @@ Xns IOUTNS VNS next_stage
 Hout ISENSE 0 Vmeas 1
 
 * held memory gate, tied to its sampled voltage once the switch opens
+* The tie must be stiff against the switch's junction leakage. Through 1e15 ohm
+* the gate fell to 0.16 V at tt and M_o carried 26 uA instead of the pedestal.
+* At 1 Gohm with the 3 pF its pole sits near 50 Hz, far below the
+* double-sampling corner.
 Vhold HOLDSRC 0 0
-Rhold HOLDSRC xc.xhold.g 1e15 noisy=0
+Rhold HOLDSRC xc.xhold.g 1g noisy=0
 
 * dark current at this temperature, for its shot noise
 Bdark DARK 0 V={1e-15*pow(2, (temper - 25)/8)}
@@ -99,6 +103,8 @@ alter @vsb[dc] = $vdd_value
 alter @vx[dc] = $vdd_value
 alter @vhold[dc] = $vgate_value
 op
+let iout_hold = -1e6*i(vmeas)
+set iout_hold_value = $&iout_hold
 ac dec 20 10 10g
 let gain = mag(v(ISENSE)[0])
 set gain_hold_value = $&gain
@@ -139,5 +145,6 @@ echo "gain_sample_v_per_v = $gain_sample_value"
 echo "gain_hold_a_per_v = $gain_hold_value"
 echo "idark_a = $idark_value"
 echo "output_pole_hz = $output_pole_value"
+echo "iout_hold_ua = $iout_hold_value"
 .endc
 .end

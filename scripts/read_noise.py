@@ -11,6 +11,12 @@ import measure  # noqa: E402
 
 GROUPS = ["pixel", "reference", "load", "memory", "switch", "j", "tail", "output"]
 INTEGRATION_S = 50e-6
+POSITIVE = ("csense_f", "gain_sample_v_per_v", "gain_hold_a_per_v", "idark_a", "output_pole_hz")
+SIGNED = ("iout_hold_ua",)
+# With the held memory current right, only the 2 uA pedestal reaches IOUT. The
+# corners at 85 C gave 2.04 to 2.10 uA, so the band leaves room for offsets but
+# still fails a gate that sags (26 uA at 12 mV) or rises (M_o starved).
+PEDESTAL_UA = (1.5, 3.0)
 # Double sampling cancels what is slower than the 1.1 us between the two samples
 CDS_INTERVAL_S = 1.1e-6
 
@@ -22,14 +28,25 @@ def scalars(log_path):
     except OSError:
         raise measure.MeasureError(f"{log_path}: cannot read the log") from None
     found = {}
-    for name in ("csense_f", "gain_sample_v_per_v", "gain_hold_a_per_v", "idark_a", "output_pole_hz"):
+    for name in POSITIVE + SIGNED:
         match = re.search(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
         if not match:
             raise measure.MeasureError(f"{log_path}: no line '{name} = number'")
         found[name] = measure.number(match[1])
-        if not found[name] > 0:
+        if name in POSITIVE and not found[name] > 0:
             raise measure.MeasureError(f"{log_path}: {name} is {match[1]}, not positive")
     return found
+
+
+def check_hold(values):
+    """Refuse a hold phase whose output current is not the pedestal."""
+    low, high = PEDESTAL_UA
+    current = values["iout_hold_ua"]
+    if not low <= current <= high:
+        raise measure.MeasureError(
+            f"hold phase carries {current:.4g} uA at IOUT, outside the pedestal band {low} to {high} uA; "
+            "the held memory gate is not at its sampled voltage, so the hold-phase noise is not the column's"
+        )
 
 
 def band_power(record, low, pole=None):
@@ -88,6 +105,8 @@ def main(argv):
         sample = measure.read(folder / "spectrum_sample.txt")
         hold = measure.read(folder / "spectrum_hold.txt")
         values = scalars(folder / "run.log")
+        measure.progress(f"hold-phase IOUT {values['iout_hold_ua']:.4g} uA")
+        check_hold(values)
         for name, value in read_noise(sample, hold, values).items():
             print(f"{name} = {value:.6g}")
     except measure.MeasureError as error:

@@ -14,7 +14,14 @@ import read_noise  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(1, 10, 181)
 LOW = 1 / (2 * math.pi * read_noise.CDS_INTERVAL_S)
-VALUES = {"csense_f": 12e-15, "gain_sample_v_per_v": 0.2, "gain_hold_a_per_v": 2e-5, "idark_a": 1.8e-13, "output_pole_hz": 2e7}
+VALUES = {
+    "csense_f": 12e-15,
+    "gain_sample_v_per_v": 0.2,
+    "gain_hold_a_per_v": 2e-5,
+    "idark_a": 1.8e-13,
+    "output_pole_hz": 2e7,
+    "iout_hold_ua": 2.0,
+}
 
 
 def spectra(folder, name, total, shares):
@@ -87,3 +94,34 @@ def test_negative_spectrum_fails(tmp_path):
     hold = spectra(tmp_path, "b.txt", 1e-22, {})
     with pytest.raises(measure.MeasureError, match="negative"):
         read_noise.read_noise(sample, hold, VALUES)
+
+
+def test_log_from_a_held_gate_is_read():
+    values = read_noise.scalars(CASES / "noise_log_held.txt")
+    assert values["iout_hold_ua"] == pytest.approx(2.06756)
+    read_noise.check_hold(values)
+
+
+@pytest.mark.parametrize("current", [26.1, 1.0, 0.0, -2.0])
+def test_hold_off_the_pedestal_fails(current):
+    with pytest.raises(measure.MeasureError, match="pedestal"):
+        read_noise.check_hold({**VALUES, "iout_hold_ua": current})
+
+
+def test_sagged_hold_fails_the_bench(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "noise_log_sagged.txt").read_text())
+    spectra(tmp_path, "spectrum_sample.txt", 1e-16, {})
+    spectra(tmp_path, "spectrum_hold.txt", 1e-22, {})
+    assert read_noise.main(["read_noise.py", str(tmp_path)]) == 1
+
+
+def test_held_log_passes_the_bench(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "noise_log_held.txt").read_text())
+    spectra(tmp_path, "spectrum_sample.txt", 1e-16, {})
+    spectra(tmp_path, "spectrum_hold.txt", 1e-22, {})
+    assert read_noise.main(["read_noise.py", str(tmp_path)]) == 0
+
+
+def test_log_with_a_garbled_hold_current_fails():
+    with pytest.raises(measure.MeasureError, match="2.0.6"):
+        read_noise.scalars(CASES / "noise_log_garbled_hold.txt")
