@@ -13,9 +13,10 @@ GROUPS = ["pixel", "reference", "load", "memory", "switch", "j", "tail", "output
 INTEGRATION_S = 50e-6
 POSITIVE = ("csense_f", "gain_sample_v_per_v", "gain_hold_a_per_v", "idark_a", "output_pole_hz")
 SIGNED = ("iout_hold_ua",)
-# With the held memory current right, only the 2 uA pedestal reaches IOUT. The
-# corners at 85 C gave 2.04 to 2.10 uA, so the band leaves room for offsets but
-# still fails a gate that sags (26 uA at 12 mV) or rises (M_o starved).
+# With the memory holding its sampled current, only the 2 uA pedestal reaches
+# IOUT. The four corners at 85 C gave 2.04 to 2.10 uA, so the band leaves room
+# for mirror offsets and still fails a sagging gate (26 uA at tt through 1e15
+# ohm) or a gate held high, which starves M_o.
 PEDESTAL_UA = (1.5, 3.0)
 # Double sampling cancels what is slower than the 1.1 us between the two samples
 CDS_INTERVAL_S = 1.1e-6
