@@ -84,6 +84,17 @@ set csense_value = $&csense
 alter @rpd0[resistance] = 1e-3
 alter @iac[acmag] = 0
 
+* pixel leakage: what the sense node draws beyond the photodiode's dark current
+* Read through 1 kohm, because one rounding step of the node voltage across the
+* 1 mohm tie is already 0.2 pA. The input gate draws nothing in the kit's model,
+* so the select state does not change this, and the reset device sees the same
+* bias as during a frame.
+alter @rpd0[resistance] = 1k
+op
+let pixel_leak = 1e15*(-i(vpd0) - v(DARK))
+set pixel_leak_value = $&pixel_leak
+alter @rpd0[resistance] = 1e-3
+
 * sampling: memory gate voltage
 op
 set vgate_value = $&v(xc.xhold.g)
@@ -146,5 +157,6 @@ echo "gain_hold_a_per_v = $gain_hold_value"
 echo "idark_a = $idark_value"
 echo "output_pole_hz = $output_pole_value"
 echo "iout_hold_ua = $iout_hold_value"
+echo "pixel_leak_fa = $pixel_leak_value"
 .endc
 .end

@@ -12,7 +12,7 @@ import measure  # noqa: E402
 GROUPS = ["pixel", "reference", "load", "memory", "switch", "j", "tail", "output"]
 INTEGRATION_S = 50e-6
 POSITIVE = ("csense_f", "gain_sample_v_per_v", "gain_hold_a_per_v", "idark_a", "output_pole_hz")
-SIGNED = ("iout_hold_ua",)
+SIGNED = ("iout_hold_ua", "pixel_leak_fa")
 # With the memory holding its sampled current, only the 2 uA pedestal reaches
 # IOUT. The four corners at 85 C gave 2.04 to 2.10 uA, so the band leaves room
 # for mirror offsets and still fails a sagging gate (26 uA at tt through 1e15
@@ -80,7 +80,10 @@ def read_noise(sample, hold, values):
         phase: {name: power / gains[phase] ** 2 * electrons_per_volt**2 for name, power in powers.items()}
         for phase, powers in phases.items()
     }
-    dark = values["idark_a"] * INTEGRATION_S / measure.ELECTRON_CHARGE
+    # The pixel's own leakage adds its shot noise to the photodiode's. A net
+    # current into the node is counted by its size, since both directions are shot noise.
+    leak = abs(values["pixel_leak_fa"]) * 1e-15
+    dark = (values["idark_a"] + leak) * INTEGRATION_S / measure.ELECTRON_CHARGE
 
     total = referred["sample"]["onoise_spectrum"] + referred["hold"]["onoise_spectrum"] + dark
     results = {
@@ -106,7 +109,7 @@ def main(argv):
         sample = measure.read(folder / "spectrum_sample.txt")
         hold = measure.read(folder / "spectrum_hold.txt")
         values = scalars(folder / "run.log")
-        measure.progress(f"hold-phase IOUT {values['iout_hold_ua']:.4g} uA")
+        measure.progress(f"hold-phase IOUT {values['iout_hold_ua']:.4g} uA, pixel leakage {values['pixel_leak_fa']:.4g} fA")
         check_hold(values)
         for name, value in read_noise(sample, hold, values).items():
             print(f"{name} = {value:.6g}")

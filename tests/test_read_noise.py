@@ -21,6 +21,7 @@ VALUES = {
     "idark_a": 1.8e-13,
     "output_pole_hz": 2e7,
     "iout_hold_ua": 2.0,
+    "pixel_leak_fa": 0.0,
 }
 
 
@@ -96,9 +97,28 @@ def test_negative_spectrum_fails(tmp_path):
         read_noise.read_noise(sample, hold, VALUES)
 
 
+def test_pixel_leakage_adds_to_the_dark_current(tmp_path):
+    sample = spectra(tmp_path, "a.txt", 1e-16, {})
+    hold = spectra(tmp_path, "b.txt", 1e-22, {})
+    dark_only = read_noise.read_noise(sample, hold, VALUES)
+    doubled = read_noise.read_noise(sample, hold, {**VALUES, "pixel_leak_fa": 180.0})
+    expected = math.sqrt(2 * 1.8e-13 * read_noise.INTEGRATION_S / measure.ELECTRON_CHARGE)
+    assert doubled["dark_shot_e"] == pytest.approx(expected, rel=1e-9)
+    assert doubled["dark_shot_e"] == pytest.approx(math.sqrt(2) * dark_only["dark_shot_e"], rel=1e-9)
+
+
+def test_leakage_into_the_node_counts_by_its_size(tmp_path):
+    sample = spectra(tmp_path, "a.txt", 1e-16, {})
+    hold = spectra(tmp_path, "b.txt", 1e-22, {})
+    outward = read_noise.read_noise(sample, hold, {**VALUES, "pixel_leak_fa": 50.0})
+    inward = read_noise.read_noise(sample, hold, {**VALUES, "pixel_leak_fa": -50.0})
+    assert inward["dark_shot_e"] == pytest.approx(outward["dark_shot_e"], rel=1e-12)
+
+
 def test_log_from_a_held_gate_is_read():
     values = read_noise.scalars(CASES / "noise_log_held.txt")
     assert values["iout_hold_ua"] == pytest.approx(2.06756)
+    assert values["pixel_leak_fa"] == pytest.approx(1.89921)
     read_noise.check_hold(values)
 
 
@@ -122,6 +142,7 @@ def test_held_log_passes_the_bench(tmp_path):
     assert read_noise.main(["read_noise.py", str(tmp_path)]) == 0
 
 
-def test_log_with_a_garbled_hold_current_fails():
-    with pytest.raises(measure.MeasureError, match="2.0.6"):
-        read_noise.scalars(CASES / "noise_log_garbled_hold.txt")
+@pytest.mark.parametrize("case, name", [("noise_log_no_leak.txt", "pixel_leak_fa"), ("noise_log_garbled_hold.txt", "2.0.6")])
+def test_log_without_the_new_figures_fails(case, name):
+    with pytest.raises(measure.MeasureError, match=name):
+        read_noise.scalars(CASES / case)
