@@ -106,6 +106,51 @@ Balance point from the transconductance peak
    bench now has a separate pixel, amplifier and bias with ammeters on the tail
    and on the pixel's drain, and finds where the pixel carries half the tail.
 
+Held memory gate on a leaky tie
+   The noise bench first held the memory gate in the hold phase through
+   1e15 ohm. The switch's junction leakage pulled the gate down to 0.16 V at
+   tt, 85 C, so the memory carried almost nothing, M_o carried 26 uA in place of
+   the 2 uA pedestal, and the output mirror's noise set the read noise at
+   46.8 e-. The gate is now tied through 1 Gohm (noiseless), which holds it
+   at its sampled voltage, and the bench prints the hold-phase IOUT
+   (``iout_hold_ua``). ``read_noise.py`` fails the run unless it lies between
+   1.5 and 3 uA. The four corners at 85 C give 2.04 to 2.10 uA and a read
+   noise of 34.6 to 35.4 e-, with the memory as the largest share.
+
+Sense-node leakage of a deselected pixel
+   With the pixel deselected and every other row idle, a dark sense node sank
+   by 22 to 30 mV between its reset sample and the end of the frame, and an
+   ammeter at the sense node read 0.40 to 0.57 pA on average, several hundred
+   times the photodiode's dark current at 27 C. Almost none of this is
+   leakage. The input PMOS's source, between the off select and the input, and
+   COLD, which falls to 0.16 to 0.43 V in idle slots, are held only by
+   leakage, and their drift reaches the sense node through the input's gate
+   capacitance. The ammeter reads that displacement current, and its sign
+   follows the drift. Once the pixel is selected again, the select drives the
+   source, the read current drives COLD, and the charge returns.
+
+   The runs in ``tests/leakage`` show this (for example
+   ``tests/leakage/run.sh frame.sp ss_hot kick=50n``, which writes to
+   ``/tmp/leakage``). ``terminals.sp`` holds the sense node with an ammeter on
+   every terminal of the reset device and on the input's gate. The input's
+   gate draws nothing in the kit's model, so the pixel's own leakage is the
+   reset device's source junction, about 2 fA at 85 C and 0.1 fA at 27 C at
+   the dark level, less the reset channel's subthreshold current from VRST.
+   That current flows into the node and exceeds the junction when the node is
+   low at 27 C and below.
+
+   ``frame.sp`` reads the node 1.9 us after the pixel is selected again, the
+   moment of the reset sample, one frame after the reset sample. The node has
+   then fallen by 0.818 mV at ss_hot, 0.815 mV at ff_hot, 0.012 mV at tt and
+   0.003 mV at ss_cold, within 15 uV of what the dark current and the junction
+   take in 50 us. A probe pixel whose floating source was pulled down by 1.2
+   to 1.4 V in mid-frame read the same within 2 uV, although it sat 12 to
+   14 mV lower just before selection. Without the pull, the probe pixel with
+   ammeters and the pixel without them read the same within 1 uV. The pixel
+   therefore needs no change. The noise bench now prints the pixel's own
+   leakage (``pixel_leak_fa``) at its operating point and adds it to the dark
+   current before the shot-noise term.
+
 Read noise integrated without the next stage
    The first noise estimate integrated the live output noise to 10 GHz and gave
    720 e-. The live sample is band-limited by the next stage, which is taken to
@@ -127,6 +172,15 @@ Operating point at ss_cold
    shifters' latches are the first suspects, because the analog core without
    them converges at ss_cold in the stability bench. Until this is mended,
    the ss_cold rows are open.
+
+Column history at the first sample
+   In ``tests/leakage/frame.sp`` with row 0 read until 0.1 us before row 1 is
+   selected again, row 1's dark sense node reads 0.11 mV (tt) to 0.18 mV
+   (ss_hot) lower 1.9 us after selection than after an idle column. After
+   5 us of idle column the difference is 0.01 to 0.03 mV. This is the column
+   settling from the previous slot, not leakage. Row 0 follows the idle slots
+   and the other rows follow a read, so their dark reads may differ by this
+   much, and the column bench has not yet been read for it.
 
 Next stage above its window
    The whole-column bench's next stage runs from VDD plus 1.6 V and holds IOUT
