@@ -109,7 +109,7 @@ Figures are from schematic transistors with estimated wire loads, run by
      - 60 nA at most
    * - Read noise at the sense node, estimate from .noise
      - 85 C, four corners
-     - 46.8 to 47.6 e-
+     - 34.6 to 35.4 e-
      - 60 e- at most
    * - Reset kTC noise, not cancelled
      - computed from the sense-node capacitance

@@ -33,7 +33,7 @@ Every figure below is from schematic transistors with estimated wire loads, simu
 | Output swing, dark to 100 pA | at least 6 uA | 9.44 uA at tt; 8.77 uA at ff_hot from a run that stopped later; open at the other corners | column bench |
 | Nonlinearity, endpoint fit over nine points | within 2% | 1.44% | linearity bench, tt |
 | Fixed-pattern sigma at 10 pA | within 60 nA | 48.1 nA over 28 of 30 samples; 2 samples stopped, so the row is open | fpn bench, tt, 30 seeds |
-| Read noise at the sense node, 85 C, estimate from .noise | within 60 e- | 46.8 e- (tt, ff), 47.6 e- (ss) | noise bench, four corners at 85 C |
+| Read noise at the sense node, 85 C, estimate from .noise | within 60 e- | 34.6 e- (tt), 34.7 e- (ss), 35.4 e- (ff) | noise bench, four corners at 85 C, commit 27577b9 |
 | Row settling, both samples | within 0.5% | open: the operating point at ss_cold does not converge; 0.08% in a development run at tt | settling bench, ss_cold |
 | Column supply current over a row | within 120 uA | 72.8 uA | column bench, tt |
 | Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.8 to 89.0 deg | stability bench, four corners |
@@ -49,8 +49,10 @@ Other figures of the same run:
 | Reset kTC noise, computed as sqrt(kTC)/q from that capacitance | 43 e- at 27 C, 47 e- at 85 C |
 | Sense-node window, dark to full scale | 1.058 to 0.621 V, middle 0.840 V against VREF 0.85 V |
 | Pair balance point against VREF | +0.45 mV |
-| Hold kT/C share of the read noise | 1.9 e- |
-| Largest share of the read noise | the output mirror in the live sample, 32% |
+| Hold kT/C share of the read noise | 1.8 to 2.0 e- (commit 27577b9) |
+| Largest share of the read noise | the memory, 31 to 33% (commit 27577b9) |
+| Hold-phase IOUT in the noise bench, 85 C | 2.04 to 2.10 uA (commit 27577b9) |
+| Pixel's own sense-node leakage at the dark level, 85 C | 1.80 to 2.04 fA (commit 27577b9) |
 | Image lag, a dark read after a 100 pA frame | 1.32% of full scale (open) |
 | IOUT 50 ns after STROBE falls, against the strobed value | -0.003% of full scale |
 | Least voltage across the tail during a read | 0.69 V at tt |
