@@ -59,8 +59,12 @@ Xns IOUTNS VNS next_stage
 Hout ISENSE 0 Vmeas 1
 
 * held memory gate, tied to its sampled voltage once the switch opens
+* The tie must be stiff against the switch's junction leakage. Through 1e15 ohm
+* the gate fell to 0.16 V at tt and M_o carried 26 uA instead of the pedestal.
+* At 1 Gohm with the 3 pF its pole sits near 50 Hz, far below the
+* double-sampling corner.
 Vhold HOLDSRC 0 0
-Rhold HOLDSRC xc.xhold.g 1e15 noisy=0
+Rhold HOLDSRC xc.xhold.g 1g noisy=0
 
 * dark current at this temperature, for its shot noise
 Bdark DARK 0 V={1e-15*pow(2, (temper - 25)/8)}
@@ -79,6 +83,17 @@ let csense = 1/(2*pi*100e3*mag(v(PD0)))
 set csense_value = $&csense
 alter @rpd0[resistance] = 1e-3
 alter @iac[acmag] = 0
+
+* pixel leakage: what the sense node draws beyond the photodiode's dark current
+* Read through 1 kohm, because one rounding step of the node voltage across the
+* 1 mohm tie is already 0.2 pA. The input gate draws nothing in the kit's model,
+* so the select state does not change this, and the reset device sees the same
+* bias as during a frame.
+alter @rpd0[resistance] = 1k
+op
+let pixel_leak = 1e15*(-i(vpd0) - v(DARK))
+set pixel_leak_value = $&pixel_leak
+alter @rpd0[resistance] = 1e-3
 
 * sampling: memory gate voltage
 op
@@ -99,6 +114,8 @@ alter @vsb[dc] = $vdd_value
 alter @vx[dc] = $vdd_value
 alter @vhold[dc] = $vgate_value
 op
+let iout_hold = -1e6*i(vmeas)
+set iout_hold_value = $&iout_hold
 ac dec 20 10 10g
 let gain = mag(v(ISENSE)[0])
 set gain_hold_value = $&gain
@@ -139,5 +156,7 @@ echo "gain_sample_v_per_v = $gain_sample_value"
 echo "gain_hold_a_per_v = $gain_hold_value"
 echo "idark_a = $idark_value"
 echo "output_pole_hz = $output_pole_value"
+echo "iout_hold_ua = $iout_hold_value"
+echo "pixel_leak_fa = $pixel_leak_value"
 .endc
 .end

@@ -14,7 +14,15 @@ import read_noise  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(1, 10, 181)
 LOW = 1 / (2 * math.pi * read_noise.CDS_INTERVAL_S)
-VALUES = {"csense_f": 12e-15, "gain_sample_v_per_v": 0.2, "gain_hold_a_per_v": 2e-5, "idark_a": 1.8e-13, "output_pole_hz": 2e7}
+VALUES = {
+    "csense_f": 12e-15,
+    "gain_sample_v_per_v": 0.2,
+    "gain_hold_a_per_v": 2e-5,
+    "idark_a": 1.8e-13,
+    "output_pole_hz": 2e7,
+    "iout_hold_ua": 2.0,
+    "pixel_leak_fa": 0.0,
+}
 
 
 def spectra(folder, name, total, shares):
@@ -87,3 +95,54 @@ def test_negative_spectrum_fails(tmp_path):
     hold = spectra(tmp_path, "b.txt", 1e-22, {})
     with pytest.raises(measure.MeasureError, match="negative"):
         read_noise.read_noise(sample, hold, VALUES)
+
+
+def test_pixel_leakage_adds_to_the_dark_current(tmp_path):
+    sample = spectra(tmp_path, "a.txt", 1e-16, {})
+    hold = spectra(tmp_path, "b.txt", 1e-22, {})
+    dark_only = read_noise.read_noise(sample, hold, VALUES)
+    doubled = read_noise.read_noise(sample, hold, {**VALUES, "pixel_leak_fa": 180.0})
+    expected = math.sqrt(2 * 1.8e-13 * read_noise.INTEGRATION_S / measure.ELECTRON_CHARGE)
+    assert doubled["dark_shot_e"] == pytest.approx(expected, rel=1e-9)
+    assert doubled["dark_shot_e"] == pytest.approx(math.sqrt(2) * dark_only["dark_shot_e"], rel=1e-9)
+
+
+def test_leakage_into_the_node_counts_by_its_size(tmp_path):
+    sample = spectra(tmp_path, "a.txt", 1e-16, {})
+    hold = spectra(tmp_path, "b.txt", 1e-22, {})
+    outward = read_noise.read_noise(sample, hold, {**VALUES, "pixel_leak_fa": 50.0})
+    inward = read_noise.read_noise(sample, hold, {**VALUES, "pixel_leak_fa": -50.0})
+    assert inward["dark_shot_e"] == pytest.approx(outward["dark_shot_e"], rel=1e-12)
+
+
+def test_log_from_a_held_gate_is_read():
+    values = read_noise.scalars(CASES / "noise_log_held.txt")
+    assert values["iout_hold_ua"] == pytest.approx(2.06756)
+    assert values["pixel_leak_fa"] == pytest.approx(1.89921)
+    read_noise.check_hold(values)
+
+
+@pytest.mark.parametrize("current", [26.1, 1.0, 0.0, -2.0])
+def test_hold_off_the_pedestal_fails(current):
+    with pytest.raises(measure.MeasureError, match="pedestal"):
+        read_noise.check_hold({**VALUES, "iout_hold_ua": current})
+
+
+def test_sagged_hold_fails_the_bench(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "noise_log_sagged.txt").read_text())
+    spectra(tmp_path, "spectrum_sample.txt", 1e-16, {})
+    spectra(tmp_path, "spectrum_hold.txt", 1e-22, {})
+    assert read_noise.main(["read_noise.py", str(tmp_path)]) == 1
+
+
+def test_held_log_passes_the_bench(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "noise_log_held.txt").read_text())
+    spectra(tmp_path, "spectrum_sample.txt", 1e-16, {})
+    spectra(tmp_path, "spectrum_hold.txt", 1e-22, {})
+    assert read_noise.main(["read_noise.py", str(tmp_path)]) == 0
+
+
+@pytest.mark.parametrize("case, name", [("noise_log_no_leak.txt", "pixel_leak_fa"), ("noise_log_garbled_hold.txt", "2.0.6")])
+def test_log_without_the_new_figures_fails(case, name):
+    with pytest.raises(measure.MeasureError, match=name):
+        read_noise.scalars(CASES / case)
