@@ -52,5 +52,13 @@ let read10_ua = -i0*1e6
 let dark_ua = -i1*1e6
 echo "read10_ua = $&read10_ua"
 echo "dark_ua = $&dark_ua"
+
+* pedestal alone, before the first row
+* In the reset state XFER is open, so M_o carries only the pedestal and IOUT is its copy. Double
+* sampling does not remove this current, so its sigma is the share of the pedestal chain and of the
+* output mirror's offset on it in the reads above.
+meas tran iped find i(Vns) at=0.5u
+let pedestal_ua = -iped*1e6
+echo "pedestal_ua = $&pedestal_ua"
 .endc
 .end
