@@ -17,11 +17,15 @@ Cpin IOUT 0 100f
 
 * reference inputs, each through a source impedance
 * IBIAS is sunk by an NMOS mirror, as on a chip, so that it can never pull the pin below ground
+* The mirror takes no mismatch (mm_ok=0). On a chip one sink serves every column, so its spread
+* moves all columns alike and is no column-to-column FPN, while here it would move every current of
+* a sample. It keeps its output resistance, its noise and its floor above ground, which an ideal
+* source lacks (with one the operating point at tt needed the transient fallback).
 .subckt references IBIAS VRST VREF VSS params: vrst=1.10 vref=0.85 ibias=5u
 Ib VDDREF SINKREF {ibias}
 Vref_supply VDDREF VSS 3
-XMsinkref SINKREF SINKREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1
-XMsink IBIAS SINKREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+XMsinkref SINKREF SINKREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1 mm_ok=0
+XMsink IBIAS SINKREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1 mm_ok=0
 Cib IBIAS VSS 1p
 Vrst RSTSRC VSS {vrst}
 Rrst RSTSRC VRST 1k
