@@ -135,8 +135,8 @@ let reference = "onoise_n.xc.xamp.xmref.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrse
 let load = "onoise_n.xc.xamp.xml1.nsg13_hv_nmos" + "onoise_n.xc.xamp.xml2.nsg13_hv_nmos"
 let memory = "onoise_n.xc.xhold.xmm.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmmc.nsg13_hv_nmos"
 let switch = "onoise_n.xc.xhold.xms.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmd.nsg13_hv_nmos"
-let j = "onoise_n.xc.xbias.xmj1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjc.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjd.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmn1.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmn0.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmb1.nsg13_hv_pmos"
-let tail = "onoise_n.xc.xbias.xmt1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmb0.nsg13_hv_pmos"
+let j = "onoise_n.xc.xbias.xmj1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjc.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjd.nsg13_hv_pmos"
+let tail = "onoise_n.xc.xbias.xmt1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmb0.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmn1.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmn0.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmb1.nsg13_hv_pmos"
 let output = "onoise_n.xc.xout.xmx.nsg13_hv_nmos" + "onoise_n.xc.xout.xmo.nsg13_hv_nmos" + "onoise_n.xc.xout.xmc.nsg13_hv_nmos" + "onoise_n.xc.xout.xmcc.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmp.nsg13_hv_pmos"
 wrdata spectrum_sample.txt onoise_spectrum pixel reference load memory switch j tail output
 
@@ -146,8 +146,8 @@ let reference = "onoise_n.xc.xamp.xmref.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrse
 let load = "onoise_n.xc.xamp.xml1.nsg13_hv_nmos" + "onoise_n.xc.xamp.xml2.nsg13_hv_nmos"
 let memory = "onoise_n.xc.xhold.xmm.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmmc.nsg13_hv_nmos"
 let switch = "onoise_n.xc.xhold.xms.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmd.nsg13_hv_nmos"
-let j = "onoise_n.xc.xbias.xmj1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjc.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjd.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmn1.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmn0.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmb1.nsg13_hv_pmos"
-let tail = "onoise_n.xc.xbias.xmt1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmb0.nsg13_hv_pmos"
+let j = "onoise_n.xc.xbias.xmj1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjc.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjd.nsg13_hv_pmos"
+let tail = "onoise_n.xc.xbias.xmt1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmb0.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmn1.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmn0.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmb1.nsg13_hv_pmos"
 let output = "onoise_n.xc.xout.xmx.nsg13_hv_nmos" + "onoise_n.xc.xout.xmo.nsg13_hv_nmos" + "onoise_n.xc.xout.xmc.nsg13_hv_nmos" + "onoise_n.xc.xout.xmcc.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmp.nsg13_hv_pmos"
 wrdata spectrum_hold.txt onoise_spectrum pixel reference load memory switch j tail output
 

@@ -1,13 +1,33 @@
 * navpix bias
 .subckt bias IBIAS TAIL JOUT PED VCP VCN VCNO VMID VDD VSS
 
-* reference diode
-* unit of the tail mirror: Vov near 0.2 V at 5 uA leaves the tail 0.25 V of headroom at ss_cold
-XMb0 IBIAS IBIAS VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+* J and pedestal reference
+* IBIAS runs through this diode itself, so the pedestal is a single mirror stage from the pin.
+* The pedestal is not double-sampled, so every stage of mismatch before it is fixed-pattern noise.
+XMjd IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ W/L 0.5 gives 0.8 V of overdrive at 5 uA; 32 um2 for the pedestal's match
+XRj IBIAS VJ VSS rhigh w=0.5u l=270u
+XCj VJ VDD cap_cmim w=36.5u l=36.5u
 
-* filter the reference gate line
+* J, four units of 5 uA behind a cascode
+XMj1 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMj2 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMj3 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMj4 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMjc JOUT VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ Vov near 0.4 V at 20 uA; COL stays below VJC plus its threshold
+
+* pedestal, 2 uA from the J line
+XMp PED VJ VDD VDD sg13_hv_pmos w=4u l=20u ng=1 $ W/L 0.4 of the reference; 80 um2 at 0.8 V overdrive keeps its offset small
+
+* tail reference, copied from the J diode through an NMOS mirror
+* Kicks on the tail's gate line cannot reach J this way round.
+XMb1 VBN IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ copy of the reference diode, 5 uA into the NMOS mirror
+XMn0 VBN VBN VSS VSS sg13_hv_nmos w=4u l=8u ng=1 $ long for matching to XMn1 and XMn2; Vov near 0.3 V at 5 uA
+XMn1 VBD VBN VSS VSS sg13_hv_nmos w=4u l=8u ng=1 $ copies 5 uA into the tail diode
+XMb0 VBD VBD VDD VDD sg13_hv_pmos w=14u l=2u ng=2 $ unit of the tail mirror: Vov near 0.2 V at 5 uA leaves the tail 0.25 V of headroom at ss_cold
+
+* filter the tail's gate line
 * 800 kohm and 2 pF put the pole at 100 kHz, so the reference's noise stays out of the tail
-XRbp IBIAS VBP VSS rhigh w=0.5u l=270u
+XRbp VBD VBP VSS rhigh w=0.5u l=270u
 XCbp VBP VDD cap_cmim w=36.5u l=36.5u
 
 * tail, four units of 5 uA
@@ -16,30 +36,10 @@ XMt2 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMt3 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMt4 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 
-* NMOS reference, from the unfiltered diode so that kicks on the tail's gate line stay out of J
-XMb1 VBN IBIAS VDD VDD sg13_hv_pmos w=14u l=2u ng=2 $ unit of the tail mirror, so the NMOS reference carries 5 uA
-XMn0 VBN VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ long for matching to XMn1 and XMn2; Vov near 0.3 V at 5 uA
-
-* J reference: long PMOS diode at 0.8 V overdrive for low noise conductance
-XMn1 VJD VBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 $ copies 5 uA into the J diode
-XMjd VJD VJD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 $ W/L 0.5 gives 0.8 V of overdrive at 5 uA
-XRj VJD VJ VSS rhigh w=0.5u l=270u
-XCj VJ VDD cap_cmim w=36.5u l=36.5u
-
-* J, four units of 5 uA behind a cascode
-XMj1 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
-XMj2 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
-XMj3 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
-XMj4 JD VJ VDD VDD sg13_hv_pmos w=2u l=4u ng=1
-XMjc JOUT VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ Vov near 0.4 V at 20 uA; COL stays below VJC plus its threshold
-
 * J cascode bias, VDD less two diodes
-XMn2 VJC VBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1 $ W/L 0.2 of XMn0, about 1 uA through the cascode bias stack
+XMn2 VJC VBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1 $ W/L 0.2 against XMn0's 0.5, about 2 uA through the cascode bias stack
 XMk1 K1 K1 VDD VDD sg13_hv_pmos w=1u l=4u ng=1 $ long, about 1.3 V at 1 uA
 XMk2 VJC VJC K1 K1 sg13_hv_pmos w=4u l=1u ng=1 $ wide, about 0.8 V at 1 uA, so VJC sits near VDD less 2.1 V
-
-* pedestal, 2 uA from the J line: 0.8 V overdrive and 20 um2 keep its offset small
-XMp PED VJ VDD VDD sg13_hv_pmos w=2u l=10u ng=1
 
 * PMOS cascode bias, 5 uA into 100 kohm
 * a fixed 0.5 V keeps M_ref saturated at ss_cold and COL inside the cascode's range at ff_hot
