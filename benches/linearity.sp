@@ -59,6 +59,8 @@ Xns IOUT VNS next_stage
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .tran 5n 55u 0 50n
 .save i(Vns) v(IOUT) v(PD0) v(HUNBALANCE)
+.save @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+.save @n.xc.xamp.xmref.nsg13_hv_pmos[vds] @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 .control
 * balance point: the sense-node voltage at which the pixel carries half the tail
 dc Vhpd 0.6 1.1 5m
@@ -71,8 +73,14 @@ alterparam ipa = 0
 alterparam ipb = 12.5p
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+meas tran rc_least min rc_margin from=50.6u to=54.45u
+meas tran ref_least min ref_margin from=50.6u to=54.45u
+set rc0 = $&rc_least
+set ref0 = $&ref_least
 set ia0 = $&ia
 set ib0 = $&ib
 meas tran window_dark_v find v(PD0) at=51.35u
@@ -82,8 +90,14 @@ alterparam ipa = 25p
 alterparam ipb = 37.5p
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+meas tran rc_least min rc_margin from=50.6u to=54.45u
+meas tran ref_least min ref_margin from=50.6u to=54.45u
+set rc1 = $&rc_least
+set ref1 = $&ref_least
 set ia1 = $&ia
 set ib1 = $&ib
 
@@ -91,8 +105,14 @@ alterparam ipa = 50p
 alterparam ipb = 62.5p
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+meas tran rc_least min rc_margin from=50.6u to=54.45u
+meas tran ref_least min ref_margin from=50.6u to=54.45u
+set rc2 = $&rc_least
+set ref2 = $&ref_least
 set ia2 = $&ia
 set ib2 = $&ib
 
@@ -100,8 +120,14 @@ alterparam ipa = 75p
 alterparam ipb = 87.5p
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+meas tran rc_least min rc_margin from=50.6u to=54.45u
+meas tran ref_least min ref_margin from=50.6u to=54.45u
+set rc3 = $&rc_least
+set ref3 = $&ref_least
 set ia3 = $&ia
 set ib3 = $&ib
 
@@ -109,8 +135,14 @@ alterparam ipa = 100p
 alterparam ipb = 1n
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+meas tran rc_least min rc_margin from=50.6u to=52.45u
+meas tran ref_least min ref_margin from=50.6u to=52.45u
+set rc4 = $&rc_least
+set ref4 = $&ref_least
 set ia4 = $&ia
 set ib4 = $&ib
 
@@ -136,6 +168,26 @@ setscale iph
 set wr_singlescale
 set wr_vecnames
 wrdata linearity.txt iout
+
+* saturation margins over the reads up to 100 pA, switching included
+* XMrc: VSD less the model's VSD,sat. M_ref: VSD less VSG plus its threshold, so its drain below
+* VREF plus its threshold. The 1 nA read is left out, since the cascode may leave saturation there.
+let rc_all = vector(5)
+let rc_all[0] = $rc0
+let rc_all[1] = $rc1
+let rc_all[2] = $rc2
+let rc_all[3] = $rc3
+let rc_all[4] = $rc4
+let ref_all = vector(5)
+let ref_all[0] = $ref0
+let ref_all[1] = $ref1
+let ref_all[2] = $ref2
+let ref_all[3] = $ref3
+let ref_all[4] = $ref4
+let xmrc_margin_v = vecmin(rc_all)
+let mref_margin_v = vecmin(ref_all)
+echo "xmrc_margin_v = $&xmrc_margin_v"
+echo "mref_margin_v = $&mref_margin_v"
 
 * a 1 nA pixel must read above the 100 pA one
 let read100_ua = -$ia4*1e6
