@@ -9,10 +9,10 @@ XRj IBIAS VJ VSS rhigh w=0.5u l=270u
 XCj VJ VDD cap_cmim w=36.5u l=36.5u
 
 * J, four units of 5 uA behind a cascode
-XMj1 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
-XMj2 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
-XMj3 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
-XMj4 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMj1 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ unit of the reference diode
+XMj2 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ unit of the reference diode
+XMj3 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ unit of the reference diode
+XMj4 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ unit of the reference diode
 XMjc JOUT VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ Vov near 0.4 V at 20 uA; COL stays below VJC plus its threshold
 
 * pedestal, 2 uA from the J line
@@ -41,11 +41,11 @@ XMn2 VJC VBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1 $ W/L 0.2 against XMn0's 0.5,
 XMk1 K1 K1 VDD VDD sg13_hv_pmos w=1u l=4u ng=1 $ long, about 1.3 V at 1 uA
 XMk2 VJC VJC K1 K1 sg13_hv_pmos w=4u l=1u ng=1 $ wide, about 0.8 V at 1 uA, so VJC sits near VDD less 2.1 V
 
-* PMOS cascode bias, 5 uA into 100 kohm
-* a fixed 0.5 V keeps M_ref saturated at ss_cold and COL inside the cascode's range at ff_hot
+* PMOS cascode bias, 5 uA into about 100 kohm
+* VCP of 0.48 to 0.58 V keeps M_ref saturated at ss_cold and XMrc saturated at ff_hot
 * rppd holds it to 10% over the corners, where a diode would follow the NMOS threshold
 XMb2 VCP VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2 $ unit of the tail mirror, 5 uA into the rppd
-XRcp VCP VSS VSS rppd w=0.5u l=180u
+XRcp VCP VSS VSS rppd w=0.5u l=200u $ sets VCP to 0.52 V at tt, high enough for XMrc at ff_hot and low enough for M_ref at ss_cold
 
 * memory cascode bias, two diodes near 1.45 V
 XMb3 VCN VBP VDD VDD sg13_hv_pmos w=5.6u l=2u ng=1 $ 0.4 of the unit, 2 uA for the memory cascode bias
