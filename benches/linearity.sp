@@ -69,6 +69,8 @@ let balance_offset_mv = (balance_v - 0.85)*1000
 echo "balance_offset_mv = $&balance_offset_mv"
 
 * reads at the end of clock 18 of rows 0 and 1 in frame 1, two photocurrents a run
+set rc_list = ( )
+set ref_list = ( )
 alterparam ipa = 0
 alterparam ipb = 12.5p
 reset
@@ -77,10 +79,12 @@ let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pm
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
-meas tran rc_least min rc_margin from=50.6u to=54.45u
-meas tran ref_least min ref_margin from=50.6u to=54.45u
-set rc0 = $&rc_least
-set ref0 = $&ref_least
+foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia0 = $&ia
 set ib0 = $&ib
 meas tran window_dark_v find v(PD0) at=51.35u
@@ -94,10 +98,12 @@ let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pm
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
-meas tran rc_least min rc_margin from=50.6u to=54.45u
-meas tran ref_least min ref_margin from=50.6u to=54.45u
-set rc1 = $&rc_least
-set ref1 = $&ref_least
+foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia1 = $&ia
 set ib1 = $&ib
 
@@ -109,10 +115,12 @@ let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pm
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
-meas tran rc_least min rc_margin from=50.6u to=54.45u
-meas tran ref_least min ref_margin from=50.6u to=54.45u
-set rc2 = $&rc_least
-set ref2 = $&ref_least
+foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia2 = $&ia
 set ib2 = $&ib
 
@@ -124,10 +132,12 @@ let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pm
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
-meas tran rc_least min rc_margin from=50.6u to=54.45u
-meas tran ref_least min ref_margin from=50.6u to=54.45u
-set rc3 = $&rc_least
-set ref3 = $&ref_least
+foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia3 = $&ia
 set ib3 = $&ib
 
@@ -139,10 +149,12 @@ let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pm
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
-meas tran rc_least min rc_margin from=50.6u to=52.45u
-meas tran ref_least min ref_margin from=50.6u to=52.45u
-set rc4 = $&rc_least
-set ref4 = $&ref_least
+foreach t 51.35u 52.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia4 = $&ia
 set ib4 = $&ib
 
@@ -169,23 +181,13 @@ set wr_singlescale
 set wr_vecnames
 wrdata linearity.txt iout
 
-* saturation margins over the reads up to 100 pA, switching included
+* saturation margins at the two samples of each read up to 100 pA
 * XMrc: VSD less the model's VSD,sat. M_ref: VSD less VSG plus its threshold, so its drain below
-* VREF plus its threshold. The 1 nA read is left out, since the cascode may leave saturation there.
-let rc_all = vector(5)
-let rc_all[0] = $rc0
-let rc_all[1] = $rc1
-let rc_all[2] = $rc2
-let rc_all[3] = $rc3
-let rc_all[4] = $rc4
-let ref_all = vector(5)
-let ref_all[0] = $ref0
-let ref_all[1] = $ref1
-let ref_all[2] = $ref2
-let ref_all[3] = $ref3
-let ref_all[4] = $ref4
-let xmrc_margin_v = vecmin(rc_all)
-let mref_margin_v = vecmin(ref_all)
+* VREF plus its threshold. Row 1 of the last run reads 1 nA and is left out.
+compose rc_margins values $rc_list
+compose ref_margins values $ref_list
+let xmrc_margin_v = vecmin(rc_margins)
+let mref_margin_v = vecmin(ref_margins)
 echo "xmrc_margin_v = $&xmrc_margin_v"
 echo "mref_margin_v = $&mref_margin_v"
 
