@@ -13,16 +13,73 @@ M_ref's cascode bias followed the NMOS threshold
    1.58 V. VCP must stay within about 0.1 V of 0.5 V at every corner, because
    COL has to stay under VCP plus the PMOS threshold at ff_hot and M_ref has to
    stay saturated at ss_cold. VCP is now 5 uA from the tail's reference line
-   into a 100 kohm rppd, which holds it between 0.42 and 0.50 V.
+   into an rppd of about 100 kohm, which holds it between 0.48 and 0.58 V.
 
 Tail kicks reached J through its reference
    J's reference current was first mirrored from the filtered tail gate line.
    When the pixel reset moved TAIL by 0.2 V, the tail devices' gate-drain
    capacitance kicked that line by about 1 mV, which recovered with the
    filter's 1.6 us time constant and moved J by 60 nA between the two samples
-   (0.9% of full scale of settling error at typical). J's reference now comes
-   from the unfiltered reference diode; J's own line keeps its filter. The
-   settling error fell to 0.08%.
+   (0.9% of full scale of settling error at typical). J's reference then came
+   from the unfiltered reference diode, and the settling error fell to 0.08%.
+   IBIAS now runs through J's own diode, and the tail is copied from it (see
+   the pedestal note), so the tail's line cannot reach J at all.
+
+Pedestal mismatch
+   Double sampling does not remove the pedestal, so every mirror between IBIAS
+   and PED, and the output mirror's offset on the pedestal, is fixed-pattern
+   noise. In the first cut the pedestal passed three mirrors (the tail's PMOS
+   diode, an NMOS pair of 8 um2 each at a gm/I of 4.3/V, and J's diode), and
+   the fpn bench's pedestal printed a sigma of 42 nA at tt. Part of it was the
+   bench's own IBIAS sink, whose mismatched pair moved every current of a
+   sample. On a chip one sink serves every column, so the fixture's sink now
+   has no mismatch, which alone brought the pedestal to 33 nA.
+
+   IBIAS now flows through a long 32 um2 PMOS diode at 0.8 V of overdrive,
+   which is J's low-noise reference, and the pedestal is a single 80 um2 copy
+   of it on J's filtered line. The tail takes its 5 uA from the same diode
+   through an NMOS mirror, where a mismatch only moves the gain. M_o and its
+   copy went from 70 to 288 um2. In a 100-sample operating-point run at tt
+   the pedestal device alone has a sigma of 5.0 nA and the pedestal at IOUT
+   12.7 nA, so the output mirror's offset (about 12 nA) is now the larger
+   share. The FPN budget allows 20 nA for the pedestal chain and 15 nA for the
+   output mirror's offset.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run at tt, 30 samples
+        - ``read10_ua``
+        - ``dark_ua``
+        - ``pedestal_ua``
+      * - first cut
+        - 49.7 nA
+        - 42.9 nA
+        - 42.1 nA
+      * - sink without mismatch
+        - 37.1 nA
+        - 33.0 nA
+        - 32.9 nA
+      * - pedestal from the IBIAS diode
+        - 22.8 nA
+        - 17.8 nA
+        - 17.5 nA
+      * - output mirror at 288 um2
+        - 18.3 nA
+        - 14.1 nA
+        - 12.5 nA
+
+M_ref's cascode out of saturation in the reset sample
+   During the reset sample COL sits on the M_o diode. With M_o at W/L 0.8 COL
+   reached 1.07 V at 100 pA at ff_hot, and XMrc had 0.10 V across it against
+   a VSD,sat of 0.23 V, which bent the top of the transfer. M_o is now W/L 2,
+   which holds COL to 0.87 V there, and VCP went up by about 0.05 V to 0.52 V
+   at tt. The linearity bench prints the least margins over the samples of
+   every read up to 100 pA: XMrc keeps 0.10 V above VSD,sat at ff_hot and M_ref's
+   drain stays 0.12 V below VREF plus its threshold at ss_hot (0.13 V at
+   ss_cold). Note that at ss_cold both leave saturation by up to 0.24 V just
+   after the row change, while COL moves to the new row's level. The bench
+   does not count that moment, since no sample is taken then.
 
 Sampled noise with 1 pF of hold capacitance
    With 1 pF on the memory gate the sampling loop settled with a time constant

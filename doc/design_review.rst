@@ -74,9 +74,10 @@ Plan review
      - The output mirror's own offset acts on pedestal plus signal and reaches
        81 nA with small devices.
      - breaks FPN
-     - M_o and its copy 70 um2 each; the pedestal from a 20 um2 device at 0.8 V
-       overdrive.
-     - ``fpn`` row; ``fpn_dark`` row prints the sigma of the dark read.
+     - M_o and its copy 288 um2 each; the pedestal from an 80 um2 device at
+       0.8 V overdrive, one mirror stage from the IBIAS diode.
+     - ``fpn`` row; ``fpn_dark`` row prints the sigma of the dark read, and the
+       ``fpn`` bench prints ``pedestal_ua``.
    * - 8
      - COL steps between the two phases, 0.7 to 0.9% of the swing on 2 Mohm,
        and J was left out of that resistance.

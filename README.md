@@ -9,9 +9,9 @@ The column works from 3.0 to 3.6 V and from -20 to 85 C with a 50 us frame of 25
 ```
  pixel k (x16 as 4 x pixel4)            column
  -----------------------------          -------------------------------------------------
-  VRST --[M_rst, RST[k]]--+-- PD[k]      bias: IBIAS -> PMOS mirror -> TAIL 20 uA (filtered)
-                          |                    J 20 uA, long PMOS + cascode (filtered)
-  TAIL --[M_sel, SELB[k]]--+                   pedestal 2 uA, cascode biases, VMID
+  VRST --[M_rst, RST[k]]--+-- PD[k]      bias: IBIAS -> long PMOS diode -> J 20 uA + cascode
+                          |                    and pedestal 2 uA (filtered); NMOS mirror ->
+  TAIL --[M_sel, SELB[k]]--+                   TAIL 20 uA (filtered); cascode biases, VMID
                            |
               M_in (PMOS, gate PD[k])    column_amp: M_ref (M_in's unit, gate VREF), select
                            |                         dummy, PMOS cascode -> COL;
