@@ -59,6 +59,8 @@ Xns IOUT VNS next_stage
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .tran 5n 55u 0 50n
 .save i(Vns) v(IOUT) v(PD0) v(HUNBALANCE)
+.save @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+.save @n.xc.xamp.xmref.nsg13_hv_pmos[vds] @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 .control
 * balance point: the sense-node voltage at which the pixel carries half the tail
 dc Vhpd 0.6 1.1 5m
@@ -67,12 +69,22 @@ let balance_offset_mv = (balance_v - 0.85)*1000
 echo "balance_offset_mv = $&balance_offset_mv"
 
 * reads at the end of clock 18 of rows 0 and 1 in frame 1, two photocurrents a run
+set rc_list = ( )
+set ref_list = ( )
 alterparam ipa = 0
 alterparam ipb = 12.5p
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia0 = $&ia
 set ib0 = $&ib
 meas tran window_dark_v find v(PD0) at=51.35u
@@ -82,8 +94,16 @@ alterparam ipa = 25p
 alterparam ipb = 37.5p
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia1 = $&ia
 set ib1 = $&ib
 
@@ -91,8 +111,16 @@ alterparam ipa = 50p
 alterparam ipb = 62.5p
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia2 = $&ia
 set ib2 = $&ib
 
@@ -100,8 +128,16 @@ alterparam ipa = 75p
 alterparam ipb = 87.5p
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia3 = $&ia
 set ib3 = $&ib
 
@@ -109,8 +145,16 @@ alterparam ipa = 100p
 alterparam ipb = 1n
 reset
 run
+let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
+let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
 meas tran ia find i(Vns) at=52.45u
 meas tran ib find i(Vns) at=54.45u
+foreach t 51.35u 52.45u
+meas tran rc_at find rc_margin at=$t
+meas tran ref_at find ref_margin at=$t
+set rc_list = ( $rc_list $&rc_at )
+set ref_list = ( $ref_list $&ref_at )
+end
 set ia4 = $&ia
 set ib4 = $&ib
 
@@ -136,6 +180,16 @@ setscale iph
 set wr_singlescale
 set wr_vecnames
 wrdata linearity.txt iout
+
+* saturation margins at the two samples of each read up to 100 pA
+* XMrc: VSD less the model's VSD,sat. M_ref: VSD less VSG plus its threshold, so its drain below
+* VREF plus its threshold. Row 1 of the last run reads 1 nA and is left out.
+compose rc_margins values $rc_list
+compose ref_margins values $ref_list
+let xmrc_margin_v = vecmin(rc_margins)
+let mref_margin_v = vecmin(ref_margins)
+echo "xmrc_margin_v = $&xmrc_margin_v"
+echo "mref_margin_v = $&mref_margin_v"
 
 * a 1 nA pixel must read above the 100 pA one
 let read100_ua = -$ia4*1e6
