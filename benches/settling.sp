@@ -10,27 +10,32 @@ navpix row settling against a slow read
 
 * supplies and references
 Vdd VDD 0 {vdd}
-Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
-Xcol VDD 0 VDDD IBIAS VRST VREF IOUT
+* row 0 read, the other rows deselected and in reset
+Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
-+ SELBL0 OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL
-+ RSTL0 OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL OFFL
-+ SAMPLEL XFERL
-+ column
++ SELB0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
++ RST0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
++ SAMPLE SAMPLEB XFER
++ column_core
 
-* row 0 after the timing table with 1 ns edges, each through a kit buffer
-Vselb SELBA 0 PWL(0 {vddd} {t0} {vddd} {t0+1n} 0 {tend} 0 {tend+1n} {vddd})
-Vrst RSTA 0 PWL(0 {vddd} 1u {vddd} {1u+1n} 0 {tsample+tr} 0 {tsample+tr+1n} {vddd} {tsample+2*tr} {vddd} {tsample+2*tr+1n} 0)
-Vsample SAMPLEA 0 PWL(0 {vddd} {tsample} {vddd} {tsample+1n} 0)
-Vxfer XFERA 0 PWL(0 0 {tsample} 0 {tsample+1n} {vddd} {tend} {vddd} {tend+1n} 0)
-Voff OFFA 0 {vddd}
-Xbselb SELBL0 SELBA VDDD 0 sg13g2_buf_1
-Xbrst RSTL0 RSTA VDDD 0 sg13g2_buf_1
-Xbsample SAMPLEL SAMPLEA VDDD 0 sg13g2_buf_1
-Xbxfer XFERL XFERA VDDD 0 sg13g2_buf_1
-Xboff OFFL OFFA VDDD 0 sg13g2_buf_1
+* row 0 after the timing table, starting in the reset state
+* Each line is a VDD-level source with the level shifter's 12 ns edge behind its 6 kohm pull-down
+* resistance, both from the level_shifter bench at typical.
+.param h={vdd} e=15n rout=6k
+Vselb SELBA 0 PWL(0 {h} {t0} {h} {t0+e} 0 {tend} 0 {tend+e} {h})
+Vrst RSTA 0 PWL(0 {h} 1u {h} {1u+e} 0 {tsample+tr} 0 {tsample+tr+e} {h} {tsample+2*tr} {h} {tsample+2*tr+e} 0)
+Vsample SAMPLEA 0 PWL(0 {h} {tsample} {h} {tsample+e} 0)
+Vsampleb SAMPLEBA 0 PWL(0 0 {tsample} 0 {tsample+e} {h})
+Vxfer XFERA 0 PWL(0 0 {tsample} 0 {tsample+e} {h} {tend} {h} {tend+e} 0)
+Voff OFFA 0 {h}
+Rselb SELBA SELB0 {rout}
+Rrst RSTA RST0 {rout}
+Rsample SAMPLEA SAMPLE {rout}
+Rsampleb SAMPLEBA SAMPLEB {rout}
+Rxfer XFERA XFER {rout}
+Roff OFFA OFF {rout}
 
 * light before the read and none during it; the other rows stay deselected
 Xpd0 PD0 0 photodiode
@@ -51,38 +56,37 @@ Xpd13 PD13 0 photodiode
 Xpd14 PD14 0 photodiode
 Xpd15 PD15 0 photodiode
 
-* next stage
-Vns VNS 0 {vdd + 1.2}
+* next stage on its own 3.7 V supply
+Vns VNS 0 3.7
 Xns IOUT VNS next_stage
 
-* Steps are held to 5 ns and Newton gets more iterations: a long step into the edges of
-* many switches at once ended in 'timestep too small'.
-.options method=gear reltol=1e-4 abstol=1e-10 chgtol=1e-15 vntol=1e-5 itl1=500 itl4=100
+* The held memory gate floats, so tolerances are those of the linearity bench.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .save i(Vns)
 .control
 * 2 us row
-tran 5n 5.2u
+tran 5n 5.2u 0 50n
 meas tran i_fast find i(Vns) at=4.9u
 set i_fast = $&i_fast
 
 * fast sample, slow reset phase
 alterparam tr=1u
 reset
-tran 5n 15.8u
+tran 5n 15.8u 0 50n
 meas tran i_slow_reset find i(Vns) at=14.8u
 set i_slow_reset = $&i_slow_reset
 
 * slow read, settled
 alterparam ts=1u
 reset
-tran 5n 23u
+tran 5n 23u 0 50n
 meas tran i_settled find i(Vns) at=22u
 set i_settled = $&i_settled
 
 * slow dark read, for the full-scale swing
 alterparam ilight=0
 reset
-tran 5n 23u
+tran 5n 23u 0 50n
 meas tran i_dark find i(Vns) at=22u
 
 let fullscale = abs($i_settled - i_dark)
