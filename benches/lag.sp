@@ -1,0 +1,81 @@
+navpix image lag after a bright frame
+.include $ROOT/cells/column.spice
+.include $ROOT/benches/include/fixture.spice
+.include $ROOT/benches/include/core_rows.spice
+
+* supplies and references
+Vdd VDD 0 {vdd}
+Xref IBIAS VRST VREF 0 references
+
+* rows 0 and 1 read after the timing table, the rest held in reset
+Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
++ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
++ SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
++ RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
++ SAMPLE SAMPLEB XFER
++ column_core
+Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER OFF ON 0 core_rows vhigh={vdd}
+
+* flash on row 0 between the end of its frame 0 reset and its frame 0 reset pulse
+* 6 nA for 0.84 us is 5 fC, the charge of a 100 pA frame, so row 0 enters its reset as after a
+* full-scale frame. Row 1 is never lit in the first run and sees 100 pA in the second.
+.param flash=6n ipb=0
+Xpd0 PD0 0 photodiode
+Iflash PD0 0 PWL(0 0 0.56u 0 {0.56u+1n} {flash} 1.40u {flash} {1.40u+1n} 0)
+Xpd1 PD1 0 photodiode iph={ipb}
+Xpd2 PD2 0 photodiode
+Xpd3 PD3 0 photodiode
+Xpd4 PD4 0 photodiode
+Xpd5 PD5 0 photodiode
+Xpd6 PD6 0 photodiode
+Xpd7 PD7 0 photodiode
+Xpd8 PD8 0 photodiode
+Xpd9 PD9 0 photodiode
+Xpd10 PD10 0 photodiode
+Xpd11 PD11 0 photodiode
+Xpd12 PD12 0 photodiode
+Xpd13 PD13 0 photodiode
+Xpd14 PD14 0 photodiode
+Xpd15 PD15 0 photodiode
+
+* next stage on its own 3.7 V supply, as in the column bench
+Vns VNS 0 3.7
+Xns IOUT VNS next_stage
+
+* The held memory gate floats, so tolerances are those of the linearity bench.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
+.save i(Vns) v(PD0)
+.control
+* flashed row 0 and dark row 1, both read dark in frame 1
+tran 5n 55u 0 50n
+meas tran flash_top_v find v(PD0) at=0.55u
+meas tran flash_low_v find v(PD0) at=1.40u
+let flash_drop_v = flash_top_v - flash_low_v
+meas tran lag_read find i(Vns) at=52.45u
+meas tran dark_read find i(Vns) at=54.45u
+set lag_read = $&lag_read
+set dark_read = $&dark_read
+set flash_drop_v = $&flash_drop_v
+
+* full scale on row 1, with row 0 left dark
+alterparam flash = 0
+alterparam ipb = 100p
+reset
+tran 5n 55u 0 50n
+meas tran clean_read find i(Vns) at=52.45u
+meas tran bright_read find i(Vns) at=54.45u
+
+* reads, as current sunk from the next stage
+let swing_ua = ($dark_read - bright_read)*1e6
+let lag_ua = ($dark_read - $lag_read)*1e6
+let lag_pct = 100*lag_ua/swing_ua
+let lag_abs_pct = abs(lag_pct)
+let lag_same_pixel_ua = (clean_read - $lag_read)*1e6
+echo "flash_drop_v = $flash_drop_v"
+echo "swing_ua = $&swing_ua"
+echo "lag_ua = $&lag_ua"
+echo "lag_same_pixel_ua = $&lag_same_pixel_ua"
+echo "lag_pct = $&lag_pct"
+echo "lag_abs_pct = $&lag_abs_pct"
+.endc
+.end
