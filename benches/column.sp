@@ -27,10 +27,12 @@ Xpd15 PD15 0 photodiode
 Vns VNS 0 3.7
 Xns IOUT VNS next_stage
 
+* Steps are held to the sequencer's 10 ns time unit. A rejected step may take SPICE back by at most one
+* unit, and a 25 ns step rejected after a clock edge voided a run with 'time reversal'.
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .save i(Vns) i(Vdd) i(Vdddcol) v(STROBE) v(VALID) v(IOUT) v(VDD)
 + v(xcol.xcore.tail) v(xcol.col) v(xcol.xcore.xamp.dr) v(xcol.xcore.xhold.md) v(xcol.xcore.xhold.g)
-.tran 5n 56.6u 0 50n
+.tran 5n 56.6u 0 10n
 .control
 run
 
@@ -67,6 +69,11 @@ meas tran tail_min_v min tail_v from=$&t3_start to=$&t3
 meas tran cascode_ref_min_v min cascode_ref_v from=$&t3_start to=$&t3
 meas tran cascode_mem_min_v min cascode_mem_v from=$&t3_start to=$&t3
 
+* the same for the memory cascode from the end of the reset pulse to STROBE, while IOUT is read
+* Between XFER closing and the reset pulse COL falls to the M_o diode's level, which the slot's least shows.
+let t3_read = t3 - 0.85u
+meas tran cascode_mem_read_min_v min cascode_mem_v from=$&t3_read to=$&t3
+
 * reads, as current sunk from the next stage
 let dark_ua = -i1*1e6
 let read50_ua = -i2*1e6
@@ -89,6 +96,7 @@ echo "col_t0_v = $&col_t0_v"
 echo "tail_min_v = $&tail_min_v"
 echo "cascode_ref_min_v = $&cascode_ref_min_v"
 echo "cascode_mem_min_v = $&cascode_mem_min_v"
+echo "cascode_mem_read_min_v = $&cascode_mem_read_min_v"
 echo "read_ok = $&read_ok"
 .endc
 .end

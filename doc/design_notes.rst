@@ -117,6 +117,23 @@ Weak mid-rail
    The first VMID stack ran at 0.25 uA. With 34 shifters on it the operating
    point of the whole column failed. The stack now runs at about 1 uA.
 
+Nodes left to leakage and the cost of the first shifter
+   The first shifter had 20 devices, and with its input high several of its
+   nodes were set by leakage alone (a latch node 2 mV above VDDD with both its
+   PMOS off, and the stack nodes of the off paths). Plain Newton failed there,
+   and the 34 shifters took about 90% of a whole-column run. The shifter now
+   has 12 devices: two HV inverters on VDDD drive the feet of two NMOS
+   cascodes, PMOS cascodes gated from VDDD sit under a cross-coupled latch,
+   and a minimum PMOS ties each low latch node to VDDD while its output is
+   low. Every node is driven in both states.
+
+NMOS cascodes gated from VDDD
+   With the NMOS cascodes gated from VDDD, a foot that fell ahead of its drain
+   put 3.34 V across the cascode at ss, -20 C, VDD 3.6 V. The cascodes are
+   gated from VMID, which keeps the peak at 2.84 to 2.95 V at VDD 3.6 V. At
+   ss, 85 C, 3.6 V, VDDD 1.08 V an NMOS cascode sits in weak inversion and
+   the idle shifter draws up to 93 nA, against a few nA elsewhere.
+
 Sequencer and co-simulation
 ---------------------------
 
