@@ -8,4 +8,7 @@ Every file here is written for the project's own tests.
 | `ac_without_names.txt`, `ac_without_singlescale.txt` | ngspice output written without `wr_vecnames` or `wr_singlescale`, to be refused |
 | `linearity_*.txt`, `noise_*.txt` | typed in, with known answers |
 | `noise_log_*.txt` | noise bench logs, typed in: a held gate (tt, 85 C figures), a sagged gate, a missing figure and a garbled one |
+| `crossings_log.txt` | a linearity log with its post output, typed in, with known figures |
+| `crossings_log_garbled.txt`, `crossings_log_missing.txt`, `crossings_log_failed.txt` | crossing logs with a garbled figure, a missing one and ngspice errors, which must fail |
+| `crossings_deck.sp` | the model lines of a signoff deck at ss_cold, typed in, for the passives swap |
 | `empty.txt`, `header_only.txt`, `ragged.txt`, `bad_field.txt`, `nan_field.txt` | garbled inputs that must fail |
