@@ -6,7 +6,7 @@ CONFIG   := signoff/navpix.toml
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python3
 
-.PHONY: all cosim column venv unit signoff test clean
+.PHONY: all cosim column venv unit signoff test crossings clean
 
 all: cosim
 
@@ -47,6 +47,13 @@ signoff: cosim venv
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
 
 test: unit signoff
+
+# benches at the corner crossings, outside CI
+
+CROSSINGS_OUT ?= /tmp/navpix_crossings
+
+crossings: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH python3 scripts/crossings.py run --out $(CROSSINGS_OUT) --doc doc/crossings.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -79,7 +79,13 @@ Run the tests, which are the unit tests of the measurement scripts and `signoff 
 
     make test
 
-Both commands build what they need from source. Open items stay in `signoff/pending`, which CI prints, and a run that fails only on those ends in SIGNOFF OPEN.
+Run the shortest bench of every block at the corner crossings (slow and cold at 3.6 V, fast and hot at 3.0 V, and transistors against the opposite corner's passives) and rewrite `doc/crossings.rst` from the runs:
+
+    make crossings
+
+This takes a few minutes with three runs at a time and is not part of CI. The run folders go to `/tmp/navpix_crossings` unless you set `CROSSINGS_OUT`.
+
+All these commands build what they need from source. Open items stay in `signoff/pending`, which CI prints, and a run that fails only on those ends in SIGNOFF OPEN.
 
 ## Layout of the tree
 
@@ -88,7 +94,7 @@ Both commands build what they need from source. Open items stay in `signoff/pend
 | `cells/` | one SPICE subcircuit a block; `column.spice` joins them |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and their shared fixtures |
-| `scripts/` | measurement code (`measure.py`, `read_noise.py`) and the datasheet plots |
+| `scripts/` | measurement code (`measure.py`, `read_noise.py`), the crossing runs (`crossings.py`) and the datasheet plots |
 | `tests/` | unit tests, self-written cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
