@@ -433,11 +433,25 @@ def report(results, seconds, commit, out):
     swapped = [result for result in results if result.crossing.swap and result.locked and result.figures]
     if swapped:
         lines += ["Effect of the passives", "----------------------", "",
-                  "The locked corner's figures come from the signoff run whose deck was then rewritten.", ""]
-        rows = [["Crossing", "Bench", "Figure", "Locked corner", "Crossing"]]
+                  "The locked corner's figures come from the signoff run whose deck was then rewritten, and are judged",
+                  "against the same limits. CI holds them only where a row names that corner.", ""]
+        rows = [["Crossing", "Bench", "Figure", "Locked corner", "Result there", "Crossing"]]
+        locked_misses = []
         for result in swapped:
-            rows += [[result.crossing.name, result.bench, figure, cell(result.locked[figure]), cell(value)] for figure, value in result.figures.items()]
+            for figure, value in result.figures.items():
+                locked = result.locked[figure]
+                judged = LIMITS_FOUND.get(f"{result.bench}.{figure}", [])
+                missed = [limit for limit in judged if not limit.judge(locked)]
+                locked_misses += [(result, figure, locked, limit) for limit in missed]
+                verdict = "MISS" if missed else "pass" if judged else "information"
+                rows.append([result.crossing.name, result.bench, figure, cell(locked), verdict, cell(value)])
         lines += table(rows) + [""]
+        if locked_misses:
+            lines += ["At the locked corners themselves:", ""]
+            for result, figure, value, limit in locked_misses:
+                held = f" ({', '.join(limit.corners)} only)" if limit.corners else ""
+                lines.append(f"- {result.crossing.corner}, {result.bench}: {figure} = {cell(value)} misses {limit.text()} ({limit.name}{held}).")
+            lines += [""]
 
     lines += ["Runs", "----", "",
               f"``make crossings`` ran on commit {commit} and took {seconds / 60:.1f} minutes of wall time with three",
