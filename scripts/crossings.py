@@ -449,8 +449,8 @@ def report(results, seconds, commit, out):
         if locked_misses:
             lines += ["At the locked corners themselves:", ""]
             for result, figure, value, limit in locked_misses:
-                held = f" ({', '.join(limit.corners)} only)" if limit.corners else ""
-                lines.append(f"- {result.crossing.corner}, {result.bench}: {figure} = {cell(value)} misses {limit.text()} ({limit.name}{held}).")
+                held = f", which CI holds at {', '.join(limit.corners)} only" if limit.corners else ""
+                lines.append(f"- {result.crossing.corner}, {result.bench}: {figure} = {cell(value)} misses {limit.text()} (row {limit.name}{held}).")
             lines += [""]
 
     lines += ["Runs", "----", "",
