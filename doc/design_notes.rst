@@ -243,3 +243,19 @@ Next stage above its window
    The whole-column bench's next stage runs from VDD plus 1.6 V and holds IOUT
    at 3.4 V in the dark, above the 2.6 V top of the window. Its supply must
    come down by about 0.85 V.
+
+Settling at ss_hot with the locked passives
+   The corner crossings (see Corner crossings) rerun the settling bench at
+   ss_hot as the deck of their passives crossing, and there the error is
+   6.8% of full scale against 0.5%. The read with a fast sample and a slow
+   reset phase carries 9.83 uA where the slow read carries 9.30 uA. With the
+   resistors and MIM at bcs the same deck gives 0.24%. Swapping only the
+   resistors to bcs gives 0.41%, and swapping only the MIM gives 3.3%, so the
+   resistor corner sets most of it. The RC-filtered bias lines and VCP's rppd
+   are the suspects, and neither has been checked yet. The settling row is
+   held at ss_cold only, so CI does not see this.
+
+Nonlinearity at ss_hot
+   The same runs give 2.005% at ss_hot with the locked passives and 1.58% with
+   the resistors and MIM at bcs. The linearity row is held at tt only, where
+   the figure is 1.44%, so this is recorded and not mended.
