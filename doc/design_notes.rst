@@ -249,7 +249,8 @@ Settling at ss_hot with the locked passives
    ss_hot as the deck of their passives crossing, and there the error is
    6.8% of full scale against 0.5%. The read with a fast sample and a slow
    reset phase carries 9.83 uA where the slow read carries 9.30 uA. With the
-   resistors and MIM at bcs the same deck gives 0.24%. Swapping only the
+   resistors and MIM at bcs the same deck gives 0.24%. In two runs of that
+   deck by hand, with one .lib section edited each, swapping only the
    resistors to bcs gives 0.41%, and swapping only the MIM gives 3.3%, so the
    resistor corner sets most of it. The RC-filtered bias lines and VCP's rppd
    are the suspects, and neither has been checked yet. The settling row is
