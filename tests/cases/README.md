@@ -9,3 +9,6 @@ Every file here is written for the project's own tests.
 | `linearity_*.txt`, `noise_*.txt` | typed in, with known answers |
 | `noise_log_*.txt` | noise bench logs, typed in: a held gate (tt, 85 C figures), a sagged gate, a missing figure and a garbled one |
 | `empty.txt`, `header_only.txt`, `ragged.txt`, `bad_field.txt`, `nan_field.txt` | garbled inputs that must fail |
+| `stress_tiny.sp`, `stress_tiny_waves.txt` | typed in: one of each kit device in two levels of subcircuits, and node voltages with a worked answer for every terminal pair; the tests write the waves into a binary raw file |
+| `stress_unknown_element.sp`, `stress_undefined_cell.sp`, `stress_short_device.sp` | the same deck with an element that is not a kit device, an undefined subcircuit and a MIM capacitor without its second plate, to be refused |
+| `stress_ngspice.sp` | run by ngspice in the tests, with resistor stand-ins for the kit's MOS, so that the node names of a real raw file are checked |
