@@ -330,6 +330,9 @@ def read_raw(path):
 
 # Stress
 
+BULK = ("b", "bn")
+
+
 @dataclass
 class Stress:
     device: Device
@@ -337,6 +340,12 @@ class Stress:
     volts: float
     time_s: float
     worst: dict
+
+    def without_bulk(self):
+        """The largest pair that leaves out the bulk or body terminal: (pair, volts, time)."""
+        pairs = [pair for pair in self.worst if not set(pair) & set(BULK)]
+        pair = max(pairs, key=lambda key: self.worst[key][0])
+        return pair, *self.worst[pair]
 
 
 def stresses(devices, waves):
@@ -374,6 +383,25 @@ def by_block(results):
     return blocks
 
 
+def over_limit(results, limit):
+    """Devices above the limit, grouped by their name in the cell and the pairs above it."""
+    groups = {}
+    for result in results:
+        pairs = tuple(pair for pair, (volts, _) in result.worst.items() if volts > limit)
+        if pairs:
+            key = (result.device.block, result.device.name.rsplit(".", 1)[-1], pairs)
+            groups.setdefault(key, []).append(result)
+    return groups
+
+
+def log_errors(path):
+    try:
+        with open(path, errors="replace") as handle:
+            return [line.strip() for line in handle if line.lower().startswith("error")]
+    except OSError as error:
+        raise StressError(f"cannot read {path} ({error.strerror})") from None
+
+
 # Report
 
 def table(header, rows):
@@ -381,45 +409,40 @@ def table(header, rows):
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {cell}" for cell in row[1:])
-    return lines
+    return lines + [""]
 
 
-def describe(result):
-    first, second = result.pair
-    device = result.device
-    return [
-        f"``{device.name}``",
-        device.model,
-        f"{first}-{second}",
-        f"``{device.terminals[first]}``, ``{device.terminals[second]}``",
-        f"{result.volts:.3f} V",
-        f"{result.time_s * 1e6:.4f} us",
-    ]
+def microseconds(seconds):
+    return f"{seconds * 1e6:.4f} us"
+
+
+def terminals(device, pair):
+    return f"{pair[0]}-{pair[1]} (``{device.terminals[pair[0]]}``, ``{device.terminals[pair[1]]}``)"
 
 
 def report(results, ideal, limit, context):
-    header = ["Device", "Model", "Terminals", "Nodes", "Voltage", "Time"]
     worst = results[0]
-    over = [result for result in results if result.volts > limit]
-    first, second = worst.pair
+    groups = over_limit(results, limit)
+    channel = sorted(results, key=lambda result: -result.without_bulk()[1])
+    channel_pair, channel_volts, channel_time = channel[0].without_bulk()
     lines = [
         "Column device stress",
         "====================",
         "",
         ".. This file is written by scripts/device_stress.py through make column_stress. Do not edit it.",
         "",
-        "The kit rates the sg13_hv devices for 3.3 V between any two terminals.",
+        f"Every sg13_hv device must stay at or below {limit} V between any two of its terminals, and the column runs from VDD up to 3.6 V.",
         "This page gives the largest voltage that each device of the column sees between two of its terminals",
-        "in one whole-column transient, so that every device is covered in the conditions of the column bench.",
+        "during one whole-column transient, with the sequencer, the 34 level shifters and every analog block in place.",
         "",
         "How it was run",
         "--------------",
         "",
         f"The column bench ran at {context['corner']} through ``signoff sim`` on commit {context['commit']}.",
-        "Its deck was then run again with ngspice in the same folder, with ``.save all`` in place of the bench's",
-        "``.save`` line and a binary raw file written after ``run``.",
+        "Its deck was then run again with ngspice in the same folder and with the same settings,",
+        "with ``.save all`` in place of the bench's ``.save`` line and a binary raw file written after ``run``.",
         "The rerun printed the same figures as the bench's own run.",
-        "You can repeat both runs and this page with the following command::",
+        "You can repeat both runs and this page with the following command, which exits with status 1 while any device exceeds the limit::",
         "",
         f"    {context['command']}",
         "",
@@ -431,34 +454,100 @@ def report(results, ideal, limit, context):
         f"The transient runs to {context['stop_s'] * 1e6:.4g} us over {context['points']} time points.",
         f"Every kit device below ``{context['top']}`` is included ({len(results)} devices),",
         "with its terminals taken from the deck's subcircuits down to the kit's own subcircuits.",
-        "For a MOS device every pair of drain, gate, source and bulk is taken,",
-        "for a resistor both ends and the body terminal, and for a MIM capacitor its two plates.",
+        "For a MOS device every pair of drain (d), gate (g), source (s) and bulk (b) is taken,",
+        "for a resistor both ends (1, 2) and the body terminal (bn), and for a MIM capacitor its two plates.",
         "The voltages are those of the simulator's time points, so a peak between two points is not seen.",
         f"The {len(ideal)} ideal wiring capacitors of the estimated loads are not kit devices and are left out,",
         "as are the testbench's own devices (photodiode models, references and next stage).",
         "",
+    ]
+    if context["errors"]:
+        lines += [
+            "Note that ngspice printed the following errors during the rerun.",
+            "The transient still ran to its end, but signoff counts a run with such an error as giving no value,",
+            "so the figures on this page come from a run that signoff would not accept:",
+            "",
+        ]
+        lines += [f"- ``{error}``" for error in context["errors"]] + [""]
+
+    # Largest voltage
+    lines += [
         "Result",
         "------",
         "",
-        f"The largest voltage is {worst.volts:.3f} V, between the {first} and {second} terminals of",
-        f"``{worst.device.name}`` ({worst.device.block}) at {worst.time_s * 1e6:.4f} us.",
+        f"The largest voltage is {worst.volts:.3f} V, between the {worst.pair[0]} and {worst.pair[1]} terminals of",
+        f"``{worst.device.name}`` ({worst.device.block}) at {microseconds(worst.time_s)}.",
     ]
-    if over:
-        lines += [f"{len(over)} devices exceed {limit} V:", ""]
-        lines += [f"- ``{result.device.name}``, {result.pair[0]}-{result.pair[1]}, {result.volts:.3f} V at {result.time_s * 1e6:.4f} us" for result in over]
+    if groups:
+        count = sum(len(members) for members in groups.values())
+        lines += [
+            f"{count} devices exceed {limit} V. They are listed below by their name in their cell and the terminals above {limit} V.",
+            "",
+        ]
+        rows = []
+        for (block, name, pairs), members in sorted(groups.items(), key=lambda item: -item[1][0].volts):
+            top = members[0]
+            rows.append([
+                block,
+                name,
+                ", ".join(f"{first}-{second}" for first, second in pairs),
+                str(len(members)),
+                f"{top.volts:.3f} V",
+                f"``{top.device.name}``",
+                microseconds(top.time_s),
+            ])
+        lines += table(["Block", "Device", "Terminals", "Instances", "Largest", "Worst instance", "Time"], rows)
+        if all(set(pair) & set(BULK) for _, _, pairs in groups for pair in pairs):
+            lines += ["Every one of these pairs is a terminal against the device's bulk or body, and none is across gate and channel.", ""]
     else:
-        lines += [f"No device exceeds {limit} V."]
+        lines += [f"No device exceeds {limit} V.", ""]
+
+    # Gate and channel alone
+    lines += [
+        f"Without the bulk and body terminals, the largest voltage is {channel_volts:.3f} V, between the",
+        f"{channel_pair[0]} and {channel_pair[1]} terminals of ``{channel[0].device.name}`` ({channel[0].device.block})",
+        f"at {microseconds(channel_time)}.",
+    ]
+    above = [result for result in channel if result.without_bulk()[1] > limit]
+    if above:
+        lines += [f"{len(above)} devices exceed {limit} V across gate and channel alone.", ""]
+    else:
+        lines += [f"No device exceeds {limit} V across gate and channel alone.", ""]
 
     # Largest per block
-    lines += ["", "Largest voltage in each block", "-----------------------------", ""]
-    blocks = by_block(results)
-    rows = [[block, str(len(members))] + describe(members[0]) for block, members in sorted(blocks.items(), key=lambda item: -item[1][0].volts)]
-    lines += table(["Block", "Devices"] + header, rows)
+    lines += ["Largest voltage in each block", "-----------------------------", ""]
+    rows = []
+    for block, members in sorted(by_block(results).items(), key=lambda item: -item[1][0].volts):
+        top = members[0]
+        inner = max(members, key=lambda result: result.without_bulk()[1])
+        inner_pair, inner_volts, _ = inner.without_bulk()
+        rows.append([
+            block,
+            str(len(members)),
+            f"{top.volts:.3f} V",
+            f"``{top.device.name}``",
+            terminals(top.device, top.pair),
+            microseconds(top.time_s),
+            f"{inner_volts:.3f} V, ``{inner.device.name}`` {inner_pair[0]}-{inner_pair[1]}",
+        ])
+    lines += table(["Block", "Devices", "Largest", "Device", "Terminals", "Time", "Largest without bulk"], rows)
 
     # Worst devices
-    lines += ["", "Devices with the largest voltage", "--------------------------------", ""]
-    lines += table(header, [describe(result) for result in results[:context["rows"]]])
-    return "\n".join(lines) + "\n"
+    header = ["Device", "Model", "Terminals", "Voltage", "Time"]
+    lines += ["Devices with the largest voltage", "--------------------------------", ""]
+    rows = [[f"``{result.device.name}``", result.device.model, terminals(result.device, result.pair), f"{result.volts:.3f} V", microseconds(result.time_s)] for result in results[:context["rows"]]]
+    lines += table(header, rows)
+    lines += [
+        "Devices with the largest voltage without bulk",
+        "---------------------------------------------",
+        "",
+    ]
+    rows = []
+    for result in channel[:context["rows"]]:
+        pair, volts, time_s = result.without_bulk()
+        rows.append([f"``{result.device.name}``", result.device.model, terminals(result.device, pair), f"{volts:.3f} V", microseconds(time_s)])
+    lines += table(header, rows)
+    return "\n".join(lines).rstrip() + "\n"
 
 
 # Command line
@@ -469,8 +558,9 @@ def main(argv=None):
     parser.add_argument("raw", help="binary raw file of the whole transient")
     parser.add_argument("--top", default="xcol", help="instance whose devices are measured")
     parser.add_argument("--limit", type=float, default=LIMIT_V, help="rating between any two terminals, V")
-    parser.add_argument("--rows", type=int, default=12, help="devices in the list of the worst")
+    parser.add_argument("--rows", type=int, default=12, help="devices in the lists of the worst")
     parser.add_argument("--doc", help="reStructuredText report to write")
+    parser.add_argument("--log", help="ngspice log of the run, whose error lines go into the report")
     parser.add_argument("--corner", default="ff_hot")
     parser.add_argument("--commit", default="unknown")
     parser.add_argument("--command", default="make column_stress")
@@ -485,6 +575,7 @@ def main(argv=None):
         waves = read_raw(arguments.raw)
         if not math.isclose(waves.time[-1], deck.stop_s, rel_tol=1e-6):
             raise StressError(f"the raw file ends at {waves.time[-1]:g} s, the transient at {deck.stop_s:g} s")
+        errors = log_errors(arguments.log) if arguments.log else []
         progress("computing terminal voltages")
         results = stresses(devices, waves)
     except StressError as error:
@@ -497,6 +588,8 @@ def main(argv=None):
         print(f"{result.device.name} {first}-{second} = {result.volts:.4f} V at {result.time_s * 1e6:.4f} us")
     for block, members in by_block(results).items():
         print(f"block {block} = {members[0].volts:.4f} V ({members[0].device.name})")
+    for error in errors:
+        progress(f"the run's log has '{error}'")
 
     if arguments.doc:
         context = {
@@ -508,6 +601,7 @@ def main(argv=None):
             "top": arguments.top,
             "rows": arguments.rows,
             "minutes": arguments.minutes,
+            "errors": errors,
         }
         with open(arguments.doc, "w") as handle:
             handle.write(report(results, ideal, arguments.limit, context))

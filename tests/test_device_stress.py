@@ -76,6 +76,8 @@ def test_worst_pair_and_order(tmp_path):
     assert results["xdut.xa.xn1"].pair == ("g", "b")
     assert results["xdut.xr1"].pair == ("1", "2")
     assert results["xdut.xr1"].time_s == pytest.approx(4e-9, abs=1e-18)
+    assert results["xdut.xa.xn1"].without_bulk() == (("d", "g"), pytest.approx(2.4, abs=1e-12), pytest.approx(1e-9, abs=1e-18))
+    assert results["xdut.xr1"].without_bulk()[0] == ("1", "2")
     assert list(results) == ["xdut.xr1", "xdut.xc1", "xdut.xa.xn1", "xdut.xa.xp1"]
     assert device_stress.by_block(results.values())["top"][0].device.name == "xdut.xr1"
 
@@ -108,8 +110,35 @@ def test_command_writes_the_report(tmp_path):
     assert stdout.splitlines()[0] == "xdut.xr1 1-2 = 3.9000 V at 0.0040 us"
     text = doc.read_text()
     assert "The largest voltage is 3.900 V, between the 1 and 2 terminals of" in text
-    assert "``xdut.xr1``, 1-2, 3.900 V" in text and "``xdut.xc1``, plus-minus, 3.400 V" in text
+    assert "2 devices exceed 3.3 V." in text
+    assert "   * - top\n     - xr1\n     - 1-2\n     - 1\n     - 3.900 V" in text
+    assert "   * - top\n     - xc1\n     - plus-minus\n     - 1\n     - 3.400 V" in text
     assert "abc1234" in text and "1 ideal wiring capacitors" in text
+    assert "Note that ngspice printed" not in text
+    assert "Every one of these pairs" not in text
+
+
+def test_log_errors_go_into_the_report(tmp_path):
+    doc, log = tmp_path / "stress.rst", tmp_path / "run.log"
+    log.write_text("Circuit: tiny\nError: time reversal (4e-09->3e-09) in Icarus Shim VPI!\nxyz = 1\n")
+    status, _, stderr = run(CASES / "stress_tiny.sp", tiny_raw(tmp_path), "--top", "xdut", "--doc", doc, "--log", log)
+    assert status == 1, stderr
+    assert "- ``Error: time reversal (4e-09->3e-09) in Icarus Shim VPI!``" in doc.read_text()
+    status, _, stderr = run(CASES / "stress_tiny.sp", tiny_raw(tmp_path), "--top", "xdut", "--log", tmp_path / "none.log")
+    assert status == 2 and "cannot read" in stderr
+
+
+def test_bulk_pairs_alone_are_named(tmp_path):
+    names = ["time", "in", "vdd", "out", "xdut.mid"]
+    rows = [[index * 1e-9, 1.8, 1.8, 1.8, 0] for index in range(5)]
+    rows[1][4] = 3.5
+    doc = tmp_path / "stress.rst"
+    status, _, stderr = run(CASES / "stress_tiny.sp", write_raw(tmp_path / "bulk.raw", names, rows), "--top", "xdut", "--doc", doc)
+    assert status == 1 and "1 devices exceed 3.3 V" in stderr
+    text = doc.read_text()
+    assert "   * - pair\n     - xn1\n     - g-b\n     - 1\n     - 3.500 V" in text
+    assert "Every one of these pairs is a terminal against the device's bulk or body" in text
+    assert "No device exceeds 3.3 V across gate and channel alone." in text
 
 
 def test_within_the_limit_exits_zero(tmp_path):
