@@ -6,7 +6,7 @@ CONFIG   := signoff/navpix.toml
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python3
 
-.PHONY: all cosim column venv unit signoff test clean
+.PHONY: all cosim column column_stress venv unit signoff test clean
 
 all: cosim
 
@@ -26,6 +26,11 @@ $(SEQUENCER_VVP): $(SEQUENCER_RTL)
 
 column: cosim
 	signoff sim $(CONFIG) column --corner tt
+
+# terminal voltages of every column device at ff_hot, outside CI
+
+column_stress: cosim venv
+	PATH=$(abspath $(VENV))/bin:$$PATH scripts/column_stress.sh $(BUILD)/column_stress doc/column_stress.rst
 
 # Python for the measurement scripts
 
