@@ -81,6 +81,12 @@ Run the tests, which are the unit tests of the measurement scripts and `signoff 
 
 Both commands build what they need from source. Open items stay in `signoff/pending`, which CI prints, and a run that fails only on those ends in SIGNOFF OPEN.
 
+Measure the largest voltage between two terminals of every device of the column in one whole-column transient at ff_hot, and rewrite the page Column device stress in `doc/` from it:
+
+    make column_stress
+
+This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V. The other corners have not been run. On commit 98331e4 it took about 12 minutes on one core and found 87 devices above 3.3 V, each of them from gate or drain to bulk, while no device exceeds 3.3 V across gate and channel.
+
 ## Layout of the tree
 
 | Path | Contents |
@@ -88,7 +94,7 @@ Both commands build what they need from source. Open items stay in `signoff/pend
 | `cells/` | one SPICE subcircuit a block; `column.spice` joins them |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and their shared fixtures |
-| `scripts/` | measurement code (`measure.py`, `read_noise.py`) and the datasheet plots |
+| `scripts/` | measurement code (`measure.py`, `read_noise.py`, `device_stress.py`), the device stress run and the datasheet plots |
 | `tests/` | unit tests, self-written cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
