@@ -6,7 +6,7 @@ CONFIG   := signoff/navpix.toml
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python3
 
-.PHONY: all cosim column venv unit signoff test crossings clean
+.PHONY: all cosim gds column column_stress venv unit signoff test crossings clean
 
 all: cosim
 
@@ -22,10 +22,29 @@ $(SEQUENCER_VVP): $(SEQUENCER_RTL)
 	@echo "Compiling $@"
 	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(SEQUENCER_RTL)
 
+# drawn blocks, one KLayout script each
+
+KLAYOUT    ?= klayout
+PDK_ROOT   ?= /opt/pdk
+DRAWN      := pixel4 sample_hold bias
+DRAWN_GDS  := $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(DRAWN),$(basename $(notdir $(wildcard layout/*.py)))))
+
+gds: $(DRAWN_GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	@echo "Drawing $@"
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$(abspath $@)
+
 # whole column at typical, with its reads
 
 column: cosim
 	signoff sim $(CONFIG) column --corner tt
+
+# terminal voltages of every column device at ff_hot, outside CI
+
+column_stress: cosim venv
+	PATH=$(abspath $(VENV))/bin:$$PATH scripts/column_stress.sh $(BUILD)/column_stress doc/column_stress.rst
 
 # Python for the measurement scripts
 
@@ -43,7 +62,7 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # The benches' post scripts call python3, so the environment goes first on PATH
-signoff: cosim venv
+signoff: cosim venv gds
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
 
 test: unit signoff

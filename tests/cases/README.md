@@ -12,3 +12,6 @@ Every file here is written for the project's own tests.
 | `crossings_log_garbled.txt`, `crossings_log_missing.txt`, `crossings_log_failed.txt` | crossing logs with a garbled figure, a missing one and ngspice errors, which must fail |
 | `crossings_deck.sp` | the model lines of a signoff deck at ss_cold, typed in, for the passives swap |
 | `empty.txt`, `header_only.txt`, `ragged.txt`, `bad_field.txt`, `nan_field.txt` | garbled inputs that must fail |
+| `stress_tiny.sp`, `stress_tiny_waves.txt` | typed in: one of each kit device in two levels of subcircuits, and node voltages with a worked answer for every terminal pair; the tests write the waves into a binary raw file |
+| `stress_unknown_element.sp`, `stress_undefined_cell.sp`, `stress_short_device.sp` | the same deck with an element that is not a kit device, an undefined subcircuit and a MIM capacitor without its second plate, to be refused |
+| `stress_ngspice.sp` | run by ngspice in the tests, with resistor stand-ins for the kit's MOS, so that the node names of a real raw file are checked |
