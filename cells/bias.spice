@@ -5,7 +5,7 @@
 * IBIAS runs through this diode itself, so the pedestal is a single mirror stage from the pin.
 * The pedestal is not double-sampled, so every stage of mismatch before it is fixed-pattern noise.
 XMjd IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ W/L 0.5 gives 0.8 V of overdrive at 5 uA; 32 um2 for the pedestal's match
-XRj IBIAS VJ VSS rhigh w=0.5u l=270u
+XRj IBIAS VJ VDD rhigh w=0.5u l=270u $ body on an NWell at VDD, the rail that J's gate line follows
 XCj VJ VDD cap_cmim w=36.5u l=36.5u
 
 * J, four units of 5 uA behind a cascode
@@ -27,7 +27,9 @@ XMb0 VBD VBD VDD VDD sg13_hv_pmos w=14u l=2u ng=2 $ unit of the tail mirror: Vov
 
 * filter the tail's gate line
 * 800 kohm and 2 pF put the pole at 100 kHz, so the reference's noise stays out of the tail
-XRbp VBD VBP VSS rhigh w=0.5u l=270u
+* Both filter resistors lie on an NWell at VDD. With their body on the substrate the operating point
+* failed at ss_hot through gmin and source stepping, and the transient fallback left VJ 50 mV off.
+XRbp VBD VBP VDD rhigh w=0.5u l=270u
 XCbp VBP VDD cap_cmim w=36.5u l=36.5u
 
 * tail, four units of 5 uA
