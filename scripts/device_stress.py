@@ -431,7 +431,8 @@ def report(results, ideal, limit, context):
         "",
         ".. This file is written by scripts/device_stress.py through make column_stress. Do not edit it.",
         "",
-        f"Every sg13_hv device must stay at or below {limit} V between any two of its terminals, and the column runs from VDD up to 3.6 V.",
+        f"The kit limits every sg13_hv device to {limit} V across gate and channel (gate to source, gate to drain and drain",
+        "to source), and the column runs from VDD up to 3.6 V. A junction or gate against the bulk may see the full VDD.",
         "This page gives the largest voltage that each device of the column sees between two of its terminals",
         "during one whole-column transient, with the sequencer, the 34 level shifters and every analog block in place.",
         "",
@@ -442,7 +443,7 @@ def report(results, ideal, limit, context):
         "Its deck was then run again with ngspice in the same folder and with the same settings,",
         "with ``.save all`` in place of the bench's ``.save`` line and a binary raw file written after ``run``.",
         "The rerun printed the same figures as the bench's own run.",
-        "You can repeat both runs and this page with the following command, which exits with status 1 while any device exceeds the limit::",
+        "You can repeat both runs and this page with the following command, which exits with status 1 while any device exceeds the limit across gate and channel::",
         "",
         f"    {context['command']}",
         "",
@@ -481,7 +482,7 @@ def report(results, ideal, limit, context):
     if groups:
         count = sum(len(members) for members in groups.values())
         lines += [
-            f"{count} devices exceed {limit} V. They are listed below by their name in their cell and the terminals above {limit} V.",
+            f"{count} devices exceed {limit} V between some two terminals. They are listed below by their name in their cell and the terminals above {limit} V.",
             "",
         ]
         rows = []
@@ -607,11 +608,11 @@ def main(argv=None):
             handle.write(report(results, ideal, arguments.limit, context))
         progress(f"wrote {arguments.doc}")
 
-    over = [result for result in results if result.volts > arguments.limit]
+    over = [result for result in results if result.without_bulk()[1] > arguments.limit]
     if over:
-        progress(f"{len(over)} devices exceed {arguments.limit} V")
+        progress(f"{len(over)} devices exceed {arguments.limit} V across gate and channel")
         return 1
-    progress(f"no device exceeds {arguments.limit} V")
+    progress(f"no device exceeds {arguments.limit} V across gate and channel")
     return 0
 
 

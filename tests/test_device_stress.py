@@ -106,11 +106,11 @@ def test_command_writes_the_report(tmp_path):
     doc = tmp_path / "stress.rst"
     status, stdout, stderr = run(CASES / "stress_tiny.sp", tiny_raw(tmp_path), "--top", "xdut", "--doc", doc, "--commit", "abc1234")
     assert status == 1, stderr
-    assert "reading the raw file" in stderr and "2 devices exceed 3.3 V" in stderr
+    assert "reading the raw file" in stderr and "2 devices exceed 3.3 V across gate and channel" in stderr
     assert stdout.splitlines()[0] == "xdut.xr1 1-2 = 3.9000 V at 0.0040 us"
     text = doc.read_text()
     assert "The largest voltage is 3.900 V, between the 1 and 2 terminals of" in text
-    assert "2 devices exceed 3.3 V." in text
+    assert "2 devices exceed 3.3 V between some two terminals." in text
     assert "   * - top\n     - xr1\n     - 1-2\n     - 1\n     - 3.900 V" in text
     assert "   * - top\n     - xc1\n     - plus-minus\n     - 1\n     - 3.400 V" in text
     assert "abc1234" in text and "1 ideal wiring capacitors" in text
@@ -134,7 +134,7 @@ def test_bulk_pairs_alone_are_named(tmp_path):
     rows[1][4] = 3.5
     doc = tmp_path / "stress.rst"
     status, _, stderr = run(CASES / "stress_tiny.sp", write_raw(tmp_path / "bulk.raw", names, rows), "--top", "xdut", "--doc", doc)
-    assert status == 1 and "1 devices exceed 3.3 V" in stderr
+    assert status == 0 and "no device exceeds 3.3 V across gate and channel" in stderr
     text = doc.read_text()
     assert "   * - pair\n     - xn1\n     - g-b\n     - 1\n     - 3.500 V" in text
     assert "Every one of these pairs is a terminal against the device's bulk or body" in text
