@@ -8,25 +8,20 @@ XMrst0 VRST RST0 PD0 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMsel0 S0 SELB0 TAIL TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1
 * input: 0.3 um2 of gate for the sense-node budget, well on TAIL to keep body effect off the tail headroom
 XMin0 COLD PD0 S0 TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1
-* sense-node wiring, estimated 0.5 fF
-Cw0 PD0 VSS 0.5f
 
 * pixel 1
 XMrst1 VRST RST1 PD1 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMsel1 S1 SELB1 TAIL TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1
 XMin1 COLD PD1 S1 TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1
-Cw1 PD1 VSS 0.5f
 
 * pixel 2
 XMrst2 VRST RST2 PD2 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMsel2 S2 SELB2 TAIL TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1
 XMin2 COLD PD2 S2 TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1
-Cw2 PD2 VSS 0.5f
 
 * pixel 3
 XMrst3 VRST RST3 PD3 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 XMsel3 S3 SELB3 TAIL TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1
 XMin3 COLD PD3 S3 TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1
-Cw3 PD3 VSS 0.5f
 
 .ends pixel4
