@@ -1,13 +1,13 @@
 # Layout picture of a drawn block
-#
-# Generates doc/layout_CELL.png from a built GDS:
+# Generates doc/layout_CELL.png (doc/layout_pixel4.png and the other drawn
+# blocks' pictures) from a built GDS, for example:
 #   $PYTHON_EXE scripts/layout_png.py pixel4 build/gds/pixel4.gds
 import os
 import sys
 
 import klayout.lay as lay
 
-WIDTH = 300
+LONG_SIDE = 1200
 SHOWN = ("NWell", "Activ", "pSD", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
 cell, gds = sys.argv[1], sys.argv[2]
@@ -29,6 +29,7 @@ view.zoom_fit()
 
 # keep the cell's aspect ratio
 box = view.active_cellview().cell.dbbox()
-height = max(1, int(WIDTH * box.height() / box.width()))
-print(f"writing {output} ({WIDTH} x {height} px)")
-view.save_image(output, WIDTH, height)
+scale = LONG_SIDE / max(box.width(), box.height())
+width, height = max(1, round(box.width() * scale)), max(1, round(box.height() * scale))
+print(f"writing {output} ({width} x {height} px)")
+view.save_image(output, width, height)
