@@ -133,28 +133,13 @@ setplot previous
 set hold_plot = $curplot
 
 
-* group each block's noise, per phase
+* write every device's noise, per phase, for the post script to group by instance path
+* A drawn block's extracted devices lose their names, so the groups cannot be named here.
+set filetype=ascii
 setplot $sample_plot
-let pixel = "onoise_n.xc.xpix0.xmin0.nsg13_hv_pmos" + "onoise_n.xc.xpix0.xmsel0.nsg13_hv_pmos" + "onoise_n.xc.xpix0.xmrst0.nsg13_hv_nmos"
-let reference = "onoise_n.xc.xamp.xmref.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrsel.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrc.nsg13_hv_pmos"
-let load = "onoise_n.xc.xamp.xml1.nsg13_hv_nmos" + "onoise_n.xc.xamp.xml2.nsg13_hv_nmos"
-let memory = "onoise_n.xc.xhold.xmm.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmmc.nsg13_hv_nmos"
-let switch = "onoise_n.xc.xhold.xms.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmd.nsg13_hv_nmos"
-let j = "onoise_n.xc.xbias.xmj1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjc.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjd.nsg13_hv_pmos"
-let tail = "onoise_n.xc.xbias.xmt1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmb0.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmn1.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmn0.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmb1.nsg13_hv_pmos"
-let output = "onoise_n.xc.xout.xmx.nsg13_hv_nmos" + "onoise_n.xc.xout.xmo.nsg13_hv_nmos" + "onoise_n.xc.xout.xmc.nsg13_hv_nmos" + "onoise_n.xc.xout.xmcc.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmp.nsg13_hv_pmos"
-wrdata spectrum_sample.txt onoise_spectrum pixel reference load memory switch j tail output
-
+write spectrum_sample.raw
 setplot $hold_plot
-let pixel = "onoise_n.xc.xpix0.xmin0.nsg13_hv_pmos" + "onoise_n.xc.xpix0.xmsel0.nsg13_hv_pmos" + "onoise_n.xc.xpix0.xmrst0.nsg13_hv_nmos"
-let reference = "onoise_n.xc.xamp.xmref.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrsel.nsg13_hv_pmos" + "onoise_n.xc.xamp.xmrc.nsg13_hv_pmos"
-let load = "onoise_n.xc.xamp.xml1.nsg13_hv_nmos" + "onoise_n.xc.xamp.xml2.nsg13_hv_nmos"
-let memory = "onoise_n.xc.xhold.xmm.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmmc.nsg13_hv_nmos"
-let switch = "onoise_n.xc.xhold.xms.nsg13_hv_nmos" + "onoise_n.xc.xhold.xmd.nsg13_hv_nmos"
-let j = "onoise_n.xc.xbias.xmj1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmj4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjc.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmjd.nsg13_hv_pmos"
-let tail = "onoise_n.xc.xbias.xmt1.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt2.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt3.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmt4.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmb0.nsg13_hv_pmos" + "onoise_n.xc.xbias.xmn1.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmn0.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmb1.nsg13_hv_pmos"
-let output = "onoise_n.xc.xout.xmx.nsg13_hv_nmos" + "onoise_n.xc.xout.xmo.nsg13_hv_nmos" + "onoise_n.xc.xout.xmc.nsg13_hv_nmos" + "onoise_n.xc.xout.xmcc.nsg13_hv_nmos" + "onoise_n.xc.xbias.xmp.nsg13_hv_pmos"
-wrdata spectrum_hold.txt onoise_spectrum pixel reference load memory switch j tail output
+write spectrum_hold.raw
 
 echo "csense_f = $csense_value"
 echo "gain_sample_v_per_v = $gain_sample_value"

@@ -17,10 +17,8 @@ Xamp TAIL COLD COL VREF VCP VSS column_amp
 Xhold COL MEM SAMPLE SAMPLEB VCN VSS sample_hold
 Xout COL XFER PED IOUT VCNO VSS output_mirror
 
-* column wiring, estimated until drawn
-* TAIL and COLD run past sixteen pixels: about 200 um of Metal2 with the select and input junctions
-Ctail TAIL VSS 40f
-Ccold COLD VSS 40f
+* column wiring outside the drawn blocks, estimated
+* TAIL and COLD run inside the four stacked pixel4 cells, whose extraction carries them.
 * COL joins the amplifier, bias, sample-and-hold and output mirror: about 150 um of Metal2
 Ccol COL VSS 30f
 

@@ -6,10 +6,33 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-GROUPS = ["pixel", "reference", "load", "memory", "switch", "j", "tail", "output"]
+# Device groups by instance path below the column, each a tuple of path prefixes.
+# A drawn block's extracted devices lose their names, so its fine groups find nothing
+# and only its block total is given.
+FINE_GROUPS = {
+    "pixel": ("xc.xpix0.",),
+    "reference": ("xc.xamp.xmref.", "xc.xamp.xmrsel.", "xc.xamp.xmrc."),
+    "load": ("xc.xamp.xml1.", "xc.xamp.xml2."),
+    "memory": ("xc.xhold.xmm.", "xc.xhold.xmmc."),
+    "switch": ("xc.xhold.xms.", "xc.xhold.xmd."),
+    "j": tuple(f"xc.xbias.{name}." for name in ("xmj1", "xmj2", "xmj3", "xmj4", "xmjc", "xmjd")),
+    "tail": tuple(f"xc.xbias.{name}." for name in ("xmt1", "xmt2", "xmt3", "xmt4", "xmb0", "xmn1", "xmn0", "xmb1")),
+    "output": ("xc.xout.xmx.", "xc.xout.xmo.", "xc.xout.xmc.", "xc.xout.xmcc.", "xc.xbias.xmp."),
+}
+BLOCKS = {
+    "pixel4": "xc.xpix0.",
+    "column_amp": "xc.xamp.",
+    "sample_hold": "xc.xhold.",
+    "bias": "xc.xbias.",
+    "output_mirror": "xc.xout.",
+}
+GROUPS = list(FINE_GROUPS)
+DEVICE_PREFIX = "onoise_n."
 INTEGRATION_S = 50e-6
 POSITIVE = ("csense_f", "gain_sample_v_per_v", "gain_hold_a_per_v", "idark_a", "output_pole_hz")
 SIGNED = ("iout_hold_ua", "pixel_leak_fa")
@@ -57,7 +80,9 @@ def band_power(record, low, pole=None):
     """
     frequency = record.real(record.names[0])
     weight = 1 if pole is None else 1 / (1 + (frequency / pole) ** 2)
-    spectra = {name: record.real(name) * weight for name in ["onoise_spectrum"] + GROUPS}
+    spectra = {name: record.real(name) * weight for name in record.names[1:]}
+    if "onoise_spectrum" not in spectra:
+        raise measure.MeasureError(f"{record.path}: no onoise_spectrum column")
     for name, psd in spectra.items():
         if (psd < 0).any():
             raise measure.MeasureError(f"{record.path}: column {name} has a negative PSD")
@@ -91,23 +116,114 @@ def read_noise(sample, hold, values):
         "sample_e": math.sqrt(referred["sample"]["onoise_spectrum"]),
         "hold_e": math.sqrt(referred["hold"]["onoise_spectrum"]),
         "dark_shot_e": math.sqrt(dark),
-        "hold_ktc_e": math.sqrt(referred["sample"]["switch"]),
         "csense_ff": values["csense_f"] * 1e15,
     }
-    for name in GROUPS:
-        results[f"share_{name}_pct"] = 100 * (referred["sample"][name] + referred["hold"][name]) / total
+    # The switch's sampled noise is the hold kT/C, named only where the switch keeps its name
+    if "switch" in referred["sample"]:
+        results["hold_ktc_e"] = math.sqrt(referred["sample"]["switch"])
+    # A group that one phase lacks adds nothing there
+    def share(name):
+        return 100 * (referred["sample"].get(name, 0.0) + referred["hold"].get(name, 0.0)) / total
+
+    found = [name for name in GROUPS if name in referred["sample"] or name in referred["hold"]]
+    for name in found:
+        results[f"share_{name}_pct"] = share(name)
+    for name in BLOCKS:
+        key = f"block_{name}"
+        if key in referred["sample"] or key in referred["hold"]:
+            results[f"share_{key}_pct"] = share(key)
     results["share_dark_pct"] = 100 * dark / total
-    grouped = sum(referred[phase][name] for phase in referred for name in GROUPS)
+    grouped = sum(referred[phase].get(name, 0.0) for phase in referred for name in found)
     results["share_other_pct"] = 100 * (total - dark - grouped) / total
     return results
+
+
+def read_raw(path):
+    """Names and values (points by variables) of a real ASCII raw file that ngspice wrote."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError:
+        raise measure.MeasureError(f"{path}: cannot read the raw file") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise measure.MeasureError(f"{path}: not an ASCII raw file with variables and values") from None
+    if any(line.startswith("Flags:") and "complex" in line for line in lines[:start]):
+        raise measure.MeasureError(f"{path}: complex data where noise densities are real")
+
+    # Names are tab-separated and may hold spaces
+    header = [line.split("\t") for line in lines[start:start + count]]
+    if len(header) != count or any(len(fields) < 3 or fields[1] != str(index) for index, fields in enumerate(header)):
+        raise measure.MeasureError(f"{path}: garbled variable list")
+    names = [fields[2] for fields in header]
+
+    # Each point is its index and first value, then one value a line
+    words = [line.split() for line in lines[values_at:] if line.strip()]
+    if len(words) != count * points:
+        raise measure.MeasureError(f"{path}: {len(words)} value lines where {count} x {points} are due")
+    table = np.empty((points, count))
+    try:
+        for point in range(points):
+            block = words[point * count:(point + 1) * count]
+            if len(block[0]) != 2 or int(block[0][0]) != point or any(len(entry) != 1 for entry in block[1:]):
+                raise ValueError
+            table[point] = [float(block[0][1])] + [float(entry[0]) for entry in block[1:]]
+    except ValueError:
+        raise measure.MeasureError(f"{path}: garbled values at point {point}") from None
+    if not np.isfinite(table).all():
+        raise measure.MeasureError(f"{path}: a value is not finite")
+    return names, table
+
+
+def group_devices(path):
+    """Sum the per-device noise of a noise plot that the deck wrote as an ASCII raw file into groups.
+
+    A device's total is a variable named onoise_n.PATH.ELEMENT; its parts add a suffix
+    (_flicker, _rjund and so on) and are left out, since the total holds them.
+    """
+    header, table = read_raw(path)
+
+    first = {}
+    for index, name in enumerate(header):
+        first.setdefault(name, index)
+    if header[0] != "frequency" or "onoise_spectrum" not in first:
+        raise measure.MeasureError(f"{path}: expected frequency first and an onoise_spectrum column")
+    devices = [name for name in first if name.startswith(DEVICE_PREFIX)]
+    known = set(devices)
+
+    def is_part(name):
+        tail = name.rfind(".")
+        return any(name[:index] in known for index in range(tail, len(name)) if name[index] == "_")
+
+    totals = [name for name in devices if not is_part(name)]
+    if not totals:
+        raise measure.MeasureError(f"{path}: no device noise columns ({DEVICE_PREFIX}...)")
+
+    columns = {"frequency": table[:, first["frequency"]], "onoise_spectrum": table[:, first["onoise_spectrum"]]}
+    names = ["frequency", "onoise_spectrum"]
+
+    def add(key, prefixes):
+        members = [name for name in totals if name[len(DEVICE_PREFIX):].startswith(prefixes)]
+        if members:
+            columns[key] = sum(table[:, first[name]] for name in members)
+            names.append(key)
+
+    for key, prefixes in FINE_GROUPS.items():
+        add(key, prefixes)
+    for block, prefix in BLOCKS.items():
+        add(f"block_{block}", (prefix,))
+    return measure.Record(str(path), names, columns)
 
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(measure.locate("run.log")).parent
     try:
         measure.progress(f"reading noise spectra in {folder}")
-        sample = measure.read(folder / "spectrum_sample.txt")
-        hold = measure.read(folder / "spectrum_hold.txt")
+        sample = group_devices(folder / "spectrum_sample.raw")
+        hold = group_devices(folder / "spectrum_hold.raw")
         values = scalars(folder / "run.log")
         measure.progress(f"hold-phase IOUT {values['iout_hold_ua']:.4g} uA, pixel leakage {values['pixel_leak_fa']:.4g} fA")
         check_hold(values)

@@ -34,6 +34,64 @@ def spectra(folder, name, total, shares):
     return measure.read(path)
 
 
+def raw(folder, name, devices, total=None):
+    """An ASCII raw noise plot holding the given flat device densities and one part of each."""
+    names = ["frequency", "inoise_spectrum"]
+    levels = [0.0, 1.0]
+    for device, level in devices.items():
+        names += [f"onoise_n.{device}", f"onoise_n.{device}_flicker 1/f noise"]
+        levels += [level, 10 * level]
+    names.append("onoise_spectrum")
+    levels.append(sum(devices.values()) if total is None else total)
+    lines = ["Title: case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(FREQUENCY)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage^2-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, frequency in enumerate(FREQUENCY):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{level:.15e}" for level in levels[1:]]
+    path = folder / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_devices_group_by_path_and_parts_are_left_out(tmp_path):
+    path = raw(tmp_path, "plot.raw", {
+        "xc.xpix0.x0.nsg13_hv_nmos": 1e-16,
+        "xc.xhold.xms.nsg13_hv_nmos": 2e-16,
+        "xc.xhold.x3.nsg13_hv_nmos": 3e-16,
+        "xc.xbias.xrj.nr1": 4e-16,
+    })
+    record = read_noise.group_devices(path)
+    assert record.real("pixel")[0] == pytest.approx(1e-16)
+    assert record.real("switch")[0] == pytest.approx(2e-16)
+    assert record.real("block_sample_hold")[0] == pytest.approx(5e-16)
+    assert record.real("block_bias")[0] == pytest.approx(4e-16)
+    assert record.real("onoise_spectrum")[0] == pytest.approx(1e-15)
+    assert "memory" not in record.names and "j" not in record.names
+
+
+def test_unnamed_switch_gives_no_hold_ktc(tmp_path):
+    sample = read_noise.group_devices(raw(tmp_path, "sample.raw", {"xc.xhold.x3.nsg13_hv_nmos": 1e-16}))
+    hold = read_noise.group_devices(raw(tmp_path, "hold.raw", {"xc.xout.xmo.nsg13_hv_nmos": 1e-22}))
+    result = read_noise.read_noise(sample, hold, VALUES)
+    assert "hold_ktc_e" not in result and "share_switch_pct" not in result
+    assert result["share_block_sample_hold_pct"] > 50
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = raw(tmp_path, "plot.raw", {"xc.xpix0.x0.nsg13_hv_nmos": 1e-16})
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(measure.MeasureError, match="value lines"):
+        read_noise.group_devices(path)
+    path.write_text("\n".join(line.replace("e-16", "x-16") for line in text) + "\n")
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        read_noise.group_devices(path)
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        read_noise.group_devices(tmp_path / "absent.raw")
+
+
 def test_flat_spectra_match_the_closed_form(tmp_path):
     sample = spectra(tmp_path, "spectrum_sample.txt", 1e-16, {"memory": 0.5, "switch": 0.25})
     hold = spectra(tmp_path, "spectrum_hold.txt", 4e-22, {"output": 1.0})
@@ -130,15 +188,15 @@ def test_hold_off_the_pedestal_fails(current):
 
 def test_sagged_hold_fails_the_bench(tmp_path):
     (tmp_path / "run.log").write_text((CASES / "noise_log_sagged.txt").read_text())
-    spectra(tmp_path, "spectrum_sample.txt", 1e-16, {})
-    spectra(tmp_path, "spectrum_hold.txt", 1e-22, {})
+    raw(tmp_path, "spectrum_sample.raw", {"xc.xhold.xms.nsg13_hv_nmos": 1e-16})
+    raw(tmp_path, "spectrum_hold.raw", {"xc.xout.xmo.nsg13_hv_nmos": 1e-22})
     assert read_noise.main(["read_noise.py", str(tmp_path)]) == 1
 
 
 def test_held_log_passes_the_bench(tmp_path):
     (tmp_path / "run.log").write_text((CASES / "noise_log_held.txt").read_text())
-    spectra(tmp_path, "spectrum_sample.txt", 1e-16, {})
-    spectra(tmp_path, "spectrum_hold.txt", 1e-22, {})
+    raw(tmp_path, "spectrum_sample.raw", {"xc.xhold.xms.nsg13_hv_nmos": 1e-16})
+    raw(tmp_path, "spectrum_hold.raw", {"xc.xout.xmo.nsg13_hv_nmos": 1e-22})
     assert read_noise.main(["read_noise.py", str(tmp_path)]) == 0
 
 
