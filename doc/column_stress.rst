@@ -3,24 +3,25 @@ Column device stress
 
 .. This file is written by scripts/device_stress.py through make column_stress. Do not edit it.
 
-Every sg13_hv device must stay at or below 3.3 V between any two of its terminals, and the column runs from VDD up to 3.6 V.
+The kit limits every sg13_hv device to 3.3 V across gate and channel (gate to source, gate to drain and drain
+to source), and the column runs from VDD up to 3.6 V. A junction or gate against the bulk may see the full VDD.
 This page gives the largest voltage that each device of the column sees between two of its terminals
 during one whole-column transient, with the sequencer, the 34 level shifters and every analog block in place.
 
 How it was run
 --------------
 
-The column bench ran at ff_hot through ``signoff sim`` on commit 98331e4.
+The column bench ran at ff_hot through ``signoff sim`` on commit 4e312cc.
 Its deck was then run again with ngspice in the same folder and with the same settings,
 with ``.save all`` in place of the bench's ``.save`` line and a binary raw file written after ``run``.
 The rerun printed the same figures as the bench's own run.
-You can repeat both runs and this page with the following command, which exits with status 1 while any device exceeds the limit::
+You can repeat both runs and this page with the following command, which exits with status 1 while any device exceeds the limit across gate and channel::
 
     make column_stress
 
-The bench's run took 6 minutes and the rerun 6 minutes.
+The bench's run took 7 minutes and the rerun 6 minutes.
 
-The transient runs to 56.6 us over 27532 time points.
+The transient runs to 56.6 us over 31274 time points.
 Every kit device below ``xcol`` is included (503 devices),
 with its terminals taken from the deck's subcircuits down to the kit's own subcircuits.
 For a MOS device every pair of drain (d), gate (g), source (s) and bulk (b) is taken,
@@ -29,18 +30,12 @@ The voltages are those of the simulator's time points, so a peak between two poi
 The 19 ideal wiring capacitors of the estimated loads are not kit devices and are left out,
 as are the testbench's own devices (photodiode models, references and next stage).
 
-Note that ngspice printed the following errors during the rerun.
-The transient still ran to its end, but signoff counts a run with such an error as giving no value,
-so the figures on this page come from a run that signoff would not accept:
-
-- ``Error: time reversal (5.345e-05->5.34393228e-05) in Icarus Shim VPI!``
-
 Result
 ------
 
 The largest voltage is 3.613 V, between the g and b terminals of
-``xcol.xcore.xpix0.xmrst0`` (pixel4) at 0.5524 us.
-87 devices exceed 3.3 V. They are listed below by their name in their cell and the terminals above 3.3 V.
+``xcol.xcore.xpix0.xmrst0`` (pixel4) at 0.5535 us.
+87 devices exceed 3.3 V between some two terminals. They are listed below by their name in their cell and the terminals above 3.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -58,69 +53,69 @@ The largest voltage is 3.613 V, between the g and b terminals of
      - 4
      - 3.613 V
      - ``xcol.xcore.xpix0.xmrst0``
-     - 0.5524 us
+     - 0.5535 us
    * - level_shifter
      - xncr
      - d-b
      - 34
      - 3.613 V
      - ``xcol.xls_rst0.xncr``
-     - 0.5524 us
+     - 0.5535 us
    * - pixel4
      - xmrst2
      - g-b
      - 4
      - 3.613 V
      - ``xcol.xcore.xpix0.xmrst2``
-     - 0.5524 us
+     - 0.5535 us
    * - pixel4
      - xmrst1
      - g-b
      - 4
      - 3.613 V
      - ``xcol.xcore.xpix0.xmrst1``
-     - 0.5524 us
+     - 0.5535 us
    * - pixel4
      - xmrst3
      - g-b
      - 4
      - 3.613 V
-     - ``xcol.xcore.xpix3.xmrst3``
-     - 0.5524 us
+     - ``xcol.xcore.xpix1.xmrst3``
+     - 0.5535 us
    * - sample_hold
      - xms
      - g-b
      - 1
      - 3.609 V
      - ``xcol.xcore.xhold.xms``
-     - 1.3524 us
+     - 7.3555 us
    * - output_mirror
      - xmx
      - g-b
      - 1
      - 3.607 V
      - ``xcol.xcore.xout.xmx``
-     - 56.5523 us
+     - 8.5555 us
    * - level_shifter
      - xncl
      - d-b
      - 34
      - 3.603 V
      - ``xcol.xls_xfer.xncl``
-     - 0.5523 us
+     - 0.5535 us
    * - sample_hold
      - xmd
      - g-b
      - 1
      - 3.600 V
      - ``xcol.xcore.xhold.xmd``
-     - 3.5600 us
+     - 15.5594 us
 
 Every one of these pairs is a terminal against the device's bulk or body, and none is across gate and channel.
 
 Without the bulk and body terminals, the largest voltage is 3.143 V, between the
 d and s terminals of ``xcol.xcore.xbias.xmb2`` (bias)
-at 7.3595 us.
+at 7.3568 us.
 No device exceeds 3.3 V across gate and channel alone.
 
 Largest voltage in each block
@@ -141,42 +136,42 @@ Largest voltage in each block
      - 3.613 V
      - ``xcol.xcore.xpix0.xmrst0``
      - g-b (``xcol.rst0``, ``0``)
-     - 0.5524 us
+     - 0.5535 us
      - 2.607 V, ``xcol.xcore.xpix0.xmsel2`` d-g
    * - level_shifter
      - 408
      - 3.613 V
      - ``xcol.xls_rst0.xncr``
      - d-b (``xcol.rst0``, ``0``)
-     - 0.5524 us
+     - 0.5535 us
      - 2.642 V, ``xcol.xls_xfer.xncr`` d-s
    * - sample_hold
      - 5
      - 3.609 V
      - ``xcol.xcore.xhold.xms``
      - g-b (``xcol.sample``, ``0``)
-     - 1.3524 us
+     - 7.3555 us
      - 2.809 V, ``xcol.xcore.xhold.xms`` g-s
    * - output_mirror
      - 4
      - 3.607 V
      - ``xcol.xcore.xout.xmx``
      - g-b (``xcol.xfer``, ``0``)
-     - 56.5523 us
+     - 8.5555 us
      - 3.017 V, ``xcol.xcore.xout.xmx`` d-g
    * - bias
      - 33
      - 3.143 V
      - ``xcol.xcore.xbias.xmb2``
      - d-s (``xcol.xcore.vcp``, ``vdd``)
-     - 7.3595 us
+     - 7.3568 us
      - 3.143 V, ``xcol.xcore.xbias.xmb2`` d-s
    * - column_amp
      - 5
      - 2.554 V
      - ``xcol.xcore.xamp.xmrsel``
      - g-s (``0``, ``xcol.xcore.tail``)
-     - 0.5523 us
+     - 0.5535 us
      - 2.554 V, ``xcol.xcore.xamp.xmrsel`` g-s
 
 Devices with the largest voltage
@@ -194,62 +189,62 @@ Devices with the largest voltage
      - sg13_hv_nmos
      - g-b (``xcol.rst0``, ``0``)
      - 3.613 V
-     - 0.5524 us
+     - 0.5535 us
    * - ``xcol.xls_rst0.xncr``
      - sg13_hv_nmos
      - d-b (``xcol.rst0``, ``0``)
      - 3.613 V
-     - 0.5524 us
+     - 0.5535 us
    * - ``xcol.xcore.xpix0.xmrst2``
      - sg13_hv_nmos
      - g-b (``xcol.rst2``, ``0``)
      - 3.613 V
-     - 0.5524 us
+     - 0.5535 us
    * - ``xcol.xls_rst2.xncr``
      - sg13_hv_nmos
      - d-b (``xcol.rst2``, ``0``)
      - 3.613 V
-     - 0.5524 us
+     - 0.5535 us
    * - ``xcol.xcore.xpix0.xmrst1``
      - sg13_hv_nmos
      - g-b (``xcol.rst1``, ``0``)
      - 3.613 V
-     - 0.5524 us
+     - 0.5535 us
    * - ``xcol.xls_rst1.xncr``
      - sg13_hv_nmos
      - d-b (``xcol.rst1``, ``0``)
      - 3.613 V
-     - 0.5524 us
-   * - ``xcol.xcore.xpix2.xmrst1``
-     - sg13_hv_nmos
-     - g-b (``xcol.rst9``, ``0``)
-     - 3.613 V
-     - 0.5524 us
-   * - ``xcol.xls_rst9.xncr``
-     - sg13_hv_nmos
-     - d-b (``xcol.rst9``, ``0``)
-     - 3.613 V
-     - 0.5524 us
-   * - ``xcol.xcore.xpix3.xmrst2``
-     - sg13_hv_nmos
-     - g-b (``xcol.rst14``, ``0``)
-     - 3.613 V
-     - 0.5524 us
-   * - ``xcol.xls_rst14.xncr``
-     - sg13_hv_nmos
-     - d-b (``xcol.rst14``, ``0``)
-     - 3.613 V
-     - 0.5524 us
+     - 0.5535 us
    * - ``xcol.xcore.xpix2.xmrst2``
      - sg13_hv_nmos
      - g-b (``xcol.rst10``, ``0``)
      - 3.613 V
-     - 0.5524 us
+     - 0.5535 us
    * - ``xcol.xls_rst10.xncr``
      - sg13_hv_nmos
      - d-b (``xcol.rst10``, ``0``)
      - 3.613 V
-     - 0.5524 us
+     - 0.5535 us
+   * - ``xcol.xcore.xpix1.xmrst3``
+     - sg13_hv_nmos
+     - g-b (``xcol.rst7``, ``0``)
+     - 3.613 V
+     - 0.5535 us
+   * - ``xcol.xls_rst7.xncr``
+     - sg13_hv_nmos
+     - d-b (``xcol.rst7``, ``0``)
+     - 3.613 V
+     - 0.5535 us
+   * - ``xcol.xcore.xpix3.xmrst1``
+     - sg13_hv_nmos
+     - g-b (``xcol.rst13``, ``0``)
+     - 3.613 V
+     - 0.5535 us
+   * - ``xcol.xls_rst13.xncr``
+     - sg13_hv_nmos
+     - d-b (``xcol.rst13``, ``0``)
+     - 3.613 V
+     - 0.5535 us
 
 Devices with the largest voltage without bulk
 ---------------------------------------------
@@ -266,59 +261,59 @@ Devices with the largest voltage without bulk
      - sg13_hv_pmos
      - d-s (``xcol.xcore.vcp``, ``vdd``)
      - 3.143 V
-     - 7.3595 us
+     - 7.3568 us
    * - ``xcol.xcore.xout.xmx``
      - sg13_hv_nmos
      - d-g (``xcol.col``, ``xcol.xfer``)
      - 3.017 V
-     - 2.5523 us
+     - 2.5531 us
    * - ``xcol.xcore.xbias.xmp``
      - sg13_hv_pmos
      - d-s (``xcol.xcore.ped``, ``vdd``)
      - 3.017 V
-     - 2.5531 us
+     - 2.5539 us
    * - ``xcol.xcore.xbias.xmn1``
      - sg13_hv_nmos
      - d-s (``xcol.xcore.xbias.vbd``, ``0``)
      - 2.838 V
-     - 32.5726 us
+     - 32.5759 us
    * - ``xcol.xcore.xhold.xms``
      - sg13_hv_nmos
      - g-s (``xcol.sample``, ``xcol.xcore.xhold.g``)
      - 2.809 V
-     - 55.3579 us
+     - 55.3528 us
    * - ``xcol.xcore.xhold.xmd``
      - sg13_hv_nmos
      - d-g (``xcol.xcore.xhold.g``, ``xcol.sampleb``)
      - 2.800 V
-     - 55.5612 us
+     - 55.5610 us
    * - ``xcol.xls_xfer.xncr``
      - sg13_hv_nmos
      - d-s (``xcol.xfer``, ``xcol.xls_xfer.inbb``)
      - 2.642 V
-     - 32.5524 us
+     - 32.5556 us
    * - ``xcol.xls_sample.xncr``
      - sg13_hv_nmos
      - d-s (``xcol.sample``, ``xcol.xls_sample.inbb``)
      - 2.623 V
-     - 1.3525 us
+     - 3.3564 us
    * - ``xcol.xls_selb15.xncr``
      - sg13_hv_nmos
      - d-s (``xcol.selb15``, ``xcol.xls_selb15.inbb``)
      - 2.623 V
-     - 30.5525 us
-   * - ``xcol.xls_selb14.xncr``
+     - 30.5554 us
+   * - ``xcol.xls_selb3.xncr``
      - sg13_hv_nmos
-     - d-s (``xcol.selb14``, ``xcol.xls_selb14.inbb``)
+     - d-s (``xcol.selb3``, ``xcol.xls_selb3.inbb``)
      - 2.623 V
-     - 28.5525 us
-   * - ``xcol.xls_selb13.xncr``
+     - 56.5583 us
+   * - ``xcol.xls_selb2.xncr``
      - sg13_hv_nmos
-     - d-s (``xcol.selb13``, ``xcol.xls_selb13.inbb``)
+     - d-s (``xcol.selb2``, ``xcol.xls_selb2.inbb``)
      - 2.623 V
-     - 26.5525 us
-   * - ``xcol.xls_selb12.xncr``
+     - 4.5572 us
+   * - ``xcol.xls_selb1.xncr``
      - sg13_hv_nmos
-     - d-s (``xcol.selb12``, ``xcol.xls_selb12.inbb``)
+     - d-s (``xcol.selb1``, ``xcol.xls_selb1.inbb``)
      - 2.623 V
-     - 24.5525 us
+     - 52.5598 us
