@@ -27,6 +27,7 @@ $(SEQUENCER_VVP): $(SEQUENCER_RTL)
 KLAYOUT    ?= klayout
 PDK_ROOT   ?= /opt/pdk
 DRAWN      := pixel4 sample_hold bias
+DRAWN_CONFIGS := $(filter $(patsubst %,signoff/%.toml,$(DRAWN)),$(wildcard signoff/*.toml))
 DRAWN_GDS  := $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(DRAWN),$(basename $(notdir $(wildcard layout/*.py)))))
 
 gds: $(DRAWN_GDS)
@@ -64,6 +65,7 @@ unit: venv
 # The benches' post scripts call python3, so the environment goes first on PATH
 signoff: cosim venv gds
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run $(CONFIG)
+	for config in $(DRAWN_CONFIGS); do PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || exit 1; done
 
 test: unit signoff
 

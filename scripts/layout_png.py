@@ -8,7 +8,7 @@ import sys
 import klayout.lay as lay
 
 LONG_SIDE = 1200
-SHOWN = ("NWell", "Activ", "pSD", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+SHOWN = ("NWell", "Activ", "pSD", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Metal5", "MIM", "TopMetal1")
 
 cell, gds = sys.argv[1], sys.argv[2]
 output = sys.argv[3] if len(sys.argv) > 3 else f"doc/layout_{cell}.png"
