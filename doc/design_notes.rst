@@ -166,12 +166,65 @@ Timestep too small after switching edges
    With a 50 ns maximum step, about one run in thirty of the two-row benches,
    and every whole-column run, stopped with 'timestep too small' just after an
    edge that switches many devices at once (the START edge, the end of a slot,
-   a reset). The node named in the message was always a quiet bias node, and
-   the same runs with ideal resistors in place of the kit's failed in the same
-   way, so the resistors were not the cause. Each transient bench now holds
-   its step to 5 ns and gives Newton up to 100 iterations a point, with abstol,
-   chgtol and vntol relaxed to 0.1 nA, 1 aC and 10 uV. The whole-column bench
-   also runs at reltol 1e-3, which halves its run time.
+   a reset). The node named in the message was always a quiet node. The first
+   cure held every step to 5 ns and ran the whole column at reltol 1e-3, which
+   left up to 1 mV on the floating memory gate. The benches now start from the
+   reset state with defined shifter nodes (next notes), and run with gear,
+   reltol 1e-4, abstol 1e-12, chgtol 1e-16 and vntol 1 uV. With abstol at
+   0.1 nA a 10 pA read had moved by 5 nA. A reltol 1e-5 run of the whole
+   column at tt reads dark, 50 pA and 100 pA within 0.2 nA of the bench's,
+   0.003% of full scale, and the settling bench moves by 0.002% of full scale.
+
+Shifter latches at the operating point
+   From a flat start the operating point of the whole column failed at
+   ss_cold through gmin and source stepping, also with every shifter node
+   given by .nodeset. Each latch has two stable states and Newton found
+   neither. The whole-column bench now holds every shifter node at its
+   reset-state level with .ic for the operating point and releases it at the
+   start of the transient. gmin stepping then converges at every corner.
+
+Kit cells between the sequencer and the shifters
+   At ff_hot the whole-column bench stopped at 5.556 us with 'timestep too
+   small' in three runs out of three, 1 to 6 ns after a sequencer edge, at the
+   end of the bridge's 1 ns ramp into a kit inverter. With XSPICE inverters
+   and the bridge driving the shifters directly, the same window ran through
+   and took 78 s against 123 s. The column bench uses this drive
+   (``sequencer_logic``), and the sequencer_drive bench keeps the kit's cells.
+
+Time reversal with long steps
+   With the kit cells gone and a 50 ns maximum step, two of four corners of
+   the whole-column bench printed 'time reversal' from the Icarus bridge after
+   a rejected 25 ns step, which voids a run. A rejected step may go back one
+   time unit of the sequencer wrapper (10 ns), so the column bench holds its
+   steps to 10 ns. Verilog has no 50 ns time unit, and a 100 ns unit cannot
+   place the clock's 50 ns half period.
+
+Filter resistors on the substrate at ss_hot
+   At ss_hot the operating point of every core bench failed through gmin and
+   source stepping and fell back to the transient one, which left J's filtered
+   gate line 50 mV from its diode and VCP 70 mV low, both still moving through
+   the first microseconds. The settling bench then read 6.8% of full scale and
+   the lag bench 0.56%. With ideal resistors in place of the two rhigh filter
+   resistors the operating point converged, and so it did with their body
+   terminal on VDD. Both now lie on an NWell at VDD, the rail that the PMOS
+   gate lines follow, and settling at ss_hot is 0.069%.
+
+COL from a flat start
+   With the resistors mended, the operating point of the lag and linearity
+   benches at ss_hot still failed, while the settling bench, whose drive
+   differs only in how the idle rows are tied, converged. A .nodeset of COL
+   alone, or of the memory gate, or of M_ref's drain, made it converge
+   directly. Every core bench now starts COL at 1.05 V (it sits at 1.00 to
+   1.12 V at the four corners), and the linearity bench also starts its
+   harness's J line one diode below VDD.
+
+Noise groups by device name
+   Once pixel4 was drawn, the noise bench stopped with "no such vector",
+   because its groups named the pixel's devices and the extracted netlist
+   numbers them. The bench now writes every device's noise in each phase to
+   an ASCII raw file, and ``read_noise.py`` sums devices by instance path. A
+   drawn block's total is always given (``share_block_*_pct``), and the finer
+   groups and the hold kT/C only where the devices keep their names.
 
 Balance point from the transconductance peak
    A first estimate took the balance point as the middle of the pair's
@@ -237,16 +290,6 @@ Comparisons in the control language
    came out empty and the run had no value. The bench now uses ``lt``, ``gt``
    and a product.
 
-Open failures
--------------
-
-Operating point at ss_cold
-   The operating point of the whole column, and of the settling bench, does
-   not converge at ss_cold through gmin and source stepping. The level
-   shifters' latches are the first suspects, because the analog core without
-   them converges at ss_cold in the stability bench. Until this is mended,
-   the ss_cold rows are open.
-
 Column history at the first sample
    In ``tests/leakage/frame.sp`` with row 0 read until 0.1 us before row 1 is
    selected again, row 1's dark sense node reads 0.11 mV (tt) to 0.18 mV
@@ -254,24 +297,11 @@ Column history at the first sample
    5 us of idle column the difference is 0.01 to 0.03 mV. This is the column
    settling from the previous slot, not leakage. Row 0 follows the idle slots
    and the other rows follow a read, so their dark reads may differ by this
-   much, and the column bench has not yet been read for it.
+   much. The lag bench reads row 0 and row 1 dark in one frame, and they
+   differ by 1.9 to 6.0 nA at the four corners, 0.02 to 0.08% of full scale.
 
-Next stage above its window
-   The whole-column bench's next stage runs from VDD plus 1.6 V and holds IOUT
-   at 3.4 V in the dark, above the 2.6 V top of the window. Its supply must
-   come down by about 0.85 V.
-
-Settling at ss_hot with the locked passives
-   The corner crossings (see Corner crossings) rerun the settling bench at
-   ss_hot as the deck of their passives crossing, and there the error is
-   6.8% of full scale against 0.5%. The read with a fast sample and a slow
-   reset phase carries 9.83 uA where the slow read carries 9.30 uA. With the
-   resistors and MIM at bcs the same deck gives 0.24%. In two runs of that
-   deck by hand, with one .lib section edited each, swapping only the
-   resistors to bcs gives 0.41%, and swapping only the MIM gives 3.3%, so the
-   resistor corner sets most of it. The RC-filtered bias lines and VCP's rppd
-   are the suspects, and neither has been checked yet. The settling row is
-   held at ss_cold only, so CI does not see this.
+Open failures
+-------------
 
 Nonlinearity at ss_hot
    The same runs give 2.005% at ss_hot with the locked passives and 1.58% with
