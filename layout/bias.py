@@ -1,0 +1,296 @@
+# navpix bias layout
+import pya
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("bias")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+
+TRACK = 0.6     # pitch of the routing tracks above each row
+GAP = 1.0       # Activ to Activ inside a row
+HALF = 0.15     # half width of tracks and spines
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[layer])).insert(
+        pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def label(layer, name, x, y):
+    top.shapes(layout.layer(*TEXT[layer])).insert(pya.Text(name, pya.Trans(um(x), um(y))))
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("no PCell " + name)
+    return cell
+
+
+def place(cell, x, y):
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+
+
+def shapes(cell, layer, x, y):
+    boxes = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged().each()
+    return sorted((b.bbox().left / 1000 + x, b.bbox().bottom / 1000 + y,
+                   b.bbox().right / 1000 + x, b.bbox().top / 1000 + y) for b in boxes)
+
+
+def via(cut, lower, upper, x, y):
+    box(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box(lower, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    box(upper, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+# routing record: channel tracks and the spines that join them
+tracks = {}     # (channel y, net) -> x of every via on it
+spines = {}     # net -> y of every via on it
+
+
+def channel(y, nets):
+    return {net: y + i * TRACK for i, net in enumerate(nets)}
+
+
+def stub(x, y, track_y, net):
+    box("Metal1", x - 0.08, y, x + 0.08, track_y)
+    via("Via1", "Metal1", "Metal2", x, track_y)
+    tracks.setdefault((track_y, net), []).append(x)
+
+
+# MOS device: source strips down to the rail, drain and gate up to the tracks
+def mos(kind, w, l, ng, x, y, drain, gate, source, up, rail, rail_y):
+    cell = pcell(kind, w="%gu" % w, l="%gu" % l, ng=str(ng))
+    place(cell, x, y)
+    strips = shapes(cell, "Metal1", x, y)
+    fingers = shapes(cell, "GatPoly", x, y)
+    nets = [source, drain] if ng == 1 else [source, drain, source]
+    head = y + w / ng
+
+    # gate contact on the first finger
+    for finger in fingers:
+        box("GatPoly", finger[0], head, finger[2], head + 0.55)
+    box("GatPoly", fingers[0][0], head + 0.25, fingers[-1][2], head + 0.55)
+    gx = (fingers[0][0] + fingers[0][2]) / 2
+    box("Cont", gx - 0.08, head + 0.32, gx + 0.08, head + 0.48)
+    box("Metal1", gx - 0.15, head + 0.25, gx + 0.15, head + 0.55)
+    if gate in (drain, rail):
+        drain_strip = strips[1]
+        box("Metal1", gx - 0.15, head + 0.25, drain_strip[2], head + 0.55)
+    else:
+        stub(gx, head + 0.55, up[gate], gate)
+
+    for strip, net in zip(strips, nets):
+        sx = (strip[0] + strip[2]) / 2
+        box("Metal1", strip[0], head, strip[2], head + 0.55)
+        if net == rail:
+            box("Metal1", strip[0], rail_y, strip[2], y)
+        elif net in up:
+            stub(sx, head, up[net], net)
+    return strips
+
+
+# taps
+def ntap_rail(x1, x2, y):
+    place(pcell("ntap1", w="%gu" % (x2 - x1), l="1u"), x1, y)
+    box("Metal1", X_VDD, y + 0.08, x2, y + 0.92)
+    return y + 0.5
+
+
+# the PMOS in a well of its own, with its tap joined to the source strip
+def pmos_own_well(w, l, x, y, drain, gate, source, up):
+    tap_height = max(w, 1.0)
+    tap_y = y + w / 2 - tap_height / 2
+    place(pcell("ntap1", w="1u", l="%gu" % tap_height), x, tap_y)
+    strips = mos("pmosHV", w, l, 1, x + 1.6, y, drain, gate, source, up, "VSS", Y_VSS)
+    box("Metal1", x + 0.5, y, strips[0][2], y + min(w, 0.3))
+    box("NWell", x - 0.62, min(y, tap_y) - 0.62, strips[1][2] + 0.69,
+        max(y + w, tap_y + tap_height) + 0.62)
+    return strips[1][2] + 0.07
+
+
+X_VDD = -2.0
+X_VSS = 107.0
+Y_VSS = 0.5
+
+# substrate ties along the bottom
+place(pcell("ptap1", w="108u", l="1u"), 0, 0)
+box("Metal1", 0, 0.08, X_VSS + 1.0, 0.92)
+label("Metal1", "VSS", 1, Y_VSS)
+
+# NMOS row: the VBN mirror, then the two diode stacks
+y = 2.0
+up = channel(y + 8.9, ["VBN", "VBD", "VJC", "VCN", "VCNO", "K1", "VDD", "VMID"])
+x = 0.0
+nmos = [(4, 8, "VBD", "VBN", "VSS"), (4, 8, "VBN", "VBN", "VSS"), (0.8, 4, "VJC", "VBN", "VSS"),
+        (8, 1, "NA", "NA", "VSS"), (8, 1, "VCN", "VCN", "NA"),
+        (2, 2, "NC", "NC", "VSS"), (2, 2, "VCNO", "VCNO", "NC")]
+stacked = []
+for w, l, drain, gate, source in nmos:
+    strips = mos("nmosHV", w, l, 1, x, y, drain, gate, source, up, "VSS", Y_VSS)
+    stacked.append((strips, y + w))
+    x = strips[-1][2] + 0.07 + GAP
+
+# join each diode stack's middle node above the pair
+for lower, upper in ((3, 4), (5, 6)):
+    strips, head = stacked[lower]
+    box("Metal1", strips[1][0], head + 0.25, stacked[upper][0][0][2], head + 0.55)
+
+# VJC stack and VMID divider, each PMOS in its own well
+x = pmos_own_well(0.3, 5, x + 3.2, y + 1.0, "VSS", "VSS", "VMID", up) + 3.2
+x = pmos_own_well(0.3, 5, x, y + 1.0, "VMID", "VMID", "VDD", up) + 3.2
+x = pmos_own_well(4, 1, x, y + 1.0, "VJC", "VJC", "K1", up)
+Y_WELL = up["VMID"] + 0.4
+Y_VDD_TRACK = up["VDD"]
+
+
+# PMOS rows on one well at VDD, each over its own tap rail
+def pmos_row(devices, y, up, rail_y):
+    placed = {}
+    for name, w, l, ng, x, drain, gate, source in devices:
+        placed[name] = mos("pmosHV", w, l, ng, x, y, drain, gate, source, up, "VDD", rail_y)
+    return placed
+
+
+def pattern_row(pattern, units, x, y, pitch, up, rail_y):
+    devices = []
+    for letter in pattern:
+        devices.append((letter, *units[letter][:3], x, *units[letter][3:]))
+        x += pitch
+    pmos_row(devices, y, up, rail_y)
+
+
+DUMMY_8 = (4, 8, 1, "VDD", "VDD", "VDD")
+DUMMY_2 = (14, 2, 2, "VDD", "VDD", "VDD")
+UNIT_8 = 8.68 + GAP
+UNIT_2 = 5.06 + GAP
+CENTRE = 3 * UNIT_8 + 4.34
+ROW_END = 7 * UNIT_8
+
+# cascode bias copies, XMb2 under the tail reference
+rail_y = ntap_rail(-0.5, ROW_END, up["VMID"] + 1.2)
+y = rail_y + 1.5
+up = channel(y + 7.9, ["VBP", "VCN", "VCP", "VCNO"])
+pmos_row([("b3", 5.6, 2, 1, CENTRE - 2.53 - GAP - 2.68, "VCN", "VBP", "VDD"),
+          ("b2", 14, 2, 2, CENTRE - 2.53, "VCP", "VBP", "VDD"),
+          ("b4", 5.6, 2, 1, CENTRE + 2.53 + GAP, "VCNO", "VBP", "VDD")], y, up, rail_y)
+
+# tail mirror: four tail units around the reference, dummies at the ends
+rail_y = ntap_rail(-0.5, ROW_END, up["VCNO"] + 1.2)
+y = rail_y + 1.5
+up = channel(y + 7.9, ["VBP", "TAIL", "VBD"])
+pattern_row("DTTRTTD", {"D": DUMMY_2, "T": (14, 2, 2, "TAIL", "VBP", "VDD"),
+                        "R": (14, 2, 2, "VBD", "VBD", "VDD")},
+            CENTRE - 3 * UNIT_2 - 2.53, y, UNIT_2, up, rail_y)
+
+# J mirror: four J units around the reference diode, dummies at the ends
+rail_y = ntap_rail(-0.5, ROW_END, up["VBD"] + 1.2)
+y = rail_y + 1.5
+up = channel(y + 4.9, ["VJ", "JD", "IBIAS"])
+pattern_row("DJJRJJD", {"D": DUMMY_8, "J": (4, 8, 1, "JD", "VJ", "VDD"),
+                        "R": (4, 8, 1, "IBIAS", "IBIAS", "VDD")},
+            0.0, y, UNIT_8, up, rail_y)
+
+# The pedestal sits right above the reference diode, centred on it, since their match
+# sets the pedestal's share of fixed-pattern noise.
+rail_y = ntap_rail(-0.5, ROW_END, up["IBIAS"] + 1.2)
+y = rail_y + 1.5
+up = channel(y + 4.9, ["IBIAS", "VJ", "VBN", "PED", "JD", "JOUT", "VJC", "K1"])
+pmos_row([("k1", 1, 4, 1, 1.0, "K1", "K1", "VDD"),
+          ("jc", 4, 0.5, 1, 7.0, "JOUT", "VJC", "JD"),
+          ("b1", 4, 8, 1, CENTRE - 10.34 - GAP - 8.68, "VBN", "IBIAS", "VDD"),
+          ("p", 4, 20, 1, CENTRE - 10.34, "PED", "VJ", "VDD"),
+          ("d", 4, 8, 1, CENTRE + 10.34 + GAP, "VDD", "VDD", "VDD")], y, up, rail_y)
+Y_PMOS_TOP = up["K1"]
+box("NWell", -1.2, Y_WELL, 95.5, y + 4.62)
+box("ThickGateOx", -1.2, 1.4, ROW_END + 0.5, y + 4.8)
+
+# filter and cascode resistors, terminals at the bottom
+Y_RES = 22.5
+LEVEL = {"IBIAS": 21.4, "VJ": 20.8, "VBD": 20.2, "VBP": 19.6, "VCP": 19.0}
+resistors = [("rhigh", "33.155u", "7", 82.0, "IBIAS", "VJ"),
+             ("rhigh", "33.155u", "7", 89.0, "VBD", "VBP"),
+             ("rppd", "32.725u", "5", 98.0, "VCP", "VSS")]
+ends = {}
+for kind, length, bends, x, first, last in resistors:
+    cell = pcell(kind, w="0.5u", l=length, b=bends)
+    place(cell, x, Y_RES)
+    pads = shapes(cell, "Metal1", x, Y_RES)
+    for pad, net in ((pads[0], first), (pads[-1], last)):
+        ends[net] = pad
+box("NWell", 80.8, Y_WELL, 95.5, Y_RES + 35.5)
+
+rppd_end = ends["VSS"]
+box("Metal1", rppd_end[0], rppd_end[1], X_VSS + 1.0, rppd_end[3])
+
+# spines on Metal3 beside the rows
+SPINE_X = {}
+for i, net in enumerate(["VBN", "VBD", "VJC", "VCN", "VCNO", "K1", "JD", "IBIAS", "VCP"]):
+    SPINE_X[net] = ROW_END + 1.3 + 0.8 * i
+for i, net in enumerate(["VJ", "VBP", "VMID"]):
+    SPINE_X[net] = ROW_END + 8.8 + 1.2 * i
+
+for net, level in LEVEL.items():
+    pad = ends[net]
+    x = (pad[0] + pad[2]) / 2
+    box("Metal1", x - 0.08, pad[1], x + 0.08, pad[3])
+    box("Metal1", x - 0.08, level, x + 0.08, pad[1])
+    via("Via1", "Metal1", "Metal2", x, level)
+    tracks.setdefault((level, net), []).append(x)
+
+# tracks on Metal2, joined to their spines or to the VDD strap
+for (track_y, net), xs in tracks.items():
+    if net == "VDD":
+        x1, x2 = X_VDD + 0.5, max(xs)
+        via("Via1", "Metal1", "Metal2", x1, track_y)
+    elif net in SPINE_X:
+        x1, x2 = min(xs + [SPINE_X[net]]), max(xs + [SPINE_X[net]])
+        via("Via2", "Metal2", "Metal3", SPINE_X[net], track_y)
+        spines.setdefault(net, []).append(track_y)
+    else:
+        x1, x2 = min(xs), max(xs) + 2.0
+        label("Metal2", net, x2 - 0.5, track_y)
+    box("Metal2", x1 - HALF, track_y - HALF, x2 + HALF, track_y + HALF)
+
+# MIMs in a row above, top plates brought down to the spines
+Y_CAP = Y_PMOS_TOP + 3.5
+Y_LEAD = Y_CAP - 2.33
+top_plate = pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                  vt1_columns=2, vt1_rows=2)
+for size, x, net, tab_x in ((36.5, 0.6, "VJ", 35.0), (36.5, 42.0, "VBP", 77.47),
+                            (25.8, 80.5, "VMID", 81.85)):
+    place(pcell("cmim", w="%gu" % size, l="%gu" % size), x, Y_CAP)
+    place(top_plate, tab_x, Y_LEAD)
+    box("TopMetal1", tab_x - 1.05, Y_LEAD, tab_x + 1.05, Y_CAP + 0.5)
+    box("Metal4", tab_x, Y_LEAD - 0.15, SPINE_X[net], Y_LEAD + 0.15)
+    via("Via3", "Metal3", "Metal4", SPINE_X[net], Y_LEAD)
+    spines.setdefault(net, []).append(Y_LEAD)
+
+# bottom plates: XCj and XCbp on VDD, XCv on VSS
+rail_stack = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
+box("Metal5", 37.0, Y_CAP, 42.0, Y_CAP + 10.0)
+box("Metal5", X_VDD, Y_CAP, 0.0, Y_CAP + 2.0)
+place(rail_stack, X_VDD + 0.5, Y_CAP + 1.0)
+box("Metal5", 106.0, Y_CAP, X_VSS + 1.0, Y_CAP + 2.0)
+place(rail_stack, X_VSS + 0.5, Y_CAP + 1.0)
+box("Metal1", X_VSS, 0.08, X_VSS + 1.0, Y_CAP + 1.4)
+box("Metal1", X_VDD, Y_VDD_TRACK - 0.5, X_VDD + 1.0, Y_CAP + 1.4)
+
+for net, ys in spines.items():
+    x = SPINE_X[net]
+    box("Metal3", x - HALF, min(ys) - HALF, x + HALF, max(ys) + HALF)
+    if net in ("IBIAS", "VCP", "VCN", "VCNO", "VMID"):
+        label("Metal3", net, x, min(ys))
+label("Metal1", "VDD", X_VDD + 0.5, Y_CAP)
+
+layout.write(output)
