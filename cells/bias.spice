@@ -5,7 +5,7 @@
 * IBIAS runs through this diode itself, so the pedestal is a single mirror stage from the pin.
 * The pedestal is not double-sampled, so every stage of mismatch before it is fixed-pattern noise.
 XMjd IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ W/L 0.5 gives 0.8 V of overdrive at 5 uA; 32 um2 for the pedestal's match
-XRj IBIAS VJ VDD rhigh w=0.5u l=270u $ body on an NWell at VDD, the rail that J's gate line follows
+XRj IBIAS VJ VDD rhigh w=0.5u l=33.155u b=7 $ eight strips, 270 um in all with the bends; body on an NWell at VDD, the rail that J's gate line follows
 XCj VJ VDD cap_cmim w=36.5u l=36.5u
 
 * J, four units of 5 uA behind a cascode
@@ -18,6 +18,11 @@ XMjc JOUT VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ Vov near 0.4 V at 20 uA; CO
 * pedestal, 2 uA from the J line
 XMp PED VJ VDD VDD sg13_hv_pmos w=4u l=20u ng=1 $ W/L 0.4 of the reference; 80 um2 at 0.8 V overdrive keeps its offset small
 
+* layout dummies at the ends of the J and pedestal rows, held off on VDD
+XMdj1 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMdj2 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMdj3 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+
 * tail reference, copied from the J diode through an NMOS mirror
 * Kicks on the tail's gate line cannot reach J this way round.
 XMb1 VBN IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ copy of the reference diode, 5 uA into the NMOS mirror
@@ -29,7 +34,7 @@ XMb0 VBD VBD VDD VDD sg13_hv_pmos w=14u l=2u ng=2 $ unit of the tail mirror: Vov
 * 800 kohm and 2 pF put the pole at 100 kHz, so the reference's noise stays out of the tail
 * Both filter resistors lie on an NWell at VDD. With their body on the substrate the operating point
 * failed at ss_hot through gmin and source stepping, and the transient fallback left VJ 50 mV off.
-XRbp VBD VBP VDD rhigh w=0.5u l=270u
+XRbp VBD VBP VDD rhigh w=0.5u l=33.155u b=7 $ as XRj
 XCbp VBP VDD cap_cmim w=36.5u l=36.5u
 
 * tail, four units of 5 uA
@@ -37,6 +42,10 @@ XMt1 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMt2 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMt3 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMt4 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+
+* layout dummies at the ends of the tail row, held off on VDD
+XMdt1 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMdt2 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 
 * J cascode bias, VDD less two diodes
 XMn2 VJC VBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1 $ W/L 0.2 against XMn0's 0.5, about 2 uA through the cascode bias stack
@@ -47,7 +56,7 @@ XMk2 VJC VJC K1 K1 sg13_hv_pmos w=4u l=1u ng=1 $ wide, about 0.8 V at 1 uA, so V
 * VCP of 0.48 to 0.58 V keeps M_ref saturated at ss_cold and XMrc saturated at ff_hot
 * rppd holds it to 10% over the corners, where a diode would follow the NMOS threshold
 XMb2 VCP VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2 $ unit of the tail mirror, 5 uA into the rppd
-XRcp VCP VSS VSS rppd w=0.5u l=200u $ sets VCP to 0.52 V at tt, high enough for XMrc at ff_hot and low enough for M_ref at ss_cold
+XRcp VCP VSS VSS rppd w=0.5u l=32.725u b=5 $ six strips, 200 um in all with the bends; sets VCP to 0.52 V at tt, high enough for XMrc at ff_hot and low enough for M_ref at ss_cold
 
 * memory cascode bias, two diodes near 1.45 V
 XMb3 VCN VBP VDD VDD sg13_hv_pmos w=5.6u l=2u ng=1 $ 0.4 of the unit, 2 uA for the memory cascode bias
