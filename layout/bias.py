@@ -104,6 +104,7 @@ def mos(kind, w, l, ng, x, y, drain, gate, source, up, rail, rail_y):
 def ntap_rail(x1, x2, y):
     place(pcell("ntap1", w="%gu" % (x2 - x1), l="1u"), x1, y)
     box("Metal1", X_VDD, y + 0.08, x2, y + 0.92)
+    RAILS.append(y + 0.5)
     return y + 0.5
 
 
@@ -121,11 +122,13 @@ def pmos_own_well(w, l, x, y, drain, gate, source, up):
 
 X_VDD = -2.0
 X_VSS = 107.0
+X_VSS_LEFT = -4.0
+RAILS = []
 Y_VSS = 0.5
 
 # substrate ties along the bottom
-place(pcell("ptap1", w="108u", l="1u"), 0, 0)
-box("Metal1", 0, 0.08, X_VSS + 1.0, 0.92)
+place(pcell("ptap1", w="112u", l="1u"), X_VSS_LEFT, 0)
+box("Metal1", X_VSS_LEFT, 0.08, X_VSS + 1.0, 0.92)
 label("Metal1", "VSS", 1, Y_VSS)
 
 # NMOS row: the VBN mirror, then the two diode stacks
@@ -211,7 +214,6 @@ pmos_row([("k1", 1, 4, 1, 1.0, "K1", "K1", "VDD"),
           ("b1", 4, 8, 1, CENTRE - 10.34 - GAP - 8.68, "VBN", "IBIAS", "VDD"),
           ("p", 4, 20, 1, CENTRE - 10.34, "PED", "VJ", "VDD"),
           ("d", 4, 8, 1, CENTRE + 10.34 + GAP, "VDD", "VDD", "VDD")], y, up, rail_y)
-Y_PMOS_TOP = up["K1"]
 box("NWell", -1.2, Y_WELL, 95.5, y + 4.62)
 box("ThickGateOx", -1.2, 1.4, ROW_END + 0.5, y + 4.8)
 
@@ -237,7 +239,7 @@ box("Metal1", rppd_end[0], rppd_end[1], X_VSS + 1.0, rppd_end[3])
 SPINE_X = {}
 for i, net in enumerate(["VBN", "VBD", "VJC", "VCN", "VCNO", "K1", "JD", "IBIAS", "VCP"]):
     SPINE_X[net] = ROW_END + 1.3 + 0.8 * i
-for i, net in enumerate(["VJ", "VBP", "VMID"]):
+for i, net in enumerate(["VMID", "VJ", "VBP"]):
     SPINE_X[net] = ROW_END + 8.8 + 1.2 * i
 
 for net, level in LEVEL.items():
@@ -262,35 +264,38 @@ for (track_y, net), xs in tracks.items():
         label("Metal2", net, x2 - 0.5, track_y)
     box("Metal2", x1 - HALF, track_y - HALF, x2 + HALF, track_y + HALF)
 
-# MIMs in a row above, top plates brought down to the spines
-Y_CAP = Y_PMOS_TOP + 3.5
+# MIMs over the rows: XCv on VSS at the left, XCj and XCbp on VDD
+# The top plates drop to Metal4 below the MIM row, where nothing else uses Metal4 or Metal5.
+Y_CAP = 21.0
 Y_LEAD = Y_CAP - 2.33
 top_plate = pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
                   vt1_columns=2, vt1_rows=2)
-for size, x, net, tab_x in ((36.5, 0.6, "VJ", 35.0), (36.5, 42.0, "VBP", 77.47),
-                            (25.8, 80.5, "VMID", 81.85)):
+for size, x, net, tab_x, lead_y in ((25.8, 0.6, "VMID", 24.0, Y_LEAD - 1.2),
+                                    (36.5, 28.6, "VJ", 60.0, Y_LEAD),
+                                    (36.5, 67.0, "VBP", SPINE_X["VBP"], Y_LEAD)):
     place(pcell("cmim", w="%gu" % size, l="%gu" % size), x, Y_CAP)
-    place(top_plate, tab_x, Y_LEAD)
-    box("TopMetal1", tab_x - 1.05, Y_LEAD, tab_x + 1.05, Y_CAP + 0.5)
-    box("Metal4", tab_x, Y_LEAD - 0.15, SPINE_X[net], Y_LEAD + 0.15)
-    via("Via3", "Metal3", "Metal4", SPINE_X[net], Y_LEAD)
-    spines.setdefault(net, []).append(Y_LEAD)
+    place(top_plate, tab_x, lead_y)
+    box("TopMetal1", tab_x - 1.05, lead_y, tab_x + 1.05, Y_CAP + 0.5)
+    box("Metal4", tab_x, lead_y - 0.15, SPINE_X[net], lead_y + 0.15)
+    via("Via3", "Metal3", "Metal4", SPINE_X[net], lead_y)
+    spines.setdefault(net, []).append(lead_y)
 
-# bottom plates: XCj and XCbp on VDD, XCv on VSS
+# bottom plates: VDD from the tap rails below, VSS from a strap at the left
 rail_stack = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
-box("Metal5", 37.0, Y_CAP, 42.0, Y_CAP + 10.0)
-box("Metal5", X_VDD, Y_CAP, 0.0, Y_CAP + 2.0)
-place(rail_stack, X_VDD + 0.5, Y_CAP + 1.0)
-box("Metal5", 106.0, Y_CAP, X_VSS + 1.0, Y_CAP + 2.0)
-place(rail_stack, X_VSS + 0.5, Y_CAP + 1.0)
-box("Metal1", X_VSS, 0.08, X_VSS + 1.0, Y_CAP + 1.4)
-box("Metal1", X_VDD, Y_VDD_TRACK - 0.5, X_VDD + 1.0, Y_CAP + 1.4)
+box("Metal5", 65.5, Y_CAP, 66.6, Y_CAP + 36.5)
+for rail_y in RAILS[1:]:
+    place(rail_stack, 62.0, rail_y)
+box("Metal5", X_VSS_LEFT, Y_CAP, 0.0, Y_CAP + 2.0)
+place(rail_stack, X_VSS_LEFT + 0.5, Y_CAP + 1.0)
+box("Metal1", X_VSS_LEFT, 0.08, X_VSS_LEFT + 1.0, Y_CAP + 1.4)
+box("Metal1", X_VDD, Y_VDD_TRACK - 0.5, X_VDD + 1.0, RAILS[-1] + 0.5)
+box("Metal1", X_VSS, 0.08, X_VSS + 1.0, rppd_end[3])
 
 for net, ys in spines.items():
     x = SPINE_X[net]
     box("Metal3", x - HALF, min(ys) - HALF, x + HALF, max(ys) + HALF)
     if net in ("IBIAS", "VCP", "VCN", "VCNO", "VMID"):
         label("Metal3", net, x, min(ys))
-label("Metal1", "VDD", X_VDD + 0.5, Y_CAP)
+label("Metal1", "VDD", X_VDD + 0.5, RAILS[0])
 
 layout.write(output)
