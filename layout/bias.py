@@ -53,7 +53,7 @@ def via(cut, lower, upper, x, y):
     box(upper, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
-# routing record: channel tracks and the spines that join them
+# record the vias on each track and spine, drawn once all rows are placed
 tracks = {}     # (channel y, net) -> x of every via on it
 spines = {}     # net -> y of every via on it
 
@@ -68,7 +68,7 @@ def stub(x, y, track_y, net):
     tracks.setdefault((track_y, net), []).append(x)
 
 
-# MOS device: source strips down to the rail, drain and gate up to the tracks
+# place a MOS with its source strips down to the rail, drain and gate up to the tracks
 def mos(kind, w, l, ng, x, y, drain, gate, source, up, rail, rail_y):
     cell = pcell(kind, w="%gu" % w, l="%gu" % l, ng=str(ng))
     place(cell, x, y)
@@ -77,7 +77,7 @@ def mos(kind, w, l, ng, x, y, drain, gate, source, up, rail, rail_y):
     nets = [source, drain] if ng == 1 else [source, drain, source]
     head = y + w / ng
 
-    # gate contact on the first finger
+    # contact the gate over the first finger, so a two-finger drain can leave upward past it
     for finger in fingers:
         box("GatPoly", finger[0], head, finger[2], head + 0.55)
     box("GatPoly", fingers[0][0], head + 0.25, fingers[-1][2], head + 0.55)
@@ -100,7 +100,7 @@ def mos(kind, w, l, ng, x, y, drain, gate, source, up, rail, rail_y):
     return strips
 
 
-# taps
+# place a well tap rail on VDD under a PMOS row
 def ntap_rail(x1, x2, y):
     place(pcell("ntap1", w="%gu" % (x2 - x1), l="1u"), x1, y)
     box("Metal1", X_VDD, y + 0.08, x2, y + 0.92)
@@ -108,7 +108,7 @@ def ntap_rail(x1, x2, y):
     return y + 0.5
 
 
-# the PMOS in a well of its own, with its tap joined to the source strip
+# place a PMOS in a well of its own, with its tap joined to the source strip
 def pmos_own_well(w, l, x, y, drain, gate, source, up):
     tap_height = max(w, 1.0)
     tap_y = y + w / 2 - tap_height / 2
@@ -126,12 +126,12 @@ X_VSS_LEFT = -4.0
 RAILS = []
 Y_VSS = 0.5
 
-# substrate ties along the bottom
+# tie the substrate along the bottom
 place(pcell("ptap1", w="112u", l="1u"), X_VSS_LEFT, 0)
 box("Metal1", X_VSS_LEFT, 0.08, X_VSS + 1.0, 0.92)
 label("Metal1", "VSS", 1, Y_VSS)
 
-# NMOS row: the VBN mirror, then the two diode stacks
+# place the NMOS row: the VBN mirror, then the two diode stacks
 y = 2.0
 up = channel(y + 8.9, ["VBN", "VBD", "VJC", "VCN", "VCNO", "K1", "VDD", "VMID"])
 x = 0.0
@@ -149,7 +149,7 @@ for lower, upper in ((3, 4), (5, 6)):
     strips, head = stacked[lower]
     box("Metal1", strips[1][0], head + 0.25, stacked[upper][0][0][2], head + 0.55)
 
-# VJC stack and VMID divider, each PMOS in its own well
+# place the VJC stack and the VMID divider, each PMOS in its own well
 x = pmos_own_well(0.3, 5, x + 3.2, y + 1.0, "VSS", "VSS", "VMID", up) + 3.2
 x = pmos_own_well(0.3, 5, x, y + 1.0, "VMID", "VMID", "VDD", up) + 3.2
 x = pmos_own_well(4, 1, x, y + 1.0, "VJC", "VJC", "K1", up)
@@ -157,14 +157,13 @@ Y_WELL = up["VMID"] + 0.4
 Y_VDD_TRACK = up["VDD"]
 
 
-# PMOS rows on one well at VDD, each over its own tap rail
+# place a PMOS row on the VDD well
 def pmos_row(devices, y, up, rail_y):
-    placed = {}
     for name, w, l, ng, x, drain, gate, source in devices:
-        placed[name] = mos("pmosHV", w, l, ng, x, y, drain, gate, source, up, "VDD", rail_y)
-    return placed
+        mos("pmosHV", w, l, ng, x, y, drain, gate, source, up, "VDD", rail_y)
 
 
+# place a matched row from a pattern of unit letters
 def pattern_row(pattern, units, x, y, pitch, up, rail_y):
     devices = []
     for letter in pattern:
@@ -180,15 +179,15 @@ UNIT_2 = 5.06 + GAP
 CENTRE = 3 * UNIT_8 + 4.34
 ROW_END = 7 * UNIT_8
 
-# cascode bias copies, XMb2 under the tail reference
+# place the cascode bias copies, XMb2 right under the tail reference
 rail_y = ntap_rail(-0.5, ROW_END, up["VMID"] + 1.2)
 y = rail_y + 1.5
 up = channel(y + 7.9, ["VBP", "VCN", "VCP", "VCNO"])
-pmos_row([("b3", 5.6, 2, 1, CENTRE - 2.53 - GAP - 2.68, "VCN", "VBP", "VDD"),
-          ("b2", 14, 2, 2, CENTRE - 2.53, "VCP", "VBP", "VDD"),
-          ("b4", 5.6, 2, 1, CENTRE + 2.53 + GAP, "VCNO", "VBP", "VDD")], y, up, rail_y)
+pmos_row([("XMb3", 5.6, 2, 1, CENTRE - 2.53 - GAP - 2.68, "VCN", "VBP", "VDD"),
+          ("XMb2", 14, 2, 2, CENTRE - 2.53, "VCP", "VBP", "VDD"),
+          ("XMb4", 5.6, 2, 1, CENTRE + 2.53 + GAP, "VCNO", "VBP", "VDD")], y, up, rail_y)
 
-# tail mirror: four tail units around the reference, dummies at the ends
+# place the tail mirror: four tail units around the reference, dummies at the ends
 rail_y = ntap_rail(-0.5, ROW_END, up["VCNO"] + 1.2)
 y = rail_y + 1.5
 up = channel(y + 7.9, ["VBP", "TAIL", "VBD"])
@@ -196,7 +195,7 @@ pattern_row("DTTRTTD", {"D": DUMMY_2, "T": (14, 2, 2, "TAIL", "VBP", "VDD"),
                         "R": (14, 2, 2, "VBD", "VBD", "VDD")},
             CENTRE - 3 * UNIT_2 - 2.53, y, UNIT_2, up, rail_y)
 
-# J mirror: four J units around the reference diode, dummies at the ends
+# place the J mirror: four J units around the reference diode, dummies at the ends
 rail_y = ntap_rail(-0.5, ROW_END, up["VBD"] + 1.2)
 y = rail_y + 1.5
 up = channel(y + 4.9, ["VJ", "JD", "IBIAS"])
@@ -209,15 +208,15 @@ pattern_row("DJJRJJD", {"D": DUMMY_8, "J": (4, 8, 1, "JD", "VJ", "VDD"),
 rail_y = ntap_rail(-0.5, ROW_END, up["IBIAS"] + 1.2)
 y = rail_y + 1.5
 up = channel(y + 4.9, ["IBIAS", "VJ", "VBN", "PED", "JD", "JOUT", "VJC", "K1"])
-pmos_row([("k1", 1, 4, 1, 1.0, "K1", "K1", "VDD"),
-          ("jc", 4, 0.5, 1, 7.0, "JOUT", "VJC", "JD"),
-          ("b1", 4, 8, 1, CENTRE - 10.34 - GAP - 8.68, "VBN", "IBIAS", "VDD"),
-          ("p", 4, 20, 1, CENTRE - 10.34, "PED", "VJ", "VDD"),
-          ("d", 4, 8, 1, CENTRE + 10.34 + GAP, "VDD", "VDD", "VDD")], y, up, rail_y)
+pmos_row([("XMk1", 1, 4, 1, 1.0, "K1", "K1", "VDD"),
+          ("XMjc", 4, 0.5, 1, 7.0, "JOUT", "VJC", "JD"),
+          ("XMb1", 4, 8, 1, CENTRE - 10.34 - GAP - 8.68, "VBN", "IBIAS", "VDD"),
+          ("XMp", 4, 20, 1, CENTRE - 10.34, "PED", "VJ", "VDD"),
+          ("dummy", 4, 8, 1, CENTRE + 10.34 + GAP, "VDD", "VDD", "VDD")], y, up, rail_y)
 box("NWell", -1.2, Y_WELL, 95.5, y + 4.62)
 box("ThickGateOx", -1.2, 1.4, ROW_END + 0.5, y + 4.8)
 
-# filter and cascode resistors, terminals at the bottom
+# place the filter and cascode resistors, with both ends at the bottom
 Y_RES = 22.5
 LEVEL = {"IBIAS": 21.4, "VJ": 20.8, "VBD": 20.2, "VBP": 19.6, "VCP": 19.0}
 resistors = [("rhigh", "33.155u", "7", 82.0, "IBIAS", "VJ"),
@@ -230,18 +229,22 @@ for kind, length, bends, x, first, last in resistors:
     pads = shapes(cell, "Metal1", x, Y_RES)
     for pad, net in ((pads[0], first), (pads[-1], last)):
         ends[net] = pad
+
+# Extend the VDD well under the rhigh pair, which puts their body on VDD as in the schematic.
 box("NWell", 80.8, Y_WELL, 95.5, Y_RES + 35.5)
 
+# tie the rppd to VSS at the right
 rppd_end = ends["VSS"]
 box("Metal1", rppd_end[0], rppd_end[1], X_VSS + 1.0, rppd_end[3])
 
-# spines on Metal3 beside the rows
+# set the spines on Metal3 beside the rows
 SPINE_X = {}
 for i, net in enumerate(["VBN", "VBD", "VJC", "VCN", "VCNO", "K1", "JD", "IBIAS", "VCP"]):
     SPINE_X[net] = ROW_END + 1.3 + 0.8 * i
 for i, net in enumerate(["VMID", "VJ", "VBP"]):
     SPINE_X[net] = ROW_END + 8.8 + 1.2 * i
 
+# bring each resistor end down to its own Metal2 level
 for net, level in LEVEL.items():
     pad = ends[net]
     x = (pad[0] + pad[2]) / 2
@@ -250,7 +253,7 @@ for net, level in LEVEL.items():
     via("Via1", "Metal1", "Metal2", x, level)
     tracks.setdefault((level, net), []).append(x)
 
-# tracks on Metal2, joined to their spines or to the VDD strap
+# draw the Metal2 tracks, joined to their spines or to the VDD strap
 for (track_y, net), xs in tracks.items():
     if net == "VDD":
         x1, x2 = X_VDD + 0.5, max(xs)
@@ -264,7 +267,7 @@ for (track_y, net), xs in tracks.items():
         label("Metal2", net, x2 - 0.5, track_y)
     box("Metal2", x1 - HALF, track_y - HALF, x2 + HALF, track_y + HALF)
 
-# MIMs over the rows: XCv on VSS at the left, XCj and XCbp on VDD
+# place the MIMs over the rows: XCv on VSS at the left, XCj and XCbp on VDD
 # The top plates drop to Metal4 below the MIM row, where nothing else uses Metal4 or Metal5.
 Y_CAP = 21.0
 Y_LEAD = Y_CAP - 2.33
@@ -280,7 +283,7 @@ for size, x, net, tab_x, lead_y in ((25.8, 0.6, "VMID", 24.0, Y_LEAD - 1.2),
     via("Via3", "Metal3", "Metal4", SPINE_X[net], lead_y)
     spines.setdefault(net, []).append(lead_y)
 
-# bottom plates: VDD from the tap rails below, VSS from a strap at the left
+# tie the bottom plates: VDD through the tap rails below, VSS through a strap at the left
 rail_stack = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
 box("Metal5", 65.5, Y_CAP, 66.6, Y_CAP + 36.5)
 for rail_y in RAILS[1:]:
@@ -291,6 +294,7 @@ box("Metal1", X_VSS_LEFT, 0.08, X_VSS_LEFT + 1.0, Y_CAP + 1.4)
 box("Metal1", X_VDD, Y_VDD_TRACK - 0.5, X_VDD + 1.0, RAILS[-1] + 0.5)
 box("Metal1", X_VSS, 0.08, X_VSS + 1.0, rppd_end[3])
 
+# draw the spines and label the ports
 for net, ys in spines.items():
     x = SPINE_X[net]
     box("Metal3", x - HALF, min(ys) - HALF, x + HALF, max(ys) + HALF)
