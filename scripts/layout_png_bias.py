@@ -21,6 +21,15 @@ view.set_config("text-visible", "false")
 view.set_config("grid-visible", "false")
 view.max_hier()
 
+# hide the MIM via array, which would cover the rows beneath
+layers = view.begin_layers()
+while not layers.at_end():
+    if layers.current().source_layer == 129:
+        properties = layers.current().dup()
+        properties.visible = False
+        view.set_layer_properties(layers, properties)
+    layers.next()
+
 # size the picture to the cell's aspect ratio
 layout = view.cellview(0).layout()
 bbox = layout.cell(cell).dbbox()
