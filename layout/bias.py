@@ -285,7 +285,7 @@ for size, x, net, tab_x, lead_y in ((25.8, 0.6, "VMID", 24.0, Y_LEAD - 1.2),
 
 # tie the bottom plates: VDD through the tap rails below, VSS through a strap at the left
 rail_stack = pcell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
-box("Metal5", 65.5, Y_CAP, 66.6, Y_CAP + 36.5)
+box("Metal5", 65.5, Y_CAP - 0.6, 66.6, Y_CAP + 37.1)
 for rail_y in RAILS[1:]:
     place(rail_stack, 62.0, rail_y)
 box("Metal5", X_VSS_LEFT, Y_CAP, 0.0, Y_CAP + 2.0)
