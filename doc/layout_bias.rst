@@ -83,7 +83,7 @@ LVS by ``signoff`` (Magic and netgen)          circuits match uniquely, device s
                                                schematic's
 Wiring capacitance (``bias.wiring_fF``)        397.6 fF
 Path swing, bias extracted, tt                 9.279 uA
-Path swing, bias extracted, ss_cold            9.535 uA
+Path swing, bias extracted, ss_cold            9.536 uA
 Path swing, bias extracted, ff_hot             8.108 uA
 Path swing, schematic, tt                      9.279 uA
 =============================================  =====================================================
