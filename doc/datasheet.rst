@@ -85,56 +85,106 @@ Ports
 Performance
 -----------
 
-Figures are from schematic transistors with estimated wire loads, run by
-``signoff run`` on commit 2719071. Open items are listed in signoff/pending.
+pixel4, sample_hold and bias are drawn, and the extracted figures simulate
+their extracted netlists (capacitance only) with the other blocks from their
+schematics. Extracted figures are from ``signoff sim signoff/navpix.toml`` on
+commit 5934d01, and schematic figures from the same command with
+``--schematic`` on that commit unless a commit is named. Open items are listed
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Condition
-     - Value
+     - Extracted
+     - Schematic
      - Specification
    * - Output swing, dark to 100 pA
-     - tt; ff_hot
-     - 9.44 uA; 8.77 uA
+     - tt; ss_cold; ss_hot; ff_hot
+     - 9.48; 9.80; 7.79; 8.76 uA
+     - 9.21; 9.51; 7.57; 8.51 uA (commit 186109f)
      - 6 uA at least
    * - Nonlinearity, endpoint fit, nine points
      - tt
-     - 1.44%
+     - 1.56%
+     - 1.46%
      - 2% at most
    * - Fixed-pattern sigma at 10 pA
-     - tt, 28 of 30 samples
-     - 48.1 nA
+     - tt, all 30 samples
+     - 18.6 nA
+     - 18.4 nA
      - 60 nA at most
    * - Read noise at the sense node, estimate from .noise
      - 85 C, four corners
-     - 34.6 to 35.4 e-
+     - 29.4 to 29.8 e-
+     - 29.3 to 29.7 e-
      - 60 e- at most
    * - Reset kTC noise, not cancelled
      - computed from the sense-node capacitance
-     - 43 e- at 27 C, 47 e- at 85 C
+     - 42 e- at 27 C, 46 e- at 85 C
+     -
      - reported
    * - Row settling, both samples
-     - ss_cold; tt in a development run
-     - open; 0.08%
+     - ss_cold
+     - 0.073%
+     - 0.052%
      - 0.5% at most
    * - Supply current averaged over a row
      - tt
-     - 72.8 uA
+     - 70.4 uA
+     - 70.4 uA (commit 186109f)
      - 120 uA at most
    * - Sample-and-hold phase margin, dark pixel
      - four corners
+     - 88.9 to 89.0 deg
      - 88.8 to 89.0 deg
      - 60 deg at least
+   * - Image lag, pixel reset after a full-scale frame
+     - four corners
+     - 0.015 to 0.079%
+     - 0.020 to 0.058%
+     - 0.5% at most (project)
    * - Sense-node capacitance
-     - tt
-     - 11.4 fF
+     - tt, 85 C
+     - 11.0 fF
+     - 10.9 fF
      -
    * - Conversion, IOUT per photocurrent
      - tt
-     - 9.2 uA per 100 pA
+     - 9.5 uA per 100 pA
+     - 9.2 uA per 100 pA (commit 186109f)
      -
+
+Layout
+------
+
+Each drawn block is one KLayout script in ``layout/``, built by ``make gds``
+from the kit's PCells. The pictures are made by ``scripts/layout_png.py``
+from the built GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching
+   * - pixel4
+     - 10 x 40 um, four pixels at a 10 um pitch
+     - TAIL, COLD, VRST and VSS run the full height on Metal2, so four cells
+       stacked make the column
+   * - sample_hold
+     - 2,566 um2
+     - the dummy shares the switch's memory-gate diffusion; the 3 pF MIM is
+       one plate over the devices
+   * - bias
+     - 112 x 62 um
+     - tail and J rows common-centroid about the reference diodes, with
+       dummies at the row ends; the filter resistors lie on an NWell at VDD
+
+.. image:: layout_pixel4.png
+.. image:: layout_sample_hold.png
+.. image:: layout_bias.png
 
 Changes from the 0.35 um design
 -------------------------------
@@ -147,9 +197,9 @@ navpix changes it as follows.
 
 Supply
    navpix must work down to 3.0 V at ss and -20 C. The tail and J are simple
-   and cascoded PMOS sources, and the pixel's well sits on TAIL. A development
-   run of the signal path alone left 0.56 V across the tail device at ss_cold
-   in the dark; the whole-column bench has not yet reached its reads there.
+   and cascoded PMOS sources, and the pixel's well sits on TAIL. The
+   whole-column bench leaves at least 0.56 V across the tail at ss_cold and
+   0.52 V at ss_hot during a 100 pA read (extracted, commit 5934d01).
 
 Threshold
    The reference design's thresholds were 0.50 and -0.65 V (its Table 5.1).

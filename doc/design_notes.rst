@@ -300,10 +300,44 @@ Column history at the first sample
    much. The lag bench reads row 0 and row 1 dark in one frame, and they
    differ by 1.9 to 6.0 nA at the four corners, 0.02 to 0.08% of full scale.
 
+Layout
+------
+
+PCell errors that still write a GDS
+   A via_stack given its column and row counts as strings threw inside the
+   PCell, yet KLayout went on, wrote the GDS without the vias and ``make gds``
+   passed. The layout scripts give numbers there, and the sample_hold script
+   stops when a PCell draws nothing.
+
+Body terminal of rhigh in LVS
+   The filter resistors' body terminal is VDD in the schematic. Magic extracts
+   the NWell under them as that terminal, but netgen does not compare it: with
+   the schematic's body changed to VSS, LVS still matched. Only the extracted
+   netlist carries the drawn body, so the bias runs on it are what shows it.
+
+Swing rows of pixel4 and bias
+   The path bench that the pixel4 and bias rows name reads through the whole
+   column core, and column_amp and output_mirror are not drawn. signoff then
+   holds the row as met on the schematic only, so both rows stay open in
+   signoff/pending with their extracted figures, while sample_hold, whose
+   bench holds it alone, signs off.
+
 Open failures
 -------------
 
-Nonlinearity at ss_hot
-   The same runs give 2.005% at ss_hot with the locked passives and 1.58% with
-   the resistors and MIM at bcs. The linearity row is held at tt only, where
-   the figure is 1.44%, so this is recorded and not mended.
+Nonlinearity at ff_hot
+   With pixel4, sample_hold and bias extracted, the endpoint nonlinearity is
+   1.56% at tt, where the linearity row holds it, but 2.29% at ff_hot and
+   2.27% at ff_hot with the resistors and MIM at wcs (``make crossings`` on
+   commit 46204b7). On the schematic it was 1.95% at ff_hot (commit faf06b7).
+   M_ref's cascode keeps 0.10 V above saturation there, so the bend is not
+   that cascode's. The row is held at tt only, so this is recorded and not yet
+   mended.
+
+Noise bench hold phase at ss_hot with bcs passives
+   One ``make crossings`` run on commit f76a33c read 25.9 uA at IOUT in the
+   noise bench's hold phase at ss_hot with the resistors and MIM at bcs, and
+   the post script refused the run. The next run on commit 46204b7 read
+   2.13 uA there. The hold phase's operating point follows an ``alter`` of the
+   switch sources, and it has not been found why it once settled with the
+   memory gate away from its sampled voltage.

@@ -25,9 +25,10 @@ Plan review
      - breaks linearity, model agreement
      - SAMPLE is high in clocks 0 to 7 and XFER from clock 8, on the same edge,
        RST is high in clock 9 only, and SAMPLE stays closed in idle slots.
-     - ``column`` bench prints ``lag_pct`` (a dark read after a 100 pA frame),
-       which is still 1.3% at typical and is open; ``linearity`` row. The model
-       row is open until the model exists.
+     - ``image_lag`` row on the ``lag`` bench (a pixel reset after a
+       full-scale frame against its dark neighbour in the same frame), 0.015 to
+       0.079% of full scale; ``linearity`` row. The model row is open until the
+       model exists.
    * - 2
      - STROBE falls on the edge on which XFER opens, so a next stage with any
        aperture delay loses the signal at ff_hot.
@@ -51,9 +52,8 @@ Plan review
      - costs margin
      - VRST 1.10 V and VREF 0.85 V. The pixel's well is tied to TAIL, which
        also removes most of the body effect.
-     - ``column`` bench prints ``tail_min_v`` at every corner (0.69 V at
-       typical). The ss_cold run does not yet reach its reads, so that corner
-       is open.
+     - ``column`` bench prints ``tail_min_v`` at every corner: 0.56 V at
+       ss_cold and 0.52 V at ss_hot, the least.
    * - 5
      - Putting most of the capacitance at COL does not help the phase margin,
        which is symmetric in the two capacitors, and a 100 fF hold capacitor
@@ -111,16 +111,16 @@ Plan review
      - leaves a limit unverified
      - The testbenches set the next stage's supply for each end of the window.
      - ``linearity`` bench holds IOUT near 1.4 V at full scale
-       (``iout_full_v``); ``overexposed`` row. The column bench's next stage
-       puts IOUT at 3.4 V in the dark, above the window, so the top end is
-       open.
+       (``iout_full_v``); ``overexposed`` row. The ``column`` bench's next
+       stage on 3.7 V holds IOUT between 1.70 and 2.48 V at every corner and
+       prints it at each read.
    * - 13
      - At VDD 3.6 V the level shifters put 3.6 V across their devices.
      - reliability
      - Stacked shifter with NMOS cascodes on VMID and PMOS cascodes on VDDD.
-     - ``shifter_stress`` row for the shifter. The same check over every
-       device of the whole column at ff_hot is open (listed in
-       signoff/pending).
+     - ``shifter_stress`` row for the shifter. Over every device of the whole
+       column at ff_hot, ``make column_stress`` finds 3.14 V at most across
+       gate and channel (page Column device stress).
 
 Second review
 -------------
@@ -149,3 +149,152 @@ Second review
        ignored, and only RST_N stops them.
      - ``sequencer_start`` row (a second START in mid-frame). The sequencer's
        self-checking bench is open.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed with operating points recomputed at the
+four corners, the column bench's step statistics measured, and its failing
+runs reproduced. Figures in the last column are extracted, from ``signoff
+sim`` on commit 5934d01, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The 34 level shifters took about 90% of every whole-column run, and one
+       run took 32 minutes at tt. CI took 73 minutes on 8 cores and would not
+       fit two cores.
+     - breaks CI on two cores
+     - A 12-device shifter with every node driven. The column bench reads
+       dark, 50 pA and 100 pA on rows 0 to 2 in frame 1 and stops at 56.6 us.
+       XSPICE inverters replace the kit cells between the sequencer and the
+       shifters there. Block benches drive the core from VDD-level sources
+       with the shifter's edge and output resistance.
+     - README, Run time: 5.9 to 7.3 minutes a corner on schematic blocks,
+       36.8 core-minutes for every bench of the column.
+   * - 15
+     - With its input high, the shifter left several nodes to leakage, and
+       the operating point of the whole column failed at ss_cold.
+     - blocks every ss_cold row
+     - Every shifter node is driven in both states. The column bench holds the
+       shifter nodes at their reset-state levels with ``.ic`` for the
+       operating point. The core benches start COL near its level, and the
+       filter resistors lie on an NWell at VDD, which the operating point at
+       ss_hot needed.
+     - No bench falls back to the transient operating point at any corner
+       (each run's log read for it); ``settling`` row 0.073% at ss_cold.
+   * - 16
+     - At the operating point every d_cosim output was low, so all sixteen
+       pixels were selected, none was in reset, and the memory gate and COL
+       had no DC path.
+     - voids the start of every column run
+     - The wrapper sends SELB, RST and SAMPLE inverted, and inverters restore
+       them, so the operating point is the reset state.
+     - ``column`` bench prints ``gate_t0_v`` and ``col_t0_v``, equal at 0.999
+       to 1.115 V over the corners because SAMPLE is closed.
+   * - 17
+     - 'timestep too small' stopped runs at random slot edges, and KLU gave a
+       wrong first read.
+     - voids corner rows
+     - The causes of 14 and 15, the kit cells' ramp ends, and steps held to the
+       wrapper's 10 ns time unit so a rejected step cannot reverse the Icarus
+       bridge. Gear, reltol 1e-4, abstol 1e-12, chgtol 1e-16. No KLU.
+     - Every run of every bench finishes at every corner, and all 30 fpn
+       samples; the column reads lie within 0.003% of full scale of a
+       reltol 1e-5 run (schematic, commit 186109f).
+   * - 18
+     - The noise bench held the memory gate through 1e15 ohm, which leakage
+       overcame, so the hold phase carried 26 uA and the read noise was
+       overstated.
+     - a reported figure is untrue
+     - The gate is held through 1 Gohm, and the post script fails unless the
+       hold-phase IOUT is 1.5 to 3 uA. Noise is grouped by instance path, so
+       drawn blocks are counted too.
+     - ``read_noise`` row, 29.4 to 29.8 e-, hold-phase IOUT 2.08 to 2.13 uA,
+       each block's share printed.
+   * - 19
+     - The light stepped inside row 0's reset pulse, so each reset sample
+       integrated the next frame's light, and reltol 1e-3 let the floating
+       memory gate carry 1 mV.
+     - reported figures untrue
+     - Each read row has constant light. Image lag has its own short bench,
+       which compares a pixel reset after a full-scale flash with its dark
+       neighbour in the same frame and with itself unflashed. reltol 1e-4.
+     - ``image_lag`` row, 0.015 to 0.079%; column reads within 0.003% of a
+       reltol 1e-5 run.
+   * - 20
+     - The pedestal's mismatch, which double sampling leaves, was the largest
+       FPN term and outside the budget.
+     - risk to fpn
+     - IBIAS runs through J's own long PMOS diode and the 80 um2 pedestal is
+       one stage from it. M_o and its copy are 288 um2. The bench's IBIAS sink
+       has no mismatch, because one sink serves every column.
+     - ``fpn`` 18.6 nA and ``fpn_dark`` 13.3 nA over all 30 samples; the
+       ``fpn`` bench prints ``pedestal_ua`` (12.5 nA sigma on the schematic,
+       commit 10f043c).
+   * - 21
+     - M_ref's cascode left saturation in the reset sample at ff_hot, because
+       COL followed the M_o diode up to 1.17 V.
+     - bends the transfer at ff_hot
+     - M_o is 24/12 um, which lowers COL to 0.87 V at ff_hot, and VCP rises to
+       0.52 V at tt.
+     - ``linearity`` bench prints ``xmrc_margin_v``, 0.20 V at tt (0.10 V at
+       ff_hot on the schematic, commit faf06b7); ``column`` bench prints
+       ``cascode_ref_min_v``, 0.31 V at ff_hot.
+   * - 22
+     - The column bench's next stage held IOUT at 3.44 V in the dark, above
+       its window.
+     - a reported figure is untrue
+     - The next stage runs from its own 3.7 V supply.
+     - ``column`` bench prints IOUT at each read, 1.70 to 2.48 V.
+   * - 28
+     - A deselected dark pixel's sense node drooped 3 to 14 mV over a frame,
+       and 240 fA appeared to leave it, while the nodes behind the off select
+       rest on leakage.
+     - risk to dark level and hot-corner reads
+     - Runs in ``tests/leakage`` show the droop is displacement current from
+       those nodes, which returns when the pixel is selected, and that the
+       reads do not depend on them. The pixel's own leakage, about 2 fA at
+       85 C, is added to the dark current before the shot-noise term.
+     - ``noise`` bench prints ``pixel_leak_fa``; ``function`` row at ss_hot
+       and ff_hot.
+
+Review of the plan for the corners, layout, model and logic
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 52 44
+
+   * - No.
+     - Failing case
+     - Fix and status
+   * - 23
+     - With pixel4, sample_hold and bias drawn, linearity, fpn and read noise,
+       which are set on schematic transistors, run extracted too.
+     - Accepted as the stricter case. The README gives each figure extracted
+       with the schematic one beside it.
+   * - 24
+     - The model fits its parameters from the netlist that a circuit fault
+       patches, so the model moves with the transistors.
+     - Open: the model and its own swing row belong to the next stage of
+       work (listed in ``signoff/pending``).
+   * - 25
+     - The timing table left COL open between SAMPLE low and XFER high.
+     - SAMPLE falls and XFER rises on the same edge, at the start of clock 8,
+       in the RTL, the core benches' drive and the table;
+       ``sequencer_start`` row.
+   * - 26
+     - A CI budget without fault reruns, DRC, LVS and extraction cannot hold.
+     - The README records every bench's core-minutes and the whole run from
+       CI, which runs all four configurations.
+   * - 27
+     - A model sweep row at 3% of full scale lets a straight-line model pass.
+     - Open: the model's nonlinearity row belongs to the next stage of work.

@@ -25,40 +25,55 @@ The column works from 3.0 to 3.6 V and from -20 to 85 C with a 50 us frame of 25
 
 ## Results
 
-Every figure below is from schematic transistors with estimated wire loads, simulated by `signoff run` on commit 2719071 unless the row says otherwise. Open rows are listed in `signoff/pending` with their reasons.
+pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp, output_mirror and the level shifters are simulated from their schematics. The extracted figures below are from `signoff sim signoff/navpix.toml` with every bench at its rows' corners on commit 5934d01. The schematic figures beside them are from `signoff sim ... --schematic` on the same commit where the row says so, and otherwise from the schematic run named. Open rows are listed in `signoff/pending` with their reasons.
 
-| Figure | Specification | Result | Run |
-|---|---|---|---|
-| Whole column with its sequencer reads dark, 50 pA and 100 pA in order | rising reads at every corner | met at tt (2.13, 6.89, 11.58 uA; pass figure from commit da554d7, which mended its comparison); open at ss_cold, where the operating point does not converge, and at ss_hot and ff_hot, where ngspice stops with 'timestep too small' | column bench, four corners |
-| Output swing, dark to 100 pA | at least 6 uA | 9.44 uA at tt; 8.77 uA at ff_hot from a run that stopped later; open at the other corners | column bench |
-| Nonlinearity, endpoint fit over nine points | within 2% | 1.44% | linearity bench, tt |
-| Fixed-pattern sigma at 10 pA | within 60 nA | 48.1 nA over 28 of 30 samples; 2 samples stopped, so the row is open | fpn bench, tt, 30 seeds |
-| Read noise at the sense node, 85 C, estimate from .noise | within 60 e- | 34.6 e- (tt), 34.7 e- (ss), 35.4 e- (ff) | noise bench, four corners at 85 C, commit 27577b9 |
-| Row settling, both samples | within 0.5% | open: the operating point at ss_cold does not converge; 0.08% in a development run at tt | settling bench, ss_cold |
-| Column supply current over a row | within 120 uA | 72.8 uA | column bench, tt |
-| Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.8 to 89.0 deg | stability bench, four corners |
-| Model against transistors | within 3% | not built yet | |
-| Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | switches, 4.5 ns | level_shifter bench |
-| Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | 2.99 V | level_shifter bench, four corners |
+| Figure | Specification | Extracted | Schematic | Bench |
+|---|---|---|---|---|
+| Whole column with its sequencer reads dark, 50 pA and 100 pA in order | rising reads at every corner | met at all four corners | met at all four corners (commit 186109f) | column |
+| Output swing, dark to 100 pA | at least 6 uA | 9.48 (tt), 9.80 (ss_cold), 7.79 (ss_hot), 8.76 uA (ff_hot) | 9.21, 9.51, 7.57, 8.51 uA (commit 186109f) | column |
+| Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.56% | 1.46% | linearity |
+| Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 18.6 nA | 18.4 nA | fpn |
+| Fixed-pattern sigma of the dark read, 30 samples | within 60 nA | 13.3 nA | 12.8 nA | fpn |
+| Read noise at the sense node, 85 C, from .noise | within 60 e- | 29.4 (tt), 29.6 (ss), 29.8 e- (ff) | 29.3 to 29.7 e- | noise |
+| Row settling, both samples, ss_cold | within 0.5% | 0.073% | 0.052% | settling |
+| Column supply current over a row, tt | within 120 uA | 70.4 uA | 70.4 uA (commit 186109f) | column |
+| Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.9 to 89.0 deg | 88.8 to 89.0 deg | stability |
+| Image lag, a pixel reset after a full-scale frame against its dark neighbour (own row) | within 0.5% | 0.015 to 0.079% | 0.020 to 0.058% | lag |
+| Layout rules of the project (own row) | no violation | 0 on pixel4, sample_hold and bias | | layout_rules |
+| Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | | switches | level_shifter |
+| Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | | 2.84 to 2.95 V | level_shifter, four corners |
+| Swing through the signal path with one drawn block extracted (pixel4 and bias configurations) | at least 6 uA | 9.56 (tt), 9.83 (ss_cold), 8.35 uA (ff_hot), open while column_amp and output_mirror are undrawn | 9.67 uA at tt (pixel4 configuration with `--schematic`, commit de9d21d) | path |
+| Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | below 1e-4% at tt | hold |
+| Model against transistors | within 3% | not built yet | | |
 
-Other figures of the same run:
+Other figures of the extracted run:
 
 | Figure | Value |
 |---|---|
-| Sense-node capacitance | 11.4 fF |
-| Reset kTC noise, computed as sqrt(kTC)/q from that capacitance | 43 e- at 27 C, 47 e- at 85 C |
-| Sense-node window, dark to full scale | 1.058 to 0.621 V, middle 0.840 V against VREF 0.85 V |
-| Pair balance point against VREF | +0.45 mV |
-| Hold kT/C share of the read noise | 1.8 to 2.0 e- (commit 27577b9) |
-| Largest share of the read noise | the memory, 31 to 33% (commit 27577b9) |
-| Hold-phase IOUT in the noise bench, 85 C | 2.04 to 2.10 uA (commit 27577b9) |
-| Pixel's own sense-node leakage at the dark level, 85 C | 1.80 to 2.04 fA (commit 27577b9) |
-| Image lag, a dark read after a 100 pA frame | 1.32% of full scale (open) |
-| IOUT 50 ns after STROBE falls, against the strobed value | -0.003% of full scale |
-| Least voltage across the tail during a read | 0.69 V at tt |
-| A 1 nA pixel against a 100 pA pixel | 19.16 uA against 11.27 uA |
+| Sense-node capacitance | 11.0 fF |
+| Reset kTC noise, computed as sqrt(kTC)/q from that capacitance | 42 e- at 27 C, 46 e- at 85 C |
+| Read noise split at tt, 85 C | sampled 24.8 e-, live 13.9 e-, dark shot 7.6 e- |
+| Largest share of the read noise at tt, 85 C | sample_hold 33%, then column_amp 26%, bias 16%, pixel4 12% |
+| Pair balance point against VREF | +2.1 mV at tt |
+| Least voltage across M_ref's cascode (XMrc) above saturation at the two samples | 0.20 V at tt (0.10 V at ff_hot in the linearity bench on commit 0a60fe2) |
+| Least voltage across the tail during the 100 pA row slot | 0.94 V (tt), 0.56 V (ss_cold), 0.52 V (ss_hot), 1.32 V (ff_hot) |
+| Least voltage across M_ref's cascode in the 100 pA row slot | 0.39 V (tt), 0.46 V (ss_cold), 0.43 V (ss_hot), 0.31 V (ff_hot) |
+| Least voltage across the memory cascode while IOUT is read | 0.32 V (tt), 0.32 V (ss_cold), 0.36 V (ss_hot), 0.33 V (ff_hot) |
+| Least voltage across the memory cascode over the whole 100 pA slot | 0.10 to 0.13 V, in the 100 ns between XFER closing and the reset pulse |
+| IOUT at the dark and 100 pA reads, next stage on 3.7 V | 2.25 and 1.88 V (tt), 2.05 and 1.70 V (ss_cold), 2.26 and 1.90 V (ss_hot), 2.48 and 2.10 V (ff_hot) |
+| Memory gate and COL at t = 0, the reset state | 1.058 V (tt), 1.115 V (ss_cold), 1.072 V (ss_hot), 0.999 V (ff_hot), equal because SAMPLE is closed |
+| IOUT 50 ns after STROBE falls, against the strobed value | -0.11% of full scale |
+| Largest voltage across gate and channel of any device in one whole-column transient at ff_hot | 3.14 V, XMb2 drain to source (make column_stress, commit 4e312cc) |
+| Drawn area | pixel4 10 x 40 um (400 um2), sample_hold 2,566 um2, bias 6,957 um2 |
+| Extracted wiring capacitance | pixel4 27.1 fF, sample_hold 21.5 fF, bias 397.6 fF |
 
-One whole-column transient (203 us, four frames and a dark frame) took 34 minutes at tt on commit da554d7 with one other run on the machine, and 36 minutes inside the whole run. A whole `signoff run` took about 72 minutes on 8 cores, set by the whole-column runs and by the settling bench's 40-minute limit at ss_cold. This is longer than the 20 minutes aimed at, and the whole-column bench is the one to shorten.
+### Run time
+
+The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. On one core it took 6.3 min at tt, 7.3 min at ss_cold, 6.1 min at ss_hot and 5.9 min at ff_hot with schematic blocks (commit 186109f, four runs side by side), and 7.6, 8.7, 8.8 and 7.1 min with the drawn blocks extracted (commit 5934d01, with about eight runs sharing the machine). A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale.
+
+Every bench of `signoff/navpix.toml` at its rows' corners, with the 30 mismatch samples, took 36.8 core-minutes (584 s on this 8-core machine with four runs at a time) on commit 5934d01. The whole-column bench takes 32 of them. The whole `signoff run` of the four configurations with fault reruns, DRC, LVS and extraction is recorded in the next paragraph from CI.
+
+The whole `signoff run` of the four configurations, with fault reruns, DRC, LVS and extraction, is timed by CI (`.ci/run`), and its figures follow here once that run is done.
 
 ## Tools
 
@@ -75,7 +90,7 @@ Run the whole column at typical, with the sequencer, and print its reads:
 
     make column
 
-Run the tests, which are the unit tests of the measurement scripts and `signoff run` on `signoff/navpix.toml`:
+Run the tests, which are the unit tests of the measurement scripts and `signoff run` on `signoff/navpix.toml` and on the drawn blocks' own configurations (`signoff/pixel4.toml`, `signoff/sample_hold.toml`, `signoff/bias.toml`):
 
     make test
 
@@ -91,16 +106,21 @@ Measure the largest voltage between two terminals of every device of the column 
 
     make column_stress
 
-This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V. The other corners have not been run. On commit 98331e4 it took about 12 minutes on one core and found 87 devices above 3.3 V, each of them from gate or drain to bulk, while no device exceeds 3.3 V across gate and channel.
+This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit. On commit 4e312cc it took about 13 minutes on one core. No device exceeds 3.3 V across gate and channel (the largest is 3.14 V), and 87 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate.
+
+Build the drawn blocks' GDS (never committed) from their KLayout scripts in `layout/`:
+
+    make gds
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `column.spice` joins them |
+| `layout/` | one KLayout script a drawn block (pixel4, sample_hold, bias) |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and their shared fixtures |
 | `scripts/` | measurement code (`measure.py`, `read_noise.py`, `device_stress.py`), the crossing runs (`crossings.py`), the device stress run and the datasheet plots |
 | `tests/` | unit tests, self-written cases and planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review and design notes |
+| `signoff/` | the sign-off configurations (the column, and each drawn block), the locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes, crossings and column stress reports, layout pictures |
