@@ -65,3 +65,8 @@ Xseq RST_N START VDDD 0
 .ic v(xcol.xls_rst15.inb)=0 v(xcol.xls_rst15.inbb)={vddd} v(xcol.xls_rst15.latchl)={vddd} v(xcol.xls_rst15.latchr)={vdd} v(xcol.rst15)={vdd} v(xcol.rstn15)=0
 .ic v(xcol.xls_sample.inb)=0 v(xcol.xls_sample.inbb)={vddd} v(xcol.xls_sample.latchl)={vddd} v(xcol.xls_sample.latchr)={vdd} v(xcol.sample)={vdd} v(xcol.sampleb)=0
 .ic v(xcol.xls_xfer.inb)={vddd} v(xcol.xls_xfer.inbb)=0 v(xcol.xls_xfer.latchl)={vdd} v(xcol.xls_xfer.latchr)={vddd} v(xcol.xfer)=0 v(xcol.xfern)={vdd}
+
+* start COL near its reset-state level, as the core benches do
+* With the drawn blocks extracted, the operating point at ss_hot failed without it and fell back to
+* the transient one.
+.nodeset v(xcol.col)=1.05
