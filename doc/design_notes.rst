@@ -315,12 +315,20 @@ Body terminal of rhigh in LVS
    the schematic's body changed to VSS, LVS still matched. Only the extracted
    netlist carries the drawn body, so the bias runs on it are what shows it.
 
+Wells on different nets
+   column_amp has two PMOS wells, one on TAIL and the cascode's own on DR.
+   Each ntap1 draws nBuLay, and the kit wants 2.2 um from nBuLay to a well of
+   another net (NBL.d) and 3.2 um between nBuLay of different nets (NBL.c),
+   more than the 1.8 um of NW.b1. The cascode's tap is placed below its well
+   and the TAIL tap above the select device, so the two nBuLay regions stay
+   about 4 um apart.
+
 Swing rows of pixel4 and bias
    The path bench that the pixel4 and bias rows name reads through the whole
-   column core, and column_amp and output_mirror are not drawn. signoff then
-   holds the row as met on the schematic only, so both rows stay open in
-   signoff/pending with their extracted figures, while sample_hold, whose
-   bench holds it alone, signs off.
+   column core, and output_mirror is not drawn. signoff then holds the row as
+   met on the schematic only, so both rows stay open in signoff/pending with
+   their extracted figures, while sample_hold, whose bench holds it alone,
+   signs off.
 
 Open failures
 -------------
