@@ -26,7 +26,7 @@ $(SEQUENCER_VVP): $(SEQUENCER_RTL)
 
 KLAYOUT    ?= klayout
 PDK_ROOT   ?= /opt/pdk
-DRAWN      := pixel4 sample_hold bias
+DRAWN      := pixel4 sample_hold bias output_mirror
 DRAWN_CONFIGS := $(filter $(patsubst %,signoff/%.toml,$(DRAWN)),$(wildcard signoff/*.toml))
 DRAWN_GDS  := $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(DRAWN),$(basename $(notdir $(wildcard layout/*.py)))))
 

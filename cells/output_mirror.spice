@@ -5,8 +5,13 @@
 XMx COL XFER MO VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ on-resistance near 5 kohm at ss_cold, small against the diode at 13 uA
 * diode and its copy
 * Their offset acts on the pedestal, which double sampling keeps.
-XMo MO MO VSS VSS sg13_hv_nmos w=24u l=12u ng=1 $ 288 um2 for offset; W/L 2 holds COL at 100 pA to 0.87 V at ff_hot, inside XMrc's range
-XMc OD MO VSS VSS sg13_hv_nmos w=24u l=12u ng=1 $ as XMo, for matching
+XMo MO MO VSS VSS sg13_hv_nmos w=24u l=12u ng=2 $ 288 um2 for offset; W/L 2 holds COL at 100 pA to 0.87 V at ff_hot, inside XMrc's range
+XMc OD MO VSS VSS sg13_hv_nmos w=24u l=12u ng=2 $ as XMo, for matching
+
+* layout dummies at the ends of the XMo and XMc row, held off on VSS
+XMd1 VSS VSS VSS VSS sg13_hv_nmos w=12u l=12u ng=1
+XMd2 VSS VSS VSS VSS sg13_hv_nmos w=12u l=12u ng=1
+
 * cascode: low Vov so IOUT can fall to 1.4 V
 XMcc IOUT VCNO OD VSS sg13_hv_nmos w=10u l=0.5u ng=2
 
