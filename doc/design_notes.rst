@@ -317,10 +317,9 @@ Body terminal of rhigh in LVS
 
 Swing rows of pixel4 and bias
    The path bench that the pixel4 and bias rows name reads through the whole
-   column core, and column_amp and output_mirror are not drawn. signoff then
-   holds the row as met on the schematic only, so both rows stay open in
-   signoff/pending with their extracted figures, while sample_hold, whose
-   bench holds it alone, signs off.
+   column core, and column_amp is not drawn. signoff then holds the row as met
+   on the schematic only, so both rows stay open in signoff/pending with their
+   extracted figures, while sample_hold, whose bench holds it alone, signs off.
 
 Open failures
 -------------

@@ -42,7 +42,7 @@ pixel4, sample_hold and bias are drawn and extracted (capacitance only), and eve
 | Layout rules of the project (own row) | no violation | 0 on pixel4, sample_hold and bias | | layout_rules |
 | Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | | switches | level_shifter |
 | Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | | 2.84 to 2.95 V | level_shifter, four corners |
-| Swing through the signal path with one drawn block extracted (pixel4 and bias configurations) | at least 6 uA | 9.56 (tt), 9.83 (ss_cold), 8.35 uA (ff_hot), open while column_amp and output_mirror are undrawn | 9.67 uA at tt (pixel4 configuration with `--schematic`, commit de9d21d) | path |
+| Swing through the signal path with one drawn block extracted (pixel4 and bias configurations) | at least 6 uA | 9.57 (tt), 9.84 (ss_cold), 8.39 uA (ff_hot) with output_mirror also extracted (commit 9cd0738), open while column_amp is undrawn | 9.67 uA at tt (pixel4 configuration with `--schematic`, commit de9d21d) | path |
 | Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | below 1e-4% at tt | hold |
 | Model against transistors | within 3% | not built yet | | |
 
@@ -64,8 +64,8 @@ Other figures of the extracted run:
 | Memory gate and COL at t = 0, the reset state | 1.058 V (tt), 1.115 V (ss_cold), 1.072 V (ss_hot), 0.999 V (ff_hot), equal because SAMPLE is closed |
 | IOUT 50 ns after STROBE falls, against the strobed value | -0.11% of full scale |
 | Largest voltage across gate and channel of any device in one whole-column transient at ff_hot | 3.14 V, XMb2 drain to source (make column_stress, commit 4e312cc) |
-| Drawn area | pixel4 10 x 40 um (400 um2), sample_hold 2,566 um2, bias 6,957 um2 |
-| Extracted wiring capacitance | pixel4 27.1 fF, sample_hold 21.5 fF, bias 397.6 fF |
+| Drawn area | pixel4 10 x 40 um (400 um2), sample_hold 2,566 um2, bias 6,957 um2, output_mirror 90.3 x 18.1 um (1,633 um2) |
+| Extracted wiring capacitance | pixel4 27.1 fF, sample_hold 21.5 fF, bias 397.6 fF, output_mirror 89.1 fF |
 
 ### Run time
 
@@ -117,7 +117,7 @@ Build the drawn blocks' GDS (never committed) from their KLayout scripts in `lay
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `column.spice` joins them |
-| `layout/` | one KLayout script a drawn block (pixel4, sample_hold, bias) |
+| `layout/` | one KLayout script a drawn block (pixel4, sample_hold, bias, output_mirror) |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and their shared fixtures |
 | `scripts/` | measurement code (`measure.py`, `read_noise.py`, `device_stress.py`), the crossing runs (`crossings.py`), the device stress run and the datasheet plots |
