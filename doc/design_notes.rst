@@ -325,10 +325,10 @@ Wells on different nets
 
 Swing rows of pixel4 and bias
    The path bench that the pixel4 and bias rows name reads through the whole
-   column core, and output_mirror is not drawn. signoff then holds the row as
-   met on the schematic only, so both rows stay open in signoff/pending with
-   their extracted figures, while sample_hold, whose bench holds it alone,
-   signs off.
+   column core. While column_amp and output_mirror were not drawn, signoff
+   held the row as met on the schematic only, and both rows stayed open.
+   Both blocks are now drawn, so every block of the path bench is extracted
+   in these two configurations.
 
 Open failures
 -------------
