@@ -159,7 +159,7 @@ in signoff/pending.
 Layout
 ------
 
-Each drawn block is one KLayout script in ``layout/``, built by ``make gds``
+Every block of the column core is drawn. Each is one KLayout script in ``layout/``, built by ``make gds``
 from the kit's PCells. The pictures are made by ``scripts/layout_png.py``
 from the built GDS.
 
@@ -181,10 +181,18 @@ from the built GDS.
      - 112 x 62 um
      - tail and J rows common-centroid about the reference diodes, with
        dummies at the row ends; the filter resistors lie on an NWell at VDD
+   * - column_amp
+     - 21.1 x 9.6 um
+     - M_ref and its select dummy drawn as the pixel's input and select
+   * - output_mirror
+     - 90.3 x 18.1 um
+     - M_o and its copy interdigitated ABBA in 12/12 um fingers, with dummies
 
 .. image:: layout_pixel4.png
 .. image:: layout_sample_hold.png
 .. image:: layout_bias.png
+.. image:: layout_column_amp.png
+.. image:: layout_output_mirror.png
 
 Changes from the 0.35 um design
 -------------------------------

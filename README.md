@@ -42,7 +42,7 @@ pixel4, sample_hold and bias are drawn and extracted (capacitance only), and eve
 | Layout rules of the project (own row) | no violation | 0 on pixel4, sample_hold and bias | | layout_rules |
 | Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | | switches | level_shifter |
 | Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | | 2.84 to 2.95 V | level_shifter, four corners |
-| Swing through the signal path with the drawn blocks extracted (pixel4 and bias configurations) | at least 6 uA | PATHFIG | 9.67 uA at tt (pixel4 configuration with `--schematic`, commit de9d21d) | path |
+| Swing through the signal path with the drawn blocks extracted (pixel4 and bias configurations) | at least 6 uA | 9.57 (tt), 9.84 (ss_cold), 8.39 uA (ff_hot), with all five core blocks extracted (commit 317d860) | 9.67 uA at tt (pixel4 configuration with `--schematic`, commit de9d21d) | path |
 | Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | below 1e-4% at tt | hold |
 | Model against transistors | within 3% | not built yet | | |
 
