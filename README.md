@@ -25,7 +25,7 @@ The column works from 3.0 to 3.6 V and from -20 to 85 C with a 50 us frame of 25
 
 ## Results
 
-pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp, output_mirror and the level shifters are simulated from their schematics. The extracted figures below are from `signoff sim signoff/navpix.toml` with every bench at its rows' corners on commit 5934d01. The schematic figures beside them are from `signoff sim ... --schematic` on the same commit where the row says so, and otherwise from the schematic run named. Open rows are listed in `signoff/pending` with their reasons.
+pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name. The extracted figures below are from `signoff sim signoff/navpix.toml` with every bench at its rows' corners on commit 5934d01. The schematic figures beside them are from `signoff sim ... --schematic` on the same commit where the row says so, and otherwise from the schematic run named. Open rows are listed in `signoff/pending` with their reasons.
 
 | Figure | Specification | Extracted | Schematic | Bench |
 |---|---|---|---|---|
