@@ -66,10 +66,12 @@ Hout ISENSE 0 Vmeas 1
 * held memory gate, tied to its sampled voltage once the switch opens
 * The tie must be stiff against the switch's junction leakage. Through 1e15 ohm
 * the gate fell to 0.16 V at tt and M_o carried 26 uA instead of the pedestal.
-* At 1 Gohm with the 3 pF its pole sits near 50 Hz, far below the
-* double-sampling corner.
+* Through 1 Gohm the drawn block's gate at ss and 85 C settled at 0.01 to 0.95 V depending on the
+* tie (the off switch's leakage from COL closes a loop through the memory and M_o), so the tie is
+* 10 Mohm, which holds it within 1 mV. With the 3 pF its pole sits near 5 kHz, far below the
+* double-sampling corner at 145 kHz.
 Vhold HOLDSRC 0 0
-Rhold HOLDSRC xc.xhold.g 1g noisy=0
+Rhold HOLDSRC xc.xhold.g 10meg noisy=0
 
 * dark current at this temperature, for its shot noise
 Bdark DARK 0 V={1e-15*pow(2, (temper - 25)/8)}

@@ -244,6 +244,13 @@ Held memory gate on a leaky tie
    1.5 and 3 uA. The four corners at 85 C give 2.04 to 2.10 uA and a read
    noise of 34.6 to 35.4 e-, with the memory as the largest share.
 
+   With sample_hold drawn, the gate in the hold phase at ss and 85 C settled
+   at 13 mV through 1 Gohm, at 0.93 V through 1 Mohm and at 0.987 V through
+   10 Mohm, against 0.988 V sampled. The off switch's leakage from COL closes a
+   loop through the memory and M_o, and a weak tie leaves more than one
+   operating point. The tie is now 10 Mohm, which holds the gate within 1 mV,
+   and its pole near 5 kHz stays far below the double-sampling corner.
+
 Sense-node leakage of a deselected pixel
    With the pixel deselected and every other row idle, a dark sense node sank
    by 22 to 30 mV between its reset sample and the end of the frame, and an

@@ -214,7 +214,8 @@ sim`` on commit 5934d01, unless they say otherwise.
        overcame, so the hold phase carried 26 uA and the read noise was
        overstated.
      - a reported figure is untrue
-     - The gate is held through 1 Gohm, and the post script fails unless the
+     - The gate is held through 10 Mohm (through 1 Gohm the drawn gate found
+       more than one operating point at ss and 85 C), and the post script fails unless the
        hold-phase IOUT is 1.5 to 3 uA. Noise is grouped by instance path, so
        drawn blocks are counted too.
      - ``read_noise`` row, 29.4 to 29.8 e-, hold-phase IOUT 2.08 to 2.13 uA,
