@@ -87,9 +87,9 @@ Performance
 
 pixel4, sample_hold and bias are drawn, and the extracted figures simulate
 their extracted netlists (capacitance only) with the other blocks from their
-schematics. Extracted figures are from ``signoff sim signoff/navpix.toml`` on
-commit 5934d01, and schematic figures from the same command with
-``--schematic`` on that commit unless a commit is named. Open items are listed
+schematics. Extracted figures are from CI's ``signoff run`` on commit e29cd1a,
+and schematic figures from ``signoff sim signoff/navpix.toml --schematic`` on
+commit 5934d01 unless a commit is named. Open items are listed
 in signoff/pending.
 
 .. list-table::
@@ -107,12 +107,12 @@ in signoff/pending.
      - 6 uA at least
    * - Nonlinearity, endpoint fit, nine points
      - tt
-     - 1.56%
+     - 1.58%
      - 1.46%
      - 2% at most
    * - Fixed-pattern sigma at 10 pA
      - tt, all 30 samples
-     - 18.6 nA
+     - 20.4 nA
      - 18.4 nA
      - 60 nA at most
    * - Read noise at the sense node, estimate from .noise
@@ -127,7 +127,7 @@ in signoff/pending.
      - reported
    * - Row settling, both samples
      - ss_cold
-     - 0.073%
+     - 0.068%
      - 0.052%
      - 0.5% at most
    * - Supply current averaged over a row
@@ -142,7 +142,7 @@ in signoff/pending.
      - 60 deg at least
    * - Image lag, pixel reset after a full-scale frame
      - four corners
-     - 0.015 to 0.079%
+     - 0.020 to 0.058%
      - 0.020 to 0.058%
      - 0.5% at most (project)
    * - Sense-node capacitance

@@ -337,6 +337,14 @@ Swing rows of pixel4 and bias
    Both blocks are now drawn, so every block of the path bench is extracted
    in these two configurations.
 
+Output mirror fingers and the fpn figure
+   Drawing output_mirror split M_o and its copy into two 12/12 um fingers
+   each, with dummies at the row ends. The fpn figure at tt moved from 18.6 to
+   20.4 nA and fpn_dark from 13.3 to 14.3 nA over the same 30 seeds, and the
+   same happened without the dummies. The kit's mismatch spread follows total
+   W and L alone, so the two fingers take their own draws and the 30 samples
+   are a different set. Both stay under half of the 60 nA limit.
+
 Open failures
 -------------
 

@@ -25,28 +25,28 @@ The column works from 3.0 to 3.6 V and from -20 to 85 C with a 50 us frame of 25
 
 ## Results
 
-pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name. The extracted figures below are from `signoff sim signoff/navpix.toml` with every bench at its rows' corners on commit 5934d01. The schematic figures beside them are from `signoff sim ... --schematic` on the same commit where the row says so, and otherwise from the schematic run named. Open rows are listed in `signoff/pending` with their reasons.
+pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name. The extracted figures below are from CI's `signoff run` on commit e29cd1a (`.ci/run` on a clean clone). The schematic figures beside them are from `signoff sim ... --schematic` on commit 5934d01, before output_mirror's diode and copy were split into two fingers each for its layout, unless the row names another commit. Open rows are listed in `signoff/pending` with their reasons.
 
 | Figure | Specification | Extracted | Schematic | Bench |
 |---|---|---|---|---|
 | Whole column with its sequencer reads dark, 50 pA and 100 pA in order | rising reads at every corner | met at all four corners | met at all four corners (commit 186109f) | column |
 | Output swing, dark to 100 pA | at least 6 uA | 9.48 (tt), 9.80 (ss_cold), 7.79 (ss_hot), 8.76 uA (ff_hot) | 9.21, 9.51, 7.57, 8.51 uA (commit 186109f) | column |
-| Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.56% | 1.46% | linearity |
-| Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 18.6 nA | 18.4 nA | fpn |
-| Fixed-pattern sigma of the dark read, 30 samples | within 60 nA | 13.3 nA | 12.8 nA | fpn |
+| Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.58% | 1.46% | linearity |
+| Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 20.4 nA | 18.4 nA | fpn |
+| Fixed-pattern sigma of the dark read, 30 samples | within 60 nA | 14.3 nA | 12.8 nA | fpn |
 | Read noise at the sense node, 85 C, from .noise | within 60 e- | 29.4 (tt), 29.6 (ss), 29.8 e- (ff) | 29.3 to 29.7 e- | noise |
-| Row settling, both samples, ss_cold | within 0.5% | 0.073% | 0.052% | settling |
+| Row settling, both samples, ss_cold | within 0.5% | 0.068% | 0.052% | settling |
 | Column supply current over a row, tt | within 120 uA | 70.4 uA | 70.4 uA (commit 186109f) | column |
 | Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.9 to 89.0 deg | 88.8 to 89.0 deg | stability |
-| Image lag, a pixel reset after a full-scale frame against its dark neighbour (own row) | within 0.5% | 0.015 to 0.079% | 0.020 to 0.058% | lag |
-| Layout rules of the project (own row) | no violation | 0 on pixel4, sample_hold and bias | | layout_rules |
+| Image lag, a pixel reset after a full-scale frame against its dark neighbour (own row) | within 0.5% | 0.020 to 0.058% | 0.020 to 0.058% | lag |
+| Layout rules of the project (own row) | no violation | 0 on all five drawn blocks | | layout_rules |
 | Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | | switches | level_shifter |
 | Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | | 2.84 to 2.95 V | level_shifter, four corners |
 | Swing through the signal path with the drawn blocks extracted (pixel4 and bias configurations) | at least 6 uA | 9.57 (tt), 9.84 (ss_cold), 8.39 uA (ff_hot), with all five core blocks extracted (commit 317d860) | 9.67 uA at tt (pixel4 configuration with `--schematic`, commit de9d21d) | path |
 | Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | below 1e-4% at tt | hold |
 | Model against transistors | within 3% | not built yet | | |
 
-Other figures of the extracted run:
+Other figures of the extracted run (commit 5934d01 with `signoff sim`, unless a row names another run):
 
 | Figure | Value |
 |---|---|
@@ -69,11 +69,9 @@ Other figures of the extracted run:
 
 ### Run time
 
-The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. On one core it took 6.3 min at tt, 7.3 min at ss_cold, 6.1 min at ss_hot and 5.9 min at ff_hot with schematic blocks (commit 186109f, four runs side by side), and 7.6, 8.7, 8.8 and 7.1 min with the drawn blocks extracted (commit 5934d01, with about eight runs sharing the machine). A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale.
+The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. On one core it took 6.3 min at tt, 7.3 min at ss_cold, 6.1 min at ss_hot and 5.9 min at ff_hot with schematic blocks (commit 186109f, four runs side by side), and 8.2, 9.5, 7.5 and 7.2 min with the drawn blocks extracted inside CI's run (commit e29cd1a, up to eight runs sharing the machine). A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale.
 
-Every bench of `signoff/navpix.toml` at its rows' corners, with the 30 mismatch samples, took 36.8 core-minutes (584 s on this 8-core machine with four runs at a time) on commit 5934d01. The whole-column bench takes 32 of them. The whole `signoff run` of the four configurations with fault reruns, DRC, LVS and extraction is recorded in the next paragraph from CI.
-
-The whole `signoff run` of the four configurations, with fault reruns, DRC, LVS and extraction, is timed by CI (`.ci/run`), and its figures follow here once that run is done.
+`.ci/run` on a clean clone of commit e29cd1a, with an empty HOME, took 11.1 minutes on this 8-core machine and 42.6 core-minutes (42.1 user and 0.5 system), for the unit tests and the whole `signoff run` of all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`) with their fault reruns, DRC, LVS and extraction. The whole-column bench takes about 33 of those core-minutes. On a two-core machine the same work needs about 21 minutes of wall time, within CI's 120 minutes.
 
 ## Tools
 
