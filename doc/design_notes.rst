@@ -350,9 +350,9 @@ Open failures
 
 Nonlinearity at ff_hot
    With pixel4, sample_hold and bias extracted, the endpoint nonlinearity is
-   1.56% at tt, where the linearity row holds it, but 2.29% at ff_hot and
-   2.27% at ff_hot with the resistors and MIM at wcs (``make crossings`` on
-   commit 46204b7). On the schematic it was 1.95% at ff_hot (commit faf06b7).
+   1.58% at tt, where the linearity row holds it (CI on commit e29cd1a), but
+   2.29% at ff_hot and 2.28% at ff_hot with the resistors and MIM at wcs
+   (``make crossings`` on commit c3841a6). On the schematic it was 1.95% at ff_hot (commit faf06b7).
    M_ref's cascode keeps 0.10 V above saturation there, so the bend is not
    that cascode's. The row is held at tt only, so this is recorded and not yet
    mended.
