@@ -345,6 +345,14 @@ Output mirror fingers and the fpn figure
    W and L alone, so the two fingers take their own draws and the 30 samples
    are a different set. Both stay under half of the 60 nA limit.
 
+Noise bench hold phase at ss_hot with bcs passives
+   One ``make crossings`` run on commit f76a33c read 25.9 uA at IOUT in the
+   noise bench's hold phase at ss_hot with the resistors and MIM at bcs, and
+   the post script refused the run. CI then met the same at ss and 85 C with
+   sample_hold drawn. The cause was the 1 Gohm tie of the held gate, which left
+   more than one operating point (see Held memory gate on a leaky tie). With
+   the 10 Mohm tie the crossings read 2.17 to 2.21 uA there (commit c3841a6).
+
 Open failures
 -------------
 
@@ -357,10 +365,3 @@ Nonlinearity at ff_hot
    that cascode's. The row is held at tt only, so this is recorded and not yet
    mended.
 
-Noise bench hold phase at ss_hot with bcs passives
-   One ``make crossings`` run on commit f76a33c read 25.9 uA at IOUT in the
-   noise bench's hold phase at ss_hot with the resistors and MIM at bcs, and
-   the post script refused the run. The next run on commit 46204b7 read
-   2.13 uA there. The hold phase's operating point follows an ``alter`` of the
-   switch sources, and it has not been found why it once settled with the
-   memory gate away from its sampled voltage.
