@@ -32,7 +32,7 @@ DRAWN_GDS  := $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(DRAWN),$(basename $(not
 
 gds: $(DRAWN_GDS)
 
-$(BUILD)/gds/%.gds: layout/%.py
+$(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p $(dir $@)
 	@echo "Drawing $@"
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$(abspath $@)

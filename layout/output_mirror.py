@@ -1,50 +1,15 @@
 # navpix output_mirror layout
-import pya
+import os
+import sys
 
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("output_mirror")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import box, label, pcell, place, shapes, start  # noqa: E402
 
-LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "ThickGateOx": (44, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25)}
+layout, top = start("output_mirror")
 
 TRACK = 0.6     # pitch of the routing tracks above the row
 GAP = 1.0       # Activ to Activ in the row
 HALF = 0.15     # half width of the tracks
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(
-        pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-
-def label(layer, name, x, y):
-    top.shapes(layout.layer(*TEXT[layer])).insert(pya.Text(name, pya.Trans(um(x), um(y))))
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    # stop on a PCell that drew nothing, since KLayout reports its error and carries on
-    if cell is None or cell.bbox().empty():
-        raise RuntimeError(f"{name} {params} drew nothing")
-    return cell
-
-
-def place(cell, x, y):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
-
-
-def shapes(cell, layer, x, y):
-    boxes = pya.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged().each()
-    return sorted((b.bbox().left / 1000 + x, b.bbox().bottom / 1000 + y,
-                   b.bbox().right / 1000 + x, b.bbox().top / 1000 + y) for b in boxes)
 
 
 def via(x, y):

@@ -1,42 +1,15 @@
 # navpix pixel4 layout
-import pya
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import box, label, pcell, place, start, um  # noqa: E402
+
+layout, top = start("pixel4")
 
 PITCH = 10.0
 WIDTH = 10.0
 HEIGHT = 4 * PITCH
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("pixel4")
-
-LAYERS = {
-    "GatPoly": (5, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.Box(um(x1), um(y1), um(x2), um(y2)))
-
-
-def label(layer, name, x, y):
-    top.shapes(layout.layer(*TEXT[layer])).insert(pya.Text(name, pya.Trans(um(x), um(y))))
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError("no PCell " + name)
-    return cell
-
-
-def place(cell, x, y):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
 
 
 def via1(x, y):

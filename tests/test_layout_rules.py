@@ -4,6 +4,7 @@ import os
 import sys
 
 import klayout.db as klayout_db
+import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -48,36 +49,23 @@ def test_n_area_in_well_is_exempt(tmp_path):
     assert counts("layout_tie_well.txt", tmp_path) == {}
 
 
-def test_metal1_wide_spacing(tmp_path):
-    _, results, dbu = layout_rules.check(build("layout_m1e.txt", tmp_path))
-    assert len(results["M1.e"]) == 1
-    assert results["M1.e"][0].left * dbu < 1.0
-    assert not any(results[rule] for rule in results if rule != "M1.e")
+# Each case breaks its rule on the left pair only, where it is closer than the rule by a little,
+# and meets it on the right pair, where it is wider by a little.
+@pytest.mark.parametrize("case, rule, left_below_um", [
+    ("layout_m1e.txt", "M1.e", 1.0),
+    ("layout_m2e.txt", "M2.e", 1.0),
+    ("layout_m1f.txt", "M1.f", 20.0),
+    ("layout_tm2.txt", "TM2.bR", 20.0),
+])
+def test_wide_spacing_caught_on_the_near_pair_only(tmp_path, case, rule, left_below_um):
+    _, results, dbu = layout_rules.check(build(case, tmp_path))
+    assert len(results[rule]) == 1
+    assert results[rule][0].left * dbu < left_below_um
+    assert not any(results[other] for other in results if other != rule)
 
 
 def test_metal1_narrow_or_short_run_is_exempt(tmp_path):
     assert counts("layout_m1e_exempt.txt", tmp_path) == {}
-
-
-def test_metal2_wide_spacing(tmp_path):
-    _, results, dbu = layout_rules.check(build("layout_m2e.txt", tmp_path))
-    assert len(results["M2.e"]) == 1
-    assert results["M2.e"][0].left * dbu < 1.0
-    assert not any(results[rule] for rule in results if rule != "M2.e")
-
-
-def test_metal1_very_wide_spacing(tmp_path):
-    _, results, dbu = layout_rules.check(build("layout_m1f.txt", tmp_path))
-    assert len(results["M1.f"]) == 1
-    assert results["M1.f"][0].left * dbu < 20.0
-    assert not any(results[rule] for rule in results if rule != "M1.f")
-
-
-def test_topmetal2_wide_spacing(tmp_path):
-    _, results, dbu = layout_rules.check(build("layout_tm2.txt", tmp_path))
-    assert len(results["TM2.bR"]) == 1
-    assert results["TM2.bR"][0].left * dbu < 20.0
-    assert not any(results[rule] for rule in results if rule != "TM2.bR")
 
 
 def test_command_prints_total(tmp_path, capsys):
