@@ -36,7 +36,6 @@ WIDE_RULES = [
 ]
 
 TIE_DISTANCE = 20.0
-TIE_STEP = 0.5
 
 
 class RuleError(Exception):
@@ -61,12 +60,10 @@ def tie_violations(layout, cell):
     nactive = (activ - (psd + region(layout, cell, NSD_BLOCK))) & pwell
     ties = activ & psd & pwell
 
-    # Grow the ties in 0.5 um octagon steps, as the kit's deck does, which keeps the reach
-    # within a few nm of a circle; every part of the N+ area must then lie inside.
-    reach = ties.dup()
-    step = int(round(TIE_STEP / dbu))
-    for _ in range(int(round(TIE_DISTANCE / TIE_STEP))):
-        reach = reach.sized(step, step, 2)
+    # Grow the ties by 20 um as an octagon, the shape the kit's deck uses; every part of the N+
+    # area must then lie inside. Off the axes the octagon reaches up to 8% further than a circle.
+    reach_dbu = int(round(TIE_DISTANCE / dbu))
+    reach = ties.sized(reach_dbu, reach_dbu, 2)
     outside = nactive - reach
     return [polygon.bbox() for polygon in outside.each()]
 
