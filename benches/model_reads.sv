@@ -1,0 +1,93 @@
+// Column model reads
+
+`timescale 10ns/1ps
+
+module model_reads;
+
+    logic        clk;
+    logic        rst_n;
+    logic        start;
+    logic [15:0] selb;
+    logic [15:0] rst;
+    logic        sample;
+    logic        xfer;
+    logic        strobe;
+    logic        valid;
+    logic [3:0]  row;
+    real         iout;
+    int          reads;
+
+    real lights [$];
+    real level;
+    string path;
+    int fd;
+    int groups;
+
+    sequencer core (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .start  (start),
+        .selb   (selb),
+        .rst    (rst),
+        .sample (sample),
+        .xfer   (xfer),
+        .strobe (strobe),
+        .valid  (valid),
+        .row    (row)
+    );
+
+    column_model model (
+        .selb   (selb),
+        .rst    (rst),
+        .sample (sample),
+        .xfer   (xfer),
+        .strobe (strobe),
+        .iout   (iout),
+        .reads  (reads)
+    );
+
+    initial clk = 1'b0;
+    always #5 clk = ~clk;
+
+    // print each valid read after the model has taken it
+    always @(negedge strobe) begin
+        #1;
+        if (valid && rst_n)
+            $display("read %0d %0d %.6e %.9e", groups, row, lights[16 * groups + row], iout);
+    end
+
+    initial begin
+        // read the photocurrents, one a line, sixteen rows a group
+        if (!$value$plusargs("lights=%s", path))
+            $fatal(1, "model_reads: no +lights file");
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "model_reads: cannot open %s", path);
+        while ($fscanf(fd, "%f\n", level) == 1)
+            lights.push_back(level);
+        if (!$feof(fd) || lights.size() == 0)
+            $fatal(1, "model_reads: unreadable photocurrent in %s after %0d", path, lights.size());
+        $fclose(fd);
+        while (lights.size() % 16 != 0)
+            lights.push_back(0.0);
+
+        // run each group from the reset state: frame 0 integrates, frame 1 is read
+        rst_n = 1'b0;
+        start = 1'b0;
+        for (groups = 0; groups < lights.size() / 16; groups++) begin
+            rst_n = 1'b0;
+            repeat (3) @(posedge clk);
+            for (int k = 0; k < 16; k++)
+                model.set_light(k, lights[16 * groups + k]);
+            #2 rst_n = 1'b1;
+            @(posedge clk);
+            #2 start = 1'b1;
+            @(posedge clk);
+            #2 start = 1'b0;
+            repeat (2 * 25 * 20) @(posedge clk);
+        end
+        $display("done %0d reads", reads);
+        $finish;
+    end
+
+endmodule
