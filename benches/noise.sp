@@ -102,9 +102,11 @@ let pixel_leak = 1e15*(-i(vpd0) - v(DARK))
 set pixel_leak_value = $&pixel_leak
 alter @rpd0[resistance] = 1e-3
 
-* sampling: memory gate voltage
+* sampling: memory gate voltage, and IOUT from the pedestal alone
 op
 set vgate_value = $&v(xc.xhold.g)
+let iout_sample = -1e6*i(vmeas)
+set iout_sample_value = $&iout_sample
 set vdd_value = $&v(VDD)
 set idark_value = $&v(DARK)
 ac lin 1 10 10
@@ -148,6 +150,7 @@ echo "gain_sample_v_per_v = $gain_sample_value"
 echo "gain_hold_a_per_v = $gain_hold_value"
 echo "idark_a = $idark_value"
 echo "output_pole_hz = $output_pole_value"
+echo "iout_sample_ua = $iout_sample_value"
 echo "iout_hold_ua = $iout_hold_value"
 echo "pixel_leak_fa = $pixel_leak_value"
 .endc

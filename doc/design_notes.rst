@@ -353,6 +353,43 @@ Noise bench hold phase at ss_hot with bcs passives
    more than one operating point (see Held memory gate on a leaky tie). With
    the 10 Mohm tie the crossings read 2.17 to 2.21 uA there (commit c3841a6).
 
+Column model
+------------
+
+Select steps taken one edge at a time
+   The first model took the sense node's step on select and on deselect from
+   single edges of the block run (+19.2 and -5.9 mV at tt) and left the
+   difference on the node over the frame. The 50 pA read came out 3.3% low and
+   the dark read 0.24 uA below the transistors. A deselected pixel's node
+   follows the other rows' selects and its own floating source node, but these
+   moves undo themselves when its row is selected again (the dark row returned
+   to within 0.03 mV of its level after the reset). The model now takes the
+   charge only between the two selected ends of the frame, and the select step
+   returns on deselect. At tt the 50 pA read then agreed within 0.03%.
+
+Held current taken apart from the transfer edge
+   The first hold run opened SAMPLE with COL held by its current source, and
+   the model read 16% low at 50 pA at ff_hot. In the column, XFER closes on the
+   same edge, so COL falls by about 0.2 V to the output mirror while the
+   sampling switch is still turning off, and the held gate follows part of
+   that fall. The hold run now closes XFER on the same edge into the output
+   mirror and reads the held current 1.1 us later, as at STROBE. It loses
+   6.2% of the sampled current at ff_hot and less than 0.2% at the other
+   corners, and the model agrees within 0.1% at all four.
+
+Operating point of the column's DC run at ss_hot
+   The sweep of the column's source current started from a sense node of
+   0.45 V and COL at 0.55 V, and at ss_hot gmin and source stepping both failed
+   there. The sweep now starts from a dark sense node and a high COL.
+
+Noise bench guard under an output-mirror slip
+   The read-noise script refused a hold phase whose IOUT was outside 1.5 to
+   3.0 uA. With the output copy planted at half width, IOUT is half the
+   pedestal in both phases, and the model bench stopped before it could report
+   the halved swing. The guard now compares the held IOUT with the IOUT of the
+   sampling phase, where the pedestal alone flows, so it still refuses a
+   sagging or starved gate and follows the mirror's own gain.
+
 Open failures
 -------------
 
@@ -362,6 +399,10 @@ Nonlinearity at ff_hot
    2.29% at ff_hot and 2.28% at ff_hot with the resistors and MIM at wcs
    (``make crossings`` on commit c3841a6). On the schematic it was 1.95% at ff_hot (commit faf06b7).
    M_ref's cascode keeps 0.10 V above saturation there, so the bend is not
-   that cascode's. The row is held at tt only, so this is recorded and not yet
-   mended.
+   that cascode's. The model's hold run points at the hold edge: at ff_hot the
+   memory keeps 6.2% less than it sampled after COL falls to the output mirror
+   with the switch still turning off (see Held current taken apart from the
+   transfer edge), and the model, which carries that error as a gain and an
+   offset, reads 2.07% at ff_hot. The row is held at tt only, so this is
+   recorded and not yet mended.
 

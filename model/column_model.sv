@@ -14,8 +14,10 @@ module column_model (
 
     localparam real Q = 1.602176634e-19;
     localparam real K_BOLTZMANN = 1.380649e-23;
-    localparam int  PAIR_ORDER = 5;
-    localparam int  MEMORY_ORDER = 3;
+    localparam int  PAIR_ORDER = 7;
+    localparam int  PAIR_COL_ORDER = 2;
+    localparam int  MEMORY_ORDER = 5;
+    localparam int  MEMORY_COL_ORDER = 4;
     localparam int  OUTPUT_ORDER = 3;
 
     // parameters, read from the file named by +model_params
@@ -23,11 +25,11 @@ module column_model (
     real vrst;
     real vref;
     real c0, c1, vq;
-    real dv_reset, dv_select, dv_deselect;
+    real dv_reset, dv_select;
     real i_leak;
     real vc0, vg0;
-    real pair [0:PAIR_ORDER][0:1];
-    real memory [0:MEMORY_ORDER][0:2];
+    real pair [0:PAIR_ORDER][0:PAIR_COL_ORDER];
+    real memory [0:MEMORY_ORDER][0:MEMORY_COL_ORDER];
     real held_offset, held_gain;
     real out_i0, out_i_scale;
     real out_v [0:OUTPUT_ORDER];
@@ -70,11 +72,11 @@ module column_model (
 
     // current that the pair, load, reference and J source into COL
     function automatic real i_source(input real v, input real vc);
-        real x, total;
-        x = v - vref;
+        real total;
         total = 0.0;
-        for (int i = PAIR_ORDER; i >= 0; i--)
-            total = total * x + pair[i][0] + pair[i][1] * (vc - vc0);
+        for (int i = 0; i <= PAIR_ORDER; i++)
+            for (int j = 0; j <= PAIR_COL_ORDER; j++)
+                total += pair[i][j] * (v - vref) ** i * (vc - vc0) ** j;
         return total;
     endfunction
 
@@ -83,7 +85,7 @@ module column_model (
         real total;
         total = 0.0;
         for (int i = 0; i <= MEMORY_ORDER; i++)
-            for (int j = 0; j <= 2; j++)
+            for (int j = 0; j <= MEMORY_COL_ORDER; j++)
                 total += memory[i][j] * (vg - vg0) ** i * (vc - vc0) ** j;
         return total;
     endfunction
@@ -142,7 +144,7 @@ module column_model (
 
     // read the parameter file
     task automatic read_parameters();
-        string path, name;
+        string path, name, line;
         int fd, i, j, count;
         real value;
         if (!$value$plusargs("model_params=%s", path))
@@ -151,7 +153,11 @@ module column_model (
         if (fd == 0)
             $fatal(1, "column_model: cannot open %s", path);
         count = 0;
-        while ($fscanf(fd, "%s %d %d %f\n", name, i, j, value) == 4) begin
+        while ($fgets(line, fd)) begin
+            if (line.len() < 2 || line[0] == "#")
+                continue;
+            if ($sscanf(line, "%s %d %d %f", name, i, j, value) != 4)
+                $fatal(1, "column_model: unreadable line in %s: %s", path, line);
             count++;
             if (name == "temp_c") temp_c = value;
             else if (name == "vrst") vrst = value;
@@ -161,7 +167,6 @@ module column_model (
             else if (name == "vq") vq = value;
             else if (name == "dv_reset") dv_reset = value;
             else if (name == "dv_select") dv_select = value;
-            else if (name == "dv_deselect") dv_deselect = value;
             else if (name == "i_leak") i_leak = value;
             else if (name == "vc0") vc0 = value;
             else if (name == "vg0") vg0 = value;
@@ -179,8 +184,8 @@ module column_model (
             else if (name == "dark_shot_e") dark_shot_e = value;
             else $fatal(1, "column_model: unknown parameter %s", name);
         end
-        if (!$feof(fd) || count == 0)
-            $fatal(1, "column_model: unreadable line in %s after %0d parameters", path, count);
+        if (count == 0)
+            $fatal(1, "column_model: no parameters in %s", path);
         $fclose(fd);
         if (c0 <= 0.0 || out_i_scale == 0.0)
             $fatal(1, "column_model: %s lacks the sense-node capacitance or the output fit", path);
@@ -189,10 +194,10 @@ module column_model (
     // start in the reset state
     initial begin
         for (int i = 0; i <= PAIR_ORDER; i++)
-            for (int j = 0; j <= 1; j++)
+            for (int j = 0; j <= PAIR_COL_ORDER; j++)
                 pair[i][j] = 0.0;
         for (int i = 0; i <= MEMORY_ORDER; i++)
-            for (int j = 0; j <= 2; j++)
+            for (int j = 0; j <= MEMORY_COL_ORDER; j++)
                 memory[i][j] = 0.0;
         for (int i = 0; i <= OUTPUT_ORDER; i++) begin
             out_v[i] = 0.0;
@@ -242,7 +247,7 @@ module column_model (
 
         always @(posedge selb[k]) begin
             advance(k);
-            vsense[k] += dv_deselect;
+            vsense[k] -= dv_select;
             if (active == k)
                 active = -1;
         end

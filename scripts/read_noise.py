@@ -34,13 +34,15 @@ BLOCKS = {
 GROUPS = list(FINE_GROUPS)
 DEVICE_PREFIX = "onoise_n."
 INTEGRATION_S = 50e-6
-POSITIVE = ("csense_f", "gain_sample_v_per_v", "gain_hold_a_per_v", "idark_a", "output_pole_hz")
+POSITIVE = ("csense_f", "gain_sample_v_per_v", "gain_hold_a_per_v", "idark_a", "output_pole_hz", "iout_sample_ua")
 SIGNED = ("iout_hold_ua", "pixel_leak_fa")
-# With the memory holding its sampled current, only the 2 uA pedestal reaches
-# IOUT. The four corners at 85 C gave 2.04 to 2.10 uA, so the band leaves room
-# for mirror offsets and still fails a sagging gate (26 uA at tt through 1e15
-# ohm) or a gate held high, which starves M_o.
-PEDESTAL_UA = (1.5, 3.0)
+# With the memory holding its sampled current, only the pedestal reaches IOUT,
+# as it does while the memory samples with XFER open. The four corners at 85 C
+# gave 2.04 to 2.10 uA held against about 2.0 uA sampled, so the band on their
+# ratio leaves room for offsets and still fails a sagging gate (26 uA at tt
+# through 1e15 ohm) or a gate held high, which starves M_o. A ratio, rather than
+# a band in uA, follows a change of the output mirror's own gain.
+PEDESTAL_RATIO = (0.75, 1.5)
 # Double sampling cancels what is slower than the 1.1 us between the two samples
 CDS_INTERVAL_S = 1.1e-6
 
@@ -64,12 +66,13 @@ def scalars(log_path):
 
 def check_hold(values):
     """Refuse a hold phase whose output current is not the pedestal."""
-    low, high = PEDESTAL_UA
-    current = values["iout_hold_ua"]
-    if not low <= current <= high:
+    low, high = PEDESTAL_RATIO
+    current, pedestal = values["iout_hold_ua"], values["iout_sample_ua"]
+    if not low * pedestal <= current <= high * pedestal:
         raise measure.MeasureError(
-            f"hold phase carries {current:.4g} uA at IOUT, outside the pedestal band {low} to {high} uA; "
-            "the held memory gate is not at its sampled voltage, so the hold-phase noise is not the column's"
+            f"hold phase carries {current:.4g} uA at IOUT, outside {low} to {high} times the pedestal's "
+            f"{pedestal:.4g} uA; the held memory gate is not at its sampled voltage, so the hold-phase noise "
+            "is not the column's"
         )
 
 

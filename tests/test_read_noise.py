@@ -20,6 +20,7 @@ VALUES = {
     "gain_hold_a_per_v": 2e-5,
     "idark_a": 1.8e-13,
     "output_pole_hz": 2e7,
+    "iout_sample_ua": 2.0,
     "iout_hold_ua": 2.0,
     "pixel_leak_fa": 0.0,
 }
@@ -184,6 +185,17 @@ def test_log_from_a_held_gate_is_read():
 def test_hold_off_the_pedestal_fails(current):
     with pytest.raises(measure.MeasureError, match="pedestal"):
         read_noise.check_hold({**VALUES, "iout_hold_ua": current})
+
+
+@pytest.mark.parametrize("sample, hold", [(1.0, 1.07), (2.0, 2.9), (4.0, 3.1)])
+def test_hold_at_the_pedestal_passes_whatever_the_mirror_gain(sample, hold):
+    read_noise.check_hold({**VALUES, "iout_sample_ua": sample, "iout_hold_ua": hold})
+
+
+@pytest.mark.parametrize("sample, hold", [(1.0, 2.0), (2.0, 1.0)])
+def test_hold_against_the_pedestal_fails_in_either_direction(sample, hold):
+    with pytest.raises(measure.MeasureError, match="pedestal"):
+        read_noise.check_hold({**VALUES, "iout_sample_ua": sample, "iout_hold_ua": hold})
 
 
 def test_sagged_hold_fails_the_bench(tmp_path):

@@ -1,0 +1,51 @@
+navpix model block run: held-current error of the sample-and-hold
+.include $ROOT/benches/include/fixture.spice
+
+* supplies, and the cascode biases and pedestal from the bias block
+Vdd VDD 0 {vdd}
+Xref IBIAS VRST VREF 0 references
+Xbias IBIAS TAIL JOUT PED VCP VCN VCNO VMID VDD 0 bias
+Vtail TAIL 0 {vdd - 0.8}
+Vj JOUT 0 1.05
+
+* block, with its output joined to COL through an ammeter as in the column
+.param isample=22u topen=1.8u e=15n rout=6k
+Xdut COL MEM SAMPLE SAMPLEB VCN 0 sample_hold
+Vmem COL MEM 0
+
+* output mirror with its pedestal and next stage, which takes COL when XFER closes
+Xout COL XFER PED IOUT VCNO 0 output_mirror
+Vns VNS 0 {vdd}
+Xns IOUT VNS next_stage
+
+* column output: the sampled current behind 2 Mohm and 30 fF
+Icol 0 COL {isample}
+Rcol COL VRD 2Meg
+Ccol COL 0 30f
+Vrd VRD 0 1.0
+
+* SAMPLE opens and XFER closes on one edge, each through the level shifter's 6 kohm and 12 ns edge
+* COL falls to the output mirror's voltage while the switch is still turning off, so the held
+* current depends on that step as well as on the switch's own charge.
+Vsample SAMPLEA 0 PWL(0 {vdd} {topen} {vdd} {topen + e} 0)
+Vsampleb SAMPLEBA 0 PWL(0 0 {topen} 0 {topen + e} {vdd})
+Vxfer XFERA 0 PWL(0 0 {topen} 0 {topen + e} {vdd})
+Rsample SAMPLEA SAMPLE {rout}
+Rsampleb SAMPLEBA SAMPLEB {rout}
+Rxfer XFERA XFER {rout}
+
+* The held memory gate floats, so tolerances are those of the linearity bench.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
+.control
+* sampled COL voltage, then the held current and COL 1.1 us after the edge, as at STROBE
+foreach current 15u 19u 23u 27u
+alterparam isample = $current
+reset
+tran 1n 2.95u 0 5n
+meas tran vsampled find v(COL) at=1.79u
+meas tran iheld find i(Vmem) at=2.9u
+meas tran vheld find v(COL) at=2.9u
+echo "held $current $&vsampled $&iheld $&vheld"
+end
+.endc
+.end
