@@ -6,7 +6,7 @@ CONFIG   := signoff/navpix.toml
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python3
 
-.PHONY: all cosim gds column column_stress venv unit signoff test crossings clean
+.PHONY: all cosim gds flow column column_stress venv unit signoff test crossings clean
 
 all: cosim
 
@@ -36,6 +36,11 @@ $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p $(dir $@)
 	@echo "Drawing $@"
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$(abspath $@)
+
+# sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow bash flow/run.sh
 
 # whole column at typical, with its reads
 
