@@ -67,11 +67,24 @@ Other figures of the extracted run (commit 5934d01 with `signoff sim`, unless a 
 | Drawn area | pixel4 10 x 40 um (400 um2), sample_hold 2,566 um2, bias 6,957 um2, output_mirror 90.3 x 18.1 um (1,633 um2) |
 | Extracted wiring capacitance | pixel4 27.1 fF, sample_hold 21.5 fF, bias 397.6 fF, output_mirror 89.1 fF |
 
+### Sequencer place and route
+
+The sequencer (`rtl/sequencer.sv`, the same RTL that d_cosim runs) is placed and routed by the stock OpenROAD flow on the ihp-sg13g2 platform. The final layout is then timed with one corner loaded at a time, on the flow's extracted SPEF, with 5% early and late derates. The constraints in `flow/constraint.sdc` put 10 fF on every output (a level shifter's input and its wire, estimated) and keep 30 ns of each 100 ns period for the shifter. The figures are from `make flow` on commit 39b55b4.
+
+| Figure | Specification | Result |
+|---|---|---|
+| Detailed-routing and antenna violations | none | 0 |
+| Worst setup or hold slack, slow corner (1.08 V, 125 C) | at least 0 ns | 0.377 ns, hold (setup 68.8 ns) |
+| Worst setup or hold slack, fast corner (1.32 V, -40 C) | at least 0 ns | 0.131 ns, hold (setup 69.4 ns) |
+| Die | | 151.4 x 151.4 um, the flow's default square floorplan, with cells on 39% of the core |
+
 ### Run time
 
 The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. On one core it took 6.3 min at tt, 7.3 min at ss_cold, 6.1 min at ss_hot and 5.9 min at ff_hot with schematic blocks (commit 186109f, four runs side by side), and 8.2, 9.5, 7.5 and 7.2 min with the drawn blocks extracted inside CI's run (commit e29cd1a, up to eight runs sharing the machine). A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale.
 
 `.ci/run` on a clean clone of commit e29cd1a, with an empty HOME, took 11.1 minutes on this 8-core machine and 42.6 core-minutes (42.1 user and 0.5 system), for the unit tests and the whole `signoff run` of all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`) with their fault reruns, DRC, LVS and extraction. The whole-column bench takes about 33 of those core-minutes. On a two-core machine the same work needs about 21 minutes of wall time, within CI's 120 minutes.
+
+The sequencer's flow (`make flow`, also the bench `flow` in `signoff/navpix.toml`) runs every tool on one thread and took 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
 
 ## Tools
 
@@ -80,6 +93,7 @@ The whole-column bench runs 56.6 us: frame 0 and the first three row slots of fr
 | `signoff` | the project's sign-off: it runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | every circuit bench |
 | Icarus Verilog | the sequencer, run inside ngspice by d_cosim |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | the sequencer's place and route on the ihp-sg13g2 platform |
 | Python 3 with numpy, scipy, pytest and matplotlib | measurement scripts and their tests; `make` installs them in `build/venv` |
 
 ## Use
@@ -106,6 +120,12 @@ Measure the largest voltage between two terminals of every device of the column 
 
 This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit. On commit 4e312cc it took about 13 minutes on one core. No device exceeds 3.3 V across gate and channel (the largest is 3.14 V), and 87 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate.
 
+Place and route the sequencer with the stock OpenROAD flow, and print its routing violations and its worst slack at the slow and fast corners:
+
+    make flow
+
+The run goes to `build/flow` and starts afresh each time. Its progress and the path of every log go to standard error, and the flow's own log is `build/flow/make.log`. The same script is the bench `flow` of `signoff/navpix.toml`, where `signoff run` gives it a folder of its own.
+
 Build the drawn blocks' GDS (never committed) from their KLayout scripts in `layout/`:
 
     make gds
@@ -117,6 +137,7 @@ Build the drawn blocks' GDS (never committed) from their KLayout scripts in `lay
 | `cells/` | one SPICE subcircuit a block; `column.spice` joins them |
 | `layout/` | one KLayout script a drawn block (pixel4, sample_hold, bias, output_mirror) |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `flow/` | the sequencer's OpenROAD flow: its configuration, constraints, routing tracks and the script that runs and judges it |
 | `benches/` | ngspice testbenches and their shared fixtures |
 | `scripts/` | measurement code (`measure.py`, `read_noise.py`, `device_stress.py`), the crossing runs (`crossings.py`), the device stress run and the datasheet plots |
 | `tests/` | unit tests, self-written cases and planted faults |
