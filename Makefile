@@ -6,7 +6,7 @@ CONFIG   := signoff/navpix.toml
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python3
 
-.PHONY: all cosim gds column column_stress venv unit signoff test crossings clean
+.PHONY: all cosim sequencer gds column column_stress venv unit signoff test crossings clean
 
 all: cosim
 
@@ -21,6 +21,12 @@ $(SEQUENCER_VVP): $(SEQUENCER_RTL)
 	@mkdir -p $(dir $@)
 	@echo "Compiling $@"
 	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(SEQUENCER_RTL)
+
+# sequencer check and reset test around the column model, in Icarus
+# MODEL_PARAMS names another parameter file of the model.
+
+sequencer:
+	IVERILOG=$(IVERILOG) bash scripts/sequencer_bench.sh
 
 # drawn blocks, one KLayout script each
 

@@ -106,6 +106,12 @@ Measure the largest voltage between two terminals of every device of the column 
 
 This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit. On commit 4e312cc it took about 13 minutes on one core. No device exceeds 3.3 V across gate and channel (the largest is 3.14 V), and 87 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate.
 
+Run the sequencer in Icarus with the column model around it:
+
+    make sequencer
+
+This compiles and runs two testbenches in `build/sequencer`. `benches/sequencer_check.sv` compares every output at every clock of two frames with the timing table, sends a second START in mid-row, asserts RST_N in mid-row, and checks that the frame-1 reads of sixteen rows lit from 0 to 100 pA rise with the light. It prints `failures = N`. `benches/sequencer_reset.sv` powers up with START unknown and counts the unknown output bits while RST_N is low and after it rises, and prints `unknown_outputs = N`. The model's parameters are read from `model/column_model_tt.txt`, which the model bench writes. Set `MODEL_PARAMS` to use another file. The script exits with status 1 when a bench does not compile, stops early or prints no figure. It takes under a second, and `signoff` runs it as the bench `sequencer`.
+
 Build the drawn blocks' GDS (never committed) from their KLayout scripts in `layout/`:
 
     make gds
