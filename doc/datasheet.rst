@@ -9,6 +9,35 @@ sample-and-hold stores the column current, the pixel is reset, and the output
 carries the difference of the two samples on a 2 uA pedestal. Light raises the
 output current.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - VDD
+     - 3.0 to 3.6 V
+   * - VDDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - IBIAS
+     - 5 uA sunk from the column
+   * - VRST, VREF
+     - 1.10 V and 0.85 V, verified through 1 kohm (VRST) and 10 kohm (VREF)
+   * - IOUT
+     - held by the next stage between 1.4 and 2.6 V
+   * - CLK
+     - 10 MHz
+   * - Photocurrent
+     - 0 to 100 pA full scale for a 50 us frame, on a 10 fF photodiode
+
+Every figure below is judged at four corners: tt (3.3 V, 27 C), ss_cold (3.0 V,
+-20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the corner's
+resistor and MIM models.
+
 Operation
 ---------
 
@@ -87,10 +116,12 @@ Performance
 
 pixel4, sample_hold and bias are drawn, and the extracted figures simulate
 their extracted netlists (capacitance only) with the other blocks from their
-schematics. Extracted figures are from CI's ``signoff run`` on commit e29cd1a,
-and schematic figures from ``signoff sim signoff/navpix.toml --schematic`` on
-commit 5934d01 unless a commit is named. Open items are listed
-in signoff/pending.
+schematics. The extracted and model figures are from ``make signoff`` on
+commit 992c393, which ended in SIGNOFF PASS, and the schematic figures from
+``signoff sim signoff/navpix.toml --schematic`` on commit 5934d01 unless a
+commit is named. The model takes its parameters from block runs of the same
+extracted netlists at each corner. Open items are listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -99,62 +130,209 @@ in signoff/pending.
      - Condition
      - Extracted
      - Schematic
+     - Model
      - Specification
    * - Output swing, dark to 100 pA
      - tt; ss_cold; ss_hot; ff_hot
      - 9.48; 9.80; 7.79; 8.76 uA
      - 9.21; 9.51; 7.57; 8.51 uA (commit 186109f)
+     - 9.52; 9.78; 7.78; 8.30 uA
      - 6 uA at least
+   * - Output at 50 pA, model against transistors
+     - tt; ss_cold; ss_hot; ff_hot
+     - 7.015; 7.067; 6.129; 8.093 uA
+     -
+     - +0.09; -0.03; +0.03; +0.06%
+     - within 3%
    * - Nonlinearity, endpoint fit, nine points
      - tt
      - 1.58%
      - 1.46%
+     - 1.57%
      - 2% at most
+   * - 256-level model sweep against the nine transistor reads
+     - tt
+     -
+     -
+     - 0.19% of full scale at worst
+     - 3% (0.5% project)
    * - Fixed-pattern sigma at 10 pA
-     - tt, all 30 samples
+     - tt, 30 samples
      - 20.4 nA
      - 18.4 nA
-     - 60 nA at most
-   * - Read noise at the sense node, estimate from .noise
-     - 85 C, four corners
-     - 29.4 to 29.8 e-
-     - 29.3 to 29.7 e-
-     - 60 e- at most
-   * - Reset kTC noise, not cancelled
-     - computed from the sense-node capacitance
-     - 42 e- at 27 C, 46 e- at 85 C
      -
-     - reported
+     - 60 nA at most
+   * - Fixed-pattern sigma of the dark read
+     - tt, 30 samples
+     - 14.3 nA
+     - 12.8 nA
+     -
+     -
+   * - Read noise at the sense node, estimate from .noise
+     - 85 C, tt; ss; ff
+     - 29.4; 29.6; 29.8 e-
+     - 29.3 to 29.7 e-
+     -
+     - 60 e- at most
+   * - Dynamic range, reset kTC excluded
+     - tt; ss_cold; ss_hot; ff_hot
+     -
+     -
+     - 60.0; 60.0; 59.9; 59.6 dB
+     - 56 dB (stretch)
    * - Row settling, both samples
      - ss_cold
      - 0.068%
      - 0.052%
+     -
      - 0.5% at most
    * - Supply current averaged over a row
      - tt
      - 70.4 uA
      - 70.4 uA (commit 186109f)
+     -
      - 120 uA at most
    * - Sample-and-hold phase margin, dark pixel
      - four corners
      - 88.9 to 89.0 deg
      - 88.8 to 89.0 deg
+     -
      - 60 deg at least
    * - Image lag, pixel reset after a full-scale frame
      - four corners
      - 0.020 to 0.058%
      - 0.020 to 0.058%
+     -
      - 0.5% at most (project)
    * - Sense-node capacitance
-     - tt, 85 C
+     - tt
      - 11.0 fF
      - 10.9 fF
+     - 11.03 fF (fitted)
      -
-   * - Conversion, IOUT per photocurrent
+
+The nonlinearity at ff_hot is above 2% (2.29% extracted, ``make crossings`` on
+commit c3841a6). The specification sets the row at tt only, and the cause is
+under study: at ff_hot the memory keeps 6.2% less current than it sampled
+(see Column model).
+
+Reset kTC noise
+---------------
+
+The reset sample follows a new reset, so reset kTC noise is not cancelled and
+is not part of the read noise above. Computed as sqrt(kTC)/q from the 11.03 fF
+sense node, it is 42 e- rms at 27 C and 46 e- rms at 85 C. Add it to the read
+noise in quadrature for a single read.
+
+Column model
+------------
+
+``model/column_model.sv`` is a real-number SystemVerilog model of the column
+for long records, such as full linearity sweeps and noise statistics. It has
+the sequencer's outputs as inputs and gives IOUT as a real number at each fall
+of STROBE. You set a pixel's photocurrent with the task ``set_light(row,
+amps)``, and you give the parameter file with ``+model_params=FILE``.
+``+noise`` adds the noise terms and ``+ktc`` the reset kTC. The model reads as
+its equations:
+
+* Sense node: ``C(v) dv/dt = -(Iph + Idark + Ileak)`` with ``C(v) = c0 +
+  c1 (v - vq)``, and ``Idark = 1 fA x 2^((T - 25 C)/8 C)``. The node rises by
+  ``dv_select`` when its row is selected and falls back on deselect. While RST
+  is high it sits at VRST, and it steps by ``dv_reset`` when RST falls.
+* Column sources: the pair, load, reference and J source ``Isrc(v, Vcol)``
+  into COL, a polynomial of order 7 in ``v - VREF`` and 2 in COL.
+* Memory: it sinks ``Imem(Vg, Vcol)``, a polynomial of order 5 in its gate and
+  4 in COL. When SAMPLE falls, the gate is where the memory, as a diode, sinks
+  what the column sources.
+* Transfer: at the fall of STROBE the output mirror's diode takes ``Isrc(v,
+  Vcol) - Imem(Vg, Vcol) - (e0 + e1 Isampled)`` plus the pedestal, and COL and
+  IOUT follow the mirror's fitted curves of that current.
+* Noise: sampled, live and dark-shot terms in electrons at the sense node,
+  from the read-noise bench.
+
+The light that falls between the reset and STROBE (0.9 us) is integrated like
+any other, which takes 1.8% of full scale off a 100 pA read.
+
+The bench ``model`` fits every parameter at each corner from block runs of the
+corner's netlists and checks the model against transistor reads. You can
+refit the typical parameters with ``make model-params``.
+
+.. list-table:: Parameters from the block runs (make signoff, commit 992c393)
+   :header-rows: 1
+
+   * - Parameter
      - tt
-     - 9.5 uA per 100 pA
-     - 9.2 uA per 100 pA (commit 186109f)
-     -
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Sense-node capacitance
+     - 11.03 fF
+     - 11.00 fF
+     - 11.03 fF
+     - 11.07 fF
+   * - Select step
+     - +17.9 mV
+     - +16.6 mV
+     - +22.0 mV
+     - +20.1 mV
+   * - Reset feedthrough
+     - -30.1 mV
+     - -30.5 mV
+     - -30.6 mV
+     - -29.7 mV
+   * - Pixel leakage beyond the photodiode
+     - 4.0 fA
+     - 3.2 fA
+     - 2.3 fA
+     - 5.6 fA
+   * - Held-current gain error after the transfer edge
+     - +0.13%
+     - -0.04%
+     - -0.03%
+     - -6.2%
+   * - Pedestal
+     - 2.00 uA
+     - 1.99 uA
+     - 1.99 uA
+     - 2.01 uA
+   * - Output mirror ratio
+     - 0.999
+     - 0.998
+     - 0.999
+     - 0.999
+
+At ff_hot COL falls by about 0.2 V to the output mirror's voltage while the
+sampling switch is still turning off, and the held gate follows part of that
+fall. The model carries this as a gain and an offset of the held current.
+
+Sequencer
+---------
+
+The sequencer is synthesisable SystemVerilog (``rtl/sequencer.sv``). The same
+RTL runs inside ngspice by d_cosim in the whole-column bench and goes through
+the stock OpenROAD flow of ihp-sg13g2.
+
+.. list-table:: Logic checks (make signoff, commit 992c393)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - Self-checking bench around the model: every output at every clock of
+       two frames, frame 0 flagged invalid, a second START ignored, RST_N
+       stopping the frames, reads rising with light
+     - 0 failures
+   * - Unknown outputs after reset in Icarus
+     - 0
+   * - Routing and antenna violations after the stock flow
+     - 0
+   * - Worst slack with a 5% derate, slow corner
+     - 0.377 ns (hold), 68.8 ns setup
+   * - Worst slack with a 5% derate, fast corner
+     - 0.131 ns (hold), 69.4 ns setup
+
+The flow uses the platform's default square floorplan (151 um a side) with
+the power ring, so the block must be reshaped before it is placed beside a
+10 um column.
 
 Layout
 ------
@@ -200,8 +378,45 @@ Changes from the 0.35 um design
 The reference architecture is the differential accumulation circuit of
 Chmielewski, "Analysis and design of an image sensor in 0.35 um CMOS for data
 compression at the focal plane of digital cameras", M.Sc. dissertation,
-COPPE/UFRJ, 2009, section 5.2.3. It ran from 3.3 V with an NMOS input pair.
-navpix changes it as follows.
+COPPE/UFRJ, 2009, section 5.2.3, with device figures from its Table 5.1. The
+table compares it with navpix at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 0.35 um reference
+     - navpix
+   * - Supply
+     - 3.3 V
+     - 3.0 to 3.6 V
+   * - Thresholds
+     - 0.50 V (NMOS), -0.65 V (PMOS)
+     - about 0.7 V, up to 0.96 V with body effect at ss and -20 C (HV devices)
+   * - Input device
+     - NMOS
+     - PMOS in a pair with a column reference
+   * - Reset level
+     - 1.2 V
+     - 1.10 V
+   * - Sense-node capacitance
+     - 13 fF (6.9 fF photodiode, 6.1 fF gate)
+     - 11.0 fF (10 fF photodiode, 1 fF of pixel and wiring)
+   * - Conversion gain
+     - 12.3 uV/e-
+     - 14.5 uV/e-
+   * - Sense-node swing at full scale
+     - 0.6 V
+     - 0.45 V (1.07 to 0.62 V at 100 pA)
+   * - Output swing
+     - 11 uA
+     - 9.5 uA on a 2 uA pedestal
+   * - Reset kTC
+     - 46 e- at 300 K
+     - 42 e- at 27 C, 46 e- at 85 C
+   * - Dynamic range
+     - 64 dB, estimated
+     - 60 dB on the model, reset kTC excluded
 
 Supply
    navpix must work down to 3.0 V at ss and -20 C. The tail and J are simple
@@ -210,27 +425,25 @@ Supply
    0.52 V at ss_hot during a 100 pA read (extracted, commit 5934d01).
 
 Threshold
-   The reference design's thresholds were 0.50 and -0.65 V (its Table 5.1).
-   A characterisation run of 1 um by 1 um thick-oxide devices gave about 0.64
-   and -0.73 V at ss and -20 C, and the body effect adds to that. There is no room for an NMOS pair above an NMOS reset
-   level at 3.0 V, so the input device is a PMOS and the reset level is 1.10 V.
+   The HV devices' thresholds and body effect leave no room for an NMOS pair
+   above an NMOS reset level at 3.0 V, slow and cold, so the input device is a
+   PMOS and the reset level is 1.10 V. Its threshold cancels in the
+   difference of the two samples.
 
-Junction capacitance
-   The photodiode is 10 fF; the input gate, the reset junction and the wiring
-   bring the sense node to the measured capacitance in the table above. Full
-   scale is 100 pA for 50 us.
-
-Swing
-   The sense node swings from about 1.06 V after reset to about 0.62 V at full
-   scale, centred on VREF. The reset sample follows a new reset, so the reset
-   kTC noise is not cancelled and is reported apart.
+Junction capacitance and swing
+   The photodiode is a 10 fF bench model, and the small input device adds
+   about 1 fF, so the sense node is smaller than the reference design's and
+   the conversion gain higher. A 100 pA frame then swings the node by 0.45 V,
+   which stays inside the pair's input window at 3.0 V, slow and cold.
 
 Plots
 -----
 
-The plots are made by ``scripts/plot_datasheet.py`` from a signoff run; each
-names its corner and commit.
+The plots are made by ``scripts/plot_datasheet.py`` from the run folders of
+``make signoff``, and each names its run.
 
-.. image:: figures/linearity.png
-.. image:: figures/loop_gain.png
+.. image:: figures/transfer.png
+.. image:: figures/nonlinearity.png
 .. image:: figures/noise.png
+.. image:: figures/fpn.png
+.. image:: figures/loop_gain.png

@@ -25,7 +25,7 @@ The column works from 3.0 to 3.6 V and from -20 to 85 C with a 50 us frame of 25
 
 ## Results
 
-pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name. The extracted figures below are from CI's `signoff run` on commit e29cd1a (`.ci/run` on a clean clone). The schematic figures beside them are from `signoff sim ... --schematic` on commit 5934d01, before output_mirror's diode and copy were split into two fingers each for its layout, unless the row names another commit. Open rows are listed in `signoff/pending` with their reasons.
+pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name. The extracted figures below are from CI's `signoff run` on commit e29cd1a (`.ci/run` on a clean clone), and the model, sequencer and flow figures from `make signoff` on commit 992c393, which gave the same transistor figures and ended in SIGNOFF PASS for all four configurations. The schematic figures beside them are from `signoff sim ... --schematic` on commit 5934d01, before output_mirror's diode and copy were split into two fingers each for its layout, unless the row names another commit. Open rows are listed in `signoff/pending` with their reasons.
 
 | Figure | Specification | Extracted | Schematic | Bench |
 |---|---|---|---|---|
@@ -44,7 +44,15 @@ pixel4, sample_hold and bias are drawn and extracted (capacitance only), and eve
 | Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | | 2.84 to 2.95 V | level_shifter, four corners |
 | Swing through the signal path with the drawn blocks extracted (pixel4 and bias configurations) | at least 6 uA | 9.57 (tt), 9.84 (ss_cold), 8.39 uA (ff_hot), with all five core blocks extracted (commit 317d860) | 9.67 uA at tt (pixel4 configuration with `--schematic`, commit de9d21d) | path |
 | Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | below 1e-4% at tt | hold |
-| Model against transistors | within 3% | not built yet | | |
+| Model output at 50 pA against the transistors (model bench, parameters fitted at the corner) | within 3% | model fitted on the extracted blocks, against the extracted transistors: +0.09 (tt), -0.03 (ss_cold), +0.03 (ss_hot), +0.06% (ff_hot) | | model |
+| Model's 256-level sweep against the transistors at the nine points, worst share of full scale | within 3%, and 0.5% (own row) | model against extracted transistors: 0.19% at tt | | model |
+| Model's own swing, dark to 100 pA (own row) | at least 6 uA | model: 9.52 (tt), 9.78 (ss_cold), 7.78 (ss_hot), 8.30 uA (ff_hot) | | model |
+| Model's endpoint nonlinearity against the transistors' (own row) | within 0.3 points | model 1.570% against extracted transistors' 1.577% at tt (0.007 points) | | model |
+| Dynamic range on the model, reset kTC excluded (stretch) | at least 56 dB | model: 60.0 (tt), 60.0 (ss_cold), 59.9 (ss_hot), 59.6 dB (ff_hot) | | model |
+| Sequencer self-checking bench around the model | no failure | RTL with the model in Icarus: 0 failures | | sequencer |
+| Unknown sequencer outputs after reset, Icarus | none | RTL in Icarus: 0 | | sequencer |
+| Sequencer after the stock OpenROAD flow: routing and antenna violations | none | routed layout: 0 | | flow |
+| Worst setup or hold slack with a 5% derate, slow and fast corners | at least 0 ns | routed layout with its SPEF: 0.377 ns (slow), 0.131 ns (fast), both hold | | flow |
 
 Other figures of the extracted run (commit 5934d01 with `signoff sim`, unless a row names another run):
 
@@ -92,7 +100,7 @@ The sequencer's flow (`make flow`, also the bench `flow` in `signoff/navpix.toml
 |---|---|
 | `signoff` | the project's sign-off: it runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` | every circuit bench |
-| Icarus Verilog | the sequencer, run inside ngspice by d_cosim |
+| Icarus Verilog | the sequencer, run inside ngspice by d_cosim, its own testbenches, and the column model |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | the sequencer's place and route on the ihp-sg13g2 platform |
 | Python 3 with numpy, scipy, pytest and matplotlib | measurement scripts and their tests; `make` installs them in `build/venv` |
 
@@ -120,6 +128,12 @@ Measure the largest voltage between two terminals of every device of the column 
 
 This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit. On commit 4e312cc it took about 13 minutes on one core. No device exceeds 3.3 V across gate and channel (the largest is 3.14 V), and 87 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate.
 
+Fit the column model at typical and rewrite its committed parameters, which the sequencer bench reads:
+
+    make model-params
+
+This runs the bench `model` through `signoff sim` at tt. The bench simulates the blocks on their own (the sense node over a frame, the column's source current and the memory's current on a grid of sense-node, gate and COL voltages, the held current after the transfer edge, the output mirror with its pedestal, and the read-noise bench at 85 C), fits the model's parameters with numpy and scipy, runs the model in Icarus with the sequencer, and compares its reads with transistor reads of the same netlist. `signoff run` runs the same bench at all four corners. It takes under a minute a corner.
+
 Run the sequencer in Icarus with the column model around it:
 
     make sequencer
@@ -141,11 +155,12 @@ Build the drawn blocks' GDS (never committed) from their KLayout scripts in `lay
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `column.spice` joins them |
-| `layout/` | one KLayout script a drawn block (pixel4, sample_hold, bias, output_mirror) |
+| `layout/` | one KLayout script a drawn block (pixel4, sample_hold, bias, column_amp, output_mirror) and their shared drawing steps |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `model/` | the real-number model of the column and its parameters at tt, which `make model-params` writes |
 | `flow/` | the sequencer's OpenROAD flow: its configuration, constraints, routing tracks and the script that runs and judges it |
-| `benches/` | ngspice testbenches and their shared fixtures |
-| `scripts/` | measurement code (`measure.py`, `read_noise.py`, `device_stress.py`), the crossing runs (`crossings.py`), the device stress run and the datasheet plots |
+| `benches/` | ngspice testbenches and their shared fixtures, the model bench's block runs (`benches/model/`), and the Icarus testbenches of the model and the sequencer |
+| `scripts/` | measurement code (`measure.py`, `read_noise.py`, `device_stress.py`, `model_fit.py`), the model bench (`model.py`), the sequencer bench, the crossing runs (`crossings.py`), the device stress run and the datasheet plots |
 | `tests/` | unit tests, self-written cases and planted faults |
 | `signoff/` | the sign-off configurations (the column, and each drawn block), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, crossings and column stress reports, layout pictures |
