@@ -27,8 +27,9 @@ Plan review
        RST is high in clock 9 only, and SAMPLE stays closed in idle slots.
      - ``image_lag`` row on the ``lag`` bench (a pixel reset after a
        full-scale frame against its dark neighbour in the same frame), 0.015 to
-       0.079% of full scale; ``linearity`` row. The model row is open until the
-       model exists.
+       0.079% of full scale; ``linearity`` row; ``model_50pa`` row, where the
+       model reads within 0.1% of the transistors at 50 pA at all four
+       corners (make signoff, commit 992c393).
    * - 2
      - STROBE falls on the edge on which XFER opens, so a next stage with any
        aperture delay loses the signal at ff_hot.
@@ -147,8 +148,9 @@ Second review
      - breaks exposure
      - One START after reset begins continuous frames, later pulses are
        ignored, and only RST_N stops them.
-     - ``sequencer_start`` row (a second START in mid-frame). The sequencer's
-       self-checking bench is open.
+     - ``sequencer_start`` row (a second START in mid-frame), and the
+       ``sequencer_bench`` row, whose bench also sends a second START and
+       checks that it changes nothing.
 
 Review of the first cut
 -----------------------
@@ -285,8 +287,9 @@ Review of the plan for the corners, layout, model and logic
    * - 24
      - The model fits its parameters from the netlist that a circuit fault
        patches, so the model moves with the transistors.
-     - Open: the model and its own swing row belong to the next stage of
-       work (listed in ``signoff/pending``).
+     - The model bench also prints the model's own swing, held by the
+       ``model_swing`` row at every corner, and the planted fault of an output
+       copy at half width is caught there (3.8 uA at ss_hot).
    * - 25
      - The timing table left COL open between SAMPLE low and XFER high.
      - SAMPLE falls and XFER rises on the same edge, at the start of clock 8,
@@ -298,4 +301,7 @@ Review of the plan for the corners, layout, model and logic
        CI, which runs all four configurations.
    * - 27
      - A model sweep row at 3% of full scale lets a straight-line model pass.
-     - Open: the model's nonlinearity row belongs to the next stage of work.
+     - The ``model_nonlinearity`` row holds the model's endpoint nonlinearity
+       within 0.3 points of the transistors' at tt (0.007 points), and
+       ``model_sweep_tight`` holds the sweep within 0.5% of full scale (0.19%),
+       both on commit 992c393.
