@@ -138,7 +138,7 @@ Run the sequencer in Icarus with the column model around it:
 
     make sequencer
 
-This compiles and runs two testbenches in `build/sequencer`. `benches/sequencer_check.sv` compares every output at every clock of two frames with the timing table, sends a second START in mid-row, asserts RST_N in mid-row, and checks that the frame-1 reads of sixteen rows lit from 0 to 100 pA rise with the light. It prints `failures = N`. `benches/sequencer_reset.sv` powers up with START unknown and counts the unknown output bits while RST_N is low and after it rises, and prints `unknown_outputs = N`. The model's parameters are read from `model/column_model_tt.txt`, which the model bench writes. Set `MODEL_PARAMS` to use another file. The script exits with status 1 when a bench does not compile, stops early or prints no figure. It takes under a second, and `signoff` runs it as the bench `sequencer`.
+This compiles and runs two testbenches in `build/sequencer`. `benches/sequencer_check.sv` compares every output at every clock of two frames with the timing table, sends a second START in mid-row, asserts RST_N in mid-row, and checks that the frame-1 reads of sixteen rows lit from 0 to 100 pA rise with the light. It prints `failures = N`. `benches/sequencer_reset.sv` powers up with START unknown and counts the unknown output bits while RST_N is low and after it rises, and prints `unknown_outputs = N`. The model's parameters are read from `model/column_model_tt.txt`, which `make model-params` writes. Set `MODEL_PARAMS` to use another file. The script exits with status 1 when a bench does not compile, stops early or prints no figure. It takes under a second, and `signoff` runs it as the bench `sequencer`.
 
 Place and route the sequencer with the stock OpenROAD flow, and print its routing violations and its worst slack at the slow and fast corners:
 
