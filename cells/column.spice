@@ -1,4 +1,13 @@
 * navpix column
+
+* transfer-switch drive, about 8 ns of RC behind the level shifter
+* SAMPLE opens and XFER closes on one clock edge. Without the delay XFER closed first, COL fell
+* toward the output mirror's voltage while the sampling switch still conducted, and at ff_hot the
+* held gate followed, so the memory kept 6.2% less than it sampled.
+.subckt xfer_delay XFER XFERD VSS
+XR XFER XFERD VSS rhigh w=0.5u l=33.8u b=0 $ about 100 kohm in one strip
+XC XFERD VSS cap_cmim w=7.3u l=7.3u $ about 80 fF
+.ends xfer_delay
 .subckt column_core VDD VSS IBIAS VRST VREF IOUT COL MEM VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
@@ -15,7 +24,8 @@ Xpix3 PD12 PD13 PD14 PD15 RST12 RST13 RST14 RST15 SELB12 SELB13 SELB14 SELB15 VR
 Xbias IBIAS TAIL COL PED VCP VCN VCNO VMID VDD VSS bias
 Xamp TAIL COLD COL VREF VCP VSS column_amp
 Xhold COL MEM SAMPLE SAMPLEB VCN VSS sample_hold
-Xout COL XFER PED IOUT VCNO VSS output_mirror
+Xdelay XFER XFERD VSS xfer_delay
+Xout COL XFERD PED IOUT VCNO VSS output_mirror
 
 * column wiring outside the drawn blocks, estimated
 * TAIL and COLD run inside the four stacked pixel4 cells, whose extraction carries them.

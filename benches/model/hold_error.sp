@@ -1,4 +1,5 @@
 navpix model block run: held-current error of the sample-and-hold
+.include $ROOT/cells/column.spice
 .include $ROOT/benches/include/fixture.spice
 
 * supplies, and the cascode biases and pedestal from the bias block
@@ -14,7 +15,8 @@ Xdut COL MEM SAMPLE SAMPLEB VCN 0 sample_hold
 Vmem COL MEM 0
 
 * output mirror with its pedestal and next stage, which takes COL when XFER closes
-Xout COL XFER PED IOUT VCNO 0 output_mirror
+Xdelay XFER XFERD 0 xfer_delay
+Xout COL XFERD PED IOUT VCNO 0 output_mirror
 Vns VNS 0 {vdd}
 Xns IOUT VNS next_stage
 
@@ -25,8 +27,8 @@ Ccol COL 0 30f
 Vrd VRD 0 1.0
 
 * SAMPLE opens and XFER closes on one edge, each through the level shifter's 6 kohm and 12 ns edge
-* COL falls to the output mirror's voltage while the switch is still turning off, so the held
-* current depends on that step as well as on the switch's own charge.
+* and XFER through the column's delay, so the held current sees the step of COL to the output
+* mirror's voltage as it does in the column, as well as the switch's own charge.
 Vsample SAMPLEA 0 PWL(0 {vdd} {topen} {vdd} {topen + e} 0)
 Vsampleb SAMPLEBA 0 PWL(0 0 {topen} 0 {topen + e} {vdd})
 Vxfer XFERA 0 PWL(0 0 {topen} 0 {topen + e} {vdd})
