@@ -117,9 +117,9 @@ Performance
 pixel4, sample_hold and bias are drawn, and the extracted figures simulate
 their extracted netlists (capacitance only) with the other blocks from their
 schematics. The extracted and model figures are from ``make signoff`` on
-commit 992c393, which ended in SIGNOFF PASS, and the schematic figures from
-``signoff sim signoff/navpix.toml --schematic`` on commit 5934d01 unless a
-commit is named. The model takes its parameters from block runs of the same
+commit 4817ed3, which ended in SIGNOFF PASS, and the schematic figures from
+``signoff sim signoff/navpix.toml --schematic`` on commit 5934d01, before XFER
+was given its 8 ns of RC, unless a commit is named. The model takes its parameters from block runs of the same
 extracted netlists at each corner. Open items are listed in
 ``signoff/pending``.
 
@@ -134,37 +134,37 @@ extracted netlists at each corner. Open items are listed in
      - Specification
    * - Output swing, dark to 100 pA
      - tt; ss_cold; ss_hot; ff_hot
-     - 9.48; 9.80; 7.79; 8.76 uA
+     - 9.47; 9.79; 7.78; 8.75 uA
      - 9.21; 9.51; 7.57; 8.51 uA (commit 186109f)
-     - 9.52; 9.78; 7.78; 8.30 uA
+     - 9.50; 9.78; 7.78; 8.83 uA
      - 6 uA at least
    * - Output at 50 pA, model against transistors
      - tt; ss_cold; ss_hot; ff_hot
-     - 7.015; 7.067; 6.129; 8.093 uA
+     - 7.010; 7.088; 6.145; 6.772 uA
      -
-     - +0.09; -0.03; +0.03; +0.06%
+     - -0.0001; -0.04; +0.04; -0.02%
      - within 3%
    * - Nonlinearity, endpoint fit, nine points
-     - tt
-     - 1.58%
-     - 1.46%
-     - 1.57%
-     - 2% at most
+     - tt; ff_hot
+     - 1.57%; 1.94%
+     - 1.46%; 1.95% (commit faf06b7)
+     - 1.57%; 2.00%
+     - 2% at most (tt)
    * - 256-level model sweep against the nine transistor reads
      - tt
      -
      -
-     - 0.19% of full scale at worst
+     - 0.24% of full scale at worst
      - 3% (0.5% project)
    * - Fixed-pattern sigma at 10 pA
      - tt, 30 samples
-     - 20.4 nA
+     - 18.9 nA
      - 18.4 nA
      -
      - 60 nA at most
    * - Fixed-pattern sigma of the dark read
      - tt, 30 samples
-     - 14.3 nA
+     - 12.2 nA
      - 12.8 nA
      -
      -
@@ -178,17 +178,17 @@ extracted netlists at each corner. Open items are listed in
      - tt; ss_cold; ss_hot; ff_hot
      -
      -
-     - 60.0; 60.0; 59.9; 59.6 dB
+     - 60.0; 60.0; 59.9; 59.8 dB
      - 56 dB (stretch)
    * - Row settling, both samples
      - ss_cold
-     - 0.068%
+     - 0.071%
      - 0.052%
      -
      - 0.5% at most
    * - Supply current averaged over a row
      - tt
-     - 70.4 uA
+     - 70.6 uA
      - 70.4 uA (commit 186109f)
      -
      - 120 uA at most
@@ -200,7 +200,7 @@ extracted netlists at each corner. Open items are listed in
      - 60 deg at least
    * - Image lag, pixel reset after a full-scale frame
      - four corners
-     - 0.020 to 0.058%
+     - 0.012 to 0.060%
      - 0.020 to 0.058%
      -
      - 0.5% at most (project)
@@ -211,10 +211,8 @@ extracted netlists at each corner. Open items are listed in
      - 11.03 fF (fitted)
      -
 
-The nonlinearity at ff_hot is above 2% (2.29% extracted, ``make crossings`` on
-commit c3841a6). The specification sets the row at tt only, and the cause is
-under study: at ff_hot the memory keeps 6.2% less current than it sampled
-(see Column model).
+The specification sets the nonlinearity at tt. Over the corner crossings of
+``make crossings`` (commit 4817ed3) it stays at or below 1.96%.
 
 Reset kTC noise
 ---------------
@@ -257,7 +255,7 @@ The bench ``model`` fits every parameter at each corner from block runs of the
 corner's netlists and checks the model against transistor reads. You can
 refit the typical parameters with ``make model-params``.
 
-.. list-table:: Parameters from the block runs (make signoff, commit 992c393)
+.. list-table:: Parameters from the block runs (make signoff, commit 4817ed3)
    :header-rows: 1
 
    * - Parameter
@@ -272,24 +270,24 @@ refit the typical parameters with ``make model-params``.
      - 11.07 fF
    * - Select step
      - +17.9 mV
-     - +16.6 mV
+     - +16.5 mV
      - +22.0 mV
      - +20.1 mV
    * - Reset feedthrough
      - -30.1 mV
      - -30.5 mV
-     - -30.6 mV
-     - -29.7 mV
+     - -30.7 mV
+     - -29.8 mV
    * - Pixel leakage beyond the photodiode
-     - 4.0 fA
-     - 3.2 fA
-     - 2.3 fA
-     - 5.6 fA
+     - 3.7 fA
+     - 3.4 fA
+     - 2.4 fA
+     - 4.6 fA
    * - Held-current gain error after the transfer edge
-     - +0.13%
-     - -0.04%
-     - -0.03%
-     - -6.2%
+     - -0.09%
+     - -0.08%
+     - -0.06%
+     - -0.09%
    * - Pedestal
      - 2.00 uA
      - 1.99 uA
@@ -301,9 +299,11 @@ refit the typical parameters with ``make model-params``.
      - 0.999
      - 0.999
 
-At ff_hot COL falls by about 0.2 V to the output mirror's voltage while the
-sampling switch is still turning off, and the held gate follows part of that
-fall. The model carries this as a gain and an offset of the held current.
+When XFER closes, COL falls by about 0.2 V to the output mirror's voltage.
+XFER reaches its switch through about 8 ns of RC, so the sampling switch is
+off by then. Without that delay the held gate followed part of the fall, and
+the memory kept 6.2% less than it sampled at ff_hot. The model carries what is
+left as a gain and an offset of the held current.
 
 Sequencer
 ---------
@@ -312,7 +312,7 @@ The sequencer is synthesisable SystemVerilog (``rtl/sequencer.sv``). The same
 RTL runs inside ngspice by d_cosim in the whole-column bench and goes through
 the stock OpenROAD flow of ihp-sg13g2.
 
-.. list-table:: Logic checks (make signoff, commit 992c393)
+.. list-table:: Logic checks (make signoff, commit 4817ed3)
    :header-rows: 1
 
    * - Check

@@ -373,9 +373,30 @@ Held current taken apart from the transfer edge
    same edge, so COL falls by about 0.2 V to the output mirror while the
    sampling switch is still turning off, and the held gate follows part of
    that fall. The hold run now closes XFER on the same edge into the output
-   mirror and reads the held current 1.1 us later, as at STROBE. It loses
-   6.2% of the sampled current at ff_hot and less than 0.2% at the other
-   corners, and the model agrees within 0.1% at all four.
+   mirror and reads the held current 1.1 us later, as at STROBE. It showed the
+   memory keeping 6.2% less than it sampled at ff_hot and less than 0.2% at the
+   other corners, and the model then agreed within 0.1% at all four.
+
+Sampling switch still on when XFER closed
+   With pixel4, sample_hold and bias extracted, the endpoint nonlinearity was
+   1.58% at tt, where the linearity row holds it (CI on commit e29cd1a), but
+   2.29% at ff_hot and 2.28% at ff_hot with the resistors and MIM at wcs
+   (``make crossings`` on commit c3841a6). M_ref's cascode kept 0.10 V above
+   saturation there, so the bend was not that cascode's. The model's hold run
+   showed the cause: the 6.2% loss of held current at ff_hot, which the model
+   carried as a gain and an offset and which gave it 2.07% there. The
+   switches turn at about 1.5 V, which a rising XFER passes some 3 ns before a
+   falling SAMPLE on the same edge. In the hold
+   run a 5 ns delay of XFER alone brought the loss to 0.3%, and a sampling
+   switch of half the width only halved it. XFER now reaches the transfer
+   switch through about 8 ns of RC (100 kohm of rhigh and 80 fF of MIM in
+   ``cells/column.spice``). COL then floats for a few nanoseconds with no
+   current left on it, since the memory has just taken what the column
+   sources. At the end of the row XFER opens that much after SAMPLE closes,
+   which leaves both on COL for a moment. The nonlinearity is then 1.94% at
+   ff_hot and 1.57% at tt (``signoff sim``, commit 4817ed3), and at most 1.96%
+   over the crossings (``make crossings``, commit 4817ed3), and the held
+   current at ff_hot is 0.09% below what was sampled.
 
 Operating point of the column's DC run at ss_hot
    The sweep of the column's source current started from a sense node of
@@ -389,20 +410,3 @@ Noise bench guard under an output-mirror slip
    the halved swing. The guard now compares the held IOUT with the IOUT of the
    sampling phase, where the pedestal alone flows, so it still refuses a
    sagging or starved gate and follows the mirror's own gain.
-
-Open failures
--------------
-
-Nonlinearity at ff_hot
-   With pixel4, sample_hold and bias extracted, the endpoint nonlinearity is
-   1.58% at tt, where the linearity row holds it (CI on commit e29cd1a), but
-   2.29% at ff_hot and 2.28% at ff_hot with the resistors and MIM at wcs
-   (``make crossings`` on commit c3841a6). On the schematic it was 1.95% at ff_hot (commit faf06b7).
-   M_ref's cascode keeps 0.10 V above saturation there, so the bend is not
-   that cascode's. The model's hold run points at the hold edge: at ff_hot the
-   memory keeps 6.2% less than it sampled after COL falls to the output mirror
-   with the switch still turning off (see Held current taken apart from the
-   transfer edge), and the model, which carries that error as a gain and an
-   offset, reads 2.07% at ff_hot. The row is held at tt only, so this is
-   recorded and not yet mended.
-

@@ -28,8 +28,8 @@ Plan review
      - ``image_lag`` row on the ``lag`` bench (a pixel reset after a
        full-scale frame against its dark neighbour in the same frame), 0.015 to
        0.079% of full scale; ``linearity`` row; ``model_50pa`` row, where the
-       model reads within 0.1% of the transistors at 50 pA at all four
-       corners (make signoff, commit 992c393).
+       model reads within 0.05% of the transistors at 50 pA at all four
+       corners (make signoff, commit 4817ed3).
    * - 2
      - STROBE falls on the edge on which XFER opens, so a next stage with any
        aperture delay loses the signal at ff_hot.
@@ -302,6 +302,6 @@ Review of the plan for the corners, layout, model and logic
    * - 27
      - A model sweep row at 3% of full scale lets a straight-line model pass.
      - The ``model_nonlinearity`` row holds the model's endpoint nonlinearity
-       within 0.3 points of the transistors' at tt (0.007 points), and
-       ``model_sweep_tight`` holds the sweep within 0.5% of full scale (0.19%),
-       both on commit 992c393.
+       within 0.3 points of the transistors' at tt (0.005 points), and
+       ``model_sweep_tight`` holds the sweep within 0.5% of full scale (0.24%),
+       both on commit 4817ed3.

@@ -25,30 +25,30 @@ The column works from 3.0 to 3.6 V and from -20 to 85 C with a 50 us frame of 25
 
 ## Results
 
-pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name. The extracted figures below are from CI's `signoff run` on commit e29cd1a (`.ci/run` on a clean clone), and the model, sequencer and flow figures from `make signoff` on commit 992c393, which gave the same transistor figures and ended in SIGNOFF PASS for all four configurations. The schematic figures beside them are from `signoff sim ... --schematic` on commit 5934d01, before output_mirror's diode and copy were split into two fingers each for its layout, unless the row names another commit. Open rows are listed in `signoff/pending` with their reasons.
+pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name. The extracted, model, sequencer and flow figures below are from `make signoff` on commit 4817ed3, which ended in SIGNOFF PASS for all four configurations, and CI's `.ci/run` on a clean clone of the final commit gave the same verdicts. The schematic figures beside them are from `signoff sim ... --schematic` on commit 5934d01, before output_mirror's diode and copy were split into two fingers each for its layout and before XFER was given its 8 ns of RC, unless the row names another commit. `signoff/pending` is empty.
 
 | Figure | Specification | Extracted | Schematic | Bench |
 |---|---|---|---|---|
 | Whole column with its sequencer reads dark, 50 pA and 100 pA in order | rising reads at every corner | met at all four corners | met at all four corners (commit 186109f) | column |
-| Output swing, dark to 100 pA | at least 6 uA | 9.48 (tt), 9.80 (ss_cold), 7.79 (ss_hot), 8.76 uA (ff_hot) | 9.21, 9.51, 7.57, 8.51 uA (commit 186109f) | column |
-| Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.58% | 1.46% | linearity |
-| Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 20.4 nA | 18.4 nA | fpn |
-| Fixed-pattern sigma of the dark read, 30 samples | within 60 nA | 14.3 nA | 12.8 nA | fpn |
+| Output swing, dark to 100 pA | at least 6 uA | 9.47 (tt), 9.79 (ss_cold), 7.78 (ss_hot), 8.75 uA (ff_hot) | 9.21, 9.51, 7.57, 8.51 uA (commit 186109f) | column |
+| Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.57% (1.94% at ff_hot, `signoff sim`, and at most 1.96% over the crossings, `make crossings`) | 1.46% | linearity |
+| Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 18.9 nA | 18.4 nA | fpn |
+| Fixed-pattern sigma of the dark read, 30 samples | within 60 nA | 12.2 nA | 12.8 nA | fpn |
 | Read noise at the sense node, 85 C, from .noise | within 60 e- | 29.4 (tt), 29.6 (ss), 29.8 e- (ff) | 29.3 to 29.7 e- | noise |
-| Row settling, both samples, ss_cold | within 0.5% | 0.068% | 0.052% | settling |
-| Column supply current over a row, tt | within 120 uA | 70.4 uA | 70.4 uA (commit 186109f) | column |
+| Row settling, both samples, ss_cold | within 0.5% | 0.071% | 0.052% | settling |
+| Column supply current over a row, tt | within 120 uA | 70.6 uA | 70.4 uA (commit 186109f) | column |
 | Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.9 to 89.0 deg | 88.8 to 89.0 deg | stability |
-| Image lag, a pixel reset after a full-scale frame against its dark neighbour (own row) | within 0.5% | 0.020 to 0.058% | 0.020 to 0.058% | lag |
+| Image lag, a pixel reset after a full-scale frame against its dark neighbour (own row) | within 0.5% | 0.012 to 0.060% | 0.020 to 0.058% | lag |
 | Layout rules of the project (own row) | no violation | 0 on all five drawn blocks | | layout_rules |
 | Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | | switches | level_shifter |
 | Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | | 2.84 to 2.95 V | level_shifter, four corners |
 | Swing through the signal path with the drawn blocks extracted (pixel4 and bias configurations) | at least 6 uA | 9.57 (tt), 9.84 (ss_cold), 8.39 uA (ff_hot), with all five core blocks extracted (commit 317d860) | 9.67 uA at tt (pixel4 configuration with `--schematic`, commit de9d21d) | path |
 | Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | below 1e-4% at tt | hold |
-| Model output at 50 pA against the transistors (model bench, parameters fitted at the corner) | within 3% | model fitted on the extracted blocks, against the extracted transistors: +0.09 (tt), -0.03 (ss_cold), +0.03 (ss_hot), +0.06% (ff_hot) | | model |
-| Model's 256-level sweep against the transistors at the nine points, worst share of full scale | within 3%, and 0.5% (own row) | model against extracted transistors: 0.19% at tt | | model |
-| Model's own swing, dark to 100 pA (own row) | at least 6 uA | model: 9.52 (tt), 9.78 (ss_cold), 7.78 (ss_hot), 8.30 uA (ff_hot) | | model |
-| Model's endpoint nonlinearity against the transistors' (own row) | within 0.3 points | model 1.570% against extracted transistors' 1.577% at tt (0.007 points) | | model |
-| Dynamic range on the model, reset kTC excluded (stretch) | at least 56 dB | model: 60.0 (tt), 60.0 (ss_cold), 59.9 (ss_hot), 59.6 dB (ff_hot) | | model |
+| Model output at 50 pA against the transistors (model bench, parameters fitted at the corner) | within 3% | model fitted on the extracted blocks, against the extracted transistors: -0.0001 (tt), -0.04 (ss_cold), +0.04 (ss_hot), -0.02% (ff_hot) | | model |
+| Model's 256-level sweep against the transistors at the nine points, worst share of full scale | within 3%, and 0.5% (own row) | model against extracted transistors: 0.24% at tt | | model |
+| Model's own swing, dark to 100 pA (own row) | at least 6 uA | model: 9.50 (tt), 9.78 (ss_cold), 7.78 (ss_hot), 8.83 uA (ff_hot) | | model |
+| Model's endpoint nonlinearity against the transistors' (own row) | within 0.3 points | model 1.570% against extracted transistors' 1.566% at tt (0.005 points) | | model |
+| Dynamic range on the model, reset kTC excluded (stretch) | at least 56 dB | model: 60.0 (tt), 60.0 (ss_cold), 59.9 (ss_hot), 59.8 dB (ff_hot) | | model |
 | Sequencer self-checking bench around the model | no failure | RTL with the model in Icarus: 0 failures | | sequencer |
 | Unknown sequencer outputs after reset, Icarus | none | RTL in Icarus: 0 | | sequencer |
 | Sequencer after the stock OpenROAD flow: routing and antenna violations | none | routed layout: 0 | | flow |
