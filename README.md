@@ -88,11 +88,11 @@ The sequencer (`rtl/sequencer.sv`, the same RTL that d_cosim runs) is placed and
 
 ### Run time
 
-The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. On one core it took 6.3 min at tt, 7.3 min at ss_cold, 6.1 min at ss_hot and 5.9 min at ff_hot with schematic blocks (commit 186109f, four runs side by side), and 8.2, 9.5, 7.5 and 7.2 min with the drawn blocks extracted inside CI's run (commit e29cd1a, up to eight runs sharing the machine). A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale.
+The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. On one core it took 6.3 min at tt, 7.3 min at ss_cold, 6.1 min at ss_hot and 5.9 min at ff_hot with schematic blocks (commit 186109f, four runs side by side), and 9.6, 11.0, 9.3 and 8.8 min with the drawn blocks extracted inside `make signoff` on commit 4817ed3, while `make crossings` ran beside it and up to eleven runs shared the eight cores. A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale.
 
-`.ci/run` on a clean clone of commit e29cd1a, with an empty HOME, took 11.1 minutes on this 8-core machine and 42.6 core-minutes (42.1 user and 0.5 system), for the unit tests and the whole `signoff run` of all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`) with their fault reruns, DRC, LVS and extraction. The whole-column bench takes about 33 of those core-minutes. On a two-core machine the same work needs about 21 minutes of wall time, within CI's 120 minutes.
+The model bench took 0.6 to 1.3 min a corner in the same run, the sequencer bench under a second, and the sequencer's flow (`make flow`, also the bench `flow`), which runs every tool on one thread, 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
 
-The sequencer's flow (`make flow`, also the bench `flow` in `signoff/navpix.toml`) runs every tool on one thread and took 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
+`.ci/run` on a clean clone of commit b30bf29, with an empty HOME, took 12.9 minutes on this 8-core machine and 50.3 core-minutes (49.3 user and 1.0 system), for the unit tests and the whole `signoff run` of all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`) with their fault reruns, DRC, LVS, extraction, the model bench at four corners and the flow. The whole-column bench takes about 35 of those core-minutes. On a two-core machine the same work needs about 26 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
 ## Tools
 
