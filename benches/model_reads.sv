@@ -23,28 +23,9 @@ module model_reads;
     int fd;
     int groups;
 
-    sequencer core (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .start  (start),
-        .selb   (selb),
-        .rst    (rst),
-        .sample (sample),
-        .xfer   (xfer),
-        .strobe (strobe),
-        .valid  (valid),
-        .row    (row)
-    );
+    sequencer core (.*);
 
-    column_model model (
-        .selb   (selb),
-        .rst    (rst),
-        .sample (sample),
-        .xfer   (xfer),
-        .strobe (strobe),
-        .iout   (iout),
-        .reads  (reads)
-    );
+    column_model model (.*);
 
     initial clk = 1'b0;
     always #5 clk = ~clk;

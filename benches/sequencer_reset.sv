@@ -24,18 +24,7 @@ module sequencer_reset;
     int samples;
     int reported;
 
-    sequencer core (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .start  (start),
-        .selb   (selb),
-        .rst    (rst),
-        .sample (sample),
-        .xfer   (xfer),
-        .strobe (strobe),
-        .valid  (valid),
-        .row    (row)
-    );
+    sequencer core (.*);
 
     initial clk = 1'b0;
     always #5 clk = ~clk;

@@ -19,6 +19,8 @@ module column_model (
     localparam int  MEMORY_ORDER = 5;
     localparam int  MEMORY_COL_ORDER = 4;
     localparam int  OUTPUT_ORDER = 3;
+    localparam int  V_COL = 0;
+    localparam int  I_OUT = 1;
 
     // parameters, read from the file named by +model_params
     real temp_c;
@@ -32,8 +34,7 @@ module column_model (
     real memory [0:MEMORY_ORDER][0:MEMORY_COL_ORDER];
     real held_offset, held_gain;
     real out_i0, out_i_scale;
-    real out_v [0:OUTPUT_ORDER];
-    real out_i [0:OUTPUT_ORDER];
+    real out_fit [0:1][0:OUTPUT_ORDER];
     real pedestal;
     real sampled_e, live_e, dark_shot_e;
     logic noise_on;
@@ -91,21 +92,12 @@ module column_model (
     endfunction
 
     // output mirror: COL voltage and IOUT against the current in its diode, pedestal included
-    function automatic real v_transfer(input real i);
+    function automatic real mirror(input int curve, input real i);
         real x, total;
         x = (i + pedestal - out_i0) / out_i_scale;
         total = 0.0;
         for (int n = OUTPUT_ORDER; n >= 0; n--)
-            total = total * x + out_v[n];
-        return total;
-    endfunction
-
-    function automatic real i_output(input real i);
-        real x, total;
-        x = (i + pedestal - out_i0) / out_i_scale;
-        total = 0.0;
-        for (int n = OUTPUT_ORDER; n >= 0; n--)
-            total = total * x + out_i[n];
+            total = total * x + out_fit[curve][n];
         return total;
     endfunction
 
@@ -176,8 +168,8 @@ module column_model (
             else if (name == "held_gain") held_gain = value;
             else if (name == "out_i0") out_i0 = value;
             else if (name == "out_i_scale") out_i_scale = value;
-            else if (name == "out_v") out_v[i] = value;
-            else if (name == "out_i") out_i[i] = value;
+            else if (name == "out_v") out_fit[V_COL][i] = value;
+            else if (name == "out_i") out_fit[I_OUT][i] = value;
             else if (name == "pedestal") pedestal = value;
             else if (name == "sampled_e") sampled_e = value;
             else if (name == "live_e") live_e = value;
@@ -200,8 +192,8 @@ module column_model (
             for (int j = 0; j <= MEMORY_COL_ORDER; j++)
                 memory[i][j] = 0.0;
         for (int i = 0; i <= OUTPUT_ORDER; i++) begin
-            out_v[i] = 0.0;
-            out_i[i] = 0.0;
+            out_fit[V_COL][i] = 0.0;
+            out_fit[I_OUT][i] = 0.0;
         end
         c0 = 0.0;
         c1 = 0.0;
@@ -286,13 +278,13 @@ module column_model (
             vsense_read = vsense[active];
             vsense_read += gaussian(electrons_to_volts(live_e, vsense_read));
             i_transfer = 0.0;
-            vc_transfer = v_transfer(0.0);
+            vc_transfer = mirror(V_COL, 0.0);
             for (int n = 0; n < 20; n++) begin
                 i_transfer = i_source(vsense_read, vc_transfer)
                            - (i_memory(vc_sample, vc_transfer) + held_offset + held_gain * i_sampled);
-                vc_transfer = v_transfer(i_transfer);
+                vc_transfer = mirror(V_COL, i_transfer);
             end
-            iout = i_output(i_transfer);
+            iout = mirror(I_OUT, i_transfer);
             reads++;
         end
     end

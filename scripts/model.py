@@ -61,9 +61,11 @@ def spiceinit(folder):
 def compose(source, header, netlist, control=""):
     """A deck from a committed body with the corner's header and netlist in front."""
     lines = source.read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     if control:
-        body = body.replace("\n.end", "") + "\n" + control + "\n.end"
+        if lines[-1].strip().lower() == ".end":
+            lines = lines[:-1]
+        lines += [control, ".end"]
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
@@ -251,7 +253,7 @@ def fit(folder, env):
     terms = noise(folder, env)
     parameters.update({"sampled_e": terms["sample_e"], "live_e": terms["hold_e"], "dark_shot_e": terms["dark_shot_e"]})
 
-    # the pair's conductance at COL, for the figure of the column's output resistance
+    # conductance that COL sees while the memory holds: the column's sources less the memory's output
     conductance = pair[0, 1] - memory[0, 1]
     figures = {
         "csense_ff": pixel["c0"] * 1e15,

@@ -92,7 +92,7 @@ The whole-column bench runs 56.6 us: frame 0 and the first three row slots of fr
 
 The model bench took 0.6 to 1.3 min a corner in the same run, the sequencer bench under a second, and the sequencer's flow (`make flow`, also the bench `flow`), which runs every tool on one thread, 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
 
-`.ci/run` on a clean clone of commit b30bf29, with an empty HOME, took 12.9 minutes on this 8-core machine and 50.3 core-minutes (49.3 user and 1.0 system), for the unit tests and the whole `signoff run` of all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`) with their fault reruns, DRC, LVS, extraction, the model bench at four corners and the flow. The whole-column bench takes about 35 of those core-minutes. On a two-core machine the same work needs about 26 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
+`.ci/run` on a clean clone of commit b2a8ffb, with an empty HOME, took 13.5 minutes on this 8-core machine and 52.5 core-minutes (51.5 user and 1.0 system), for the unit tests and the whole `signoff run` of all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`) with their fault reruns, DRC, LVS, extraction, the model bench at four corners and the flow. The whole-column bench takes about 35 of those core-minutes. On a two-core machine the same work needs about 27 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
 ## Tools
 
