@@ -4,12 +4,12 @@ navpix whole column with its sequencer
 .include $ROOT/benches/include/sequencer_logic.spice
 .include $ROOT/benches/include/column_sequenced.spice
 
-* rows 0, 1 and 2 read dark, 50 pA and 100 pA in frame 1, the first valid frame
+* rows 0, 1 and 2 read dark, 50 pA and 100 pA in frame 1, the first valid frame, beside row 3 at 1 uA
 * Each light is constant, so every read slot sees the light that its pixel integrated.
 Xpd0 PD0 0 photodiode
 Xpd1 PD1 0 photodiode iph=50p
 Xpd2 PD2 0 photodiode iph=100p
-Xpd3 PD3 0 photodiode
+Xpd3 PD3 0 photodiode iph=1u
 Xpd4 PD4 0 photodiode
 Xpd5 PD5 0 photodiode
 Xpd6 PD6 0 photodiode
@@ -32,7 +32,7 @@ Xns IOUT VNS next_stage
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .save i(Vns) i(Vdd) i(Vdddcol) v(STROBE) v(VALID) v(IOUT) v(VDD)
 + v(xcol.xcore.tail) v(xcol.col) v(xcol.xcore.xamp.dr) v(xcol.xcore.xhold.md) v(xcol.xcore.xhold.g)
-.tran 5n 56.6u 0 10n
+.tran 5n 58.6u 0 10n
 .control
 run
 

@@ -12,14 +12,14 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER SELBD
 + column_core
 
 * start COL near its reset-state level
 * From a flat start Newton overshoots this node, where five currents meet, and at ss_hot gmin and
 * source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
 .nodeset v(COL)=1.05
-Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER OFF ON 0 core_rows vhigh={vdd}
+Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
 
 * row 0 at 10 pA, row 1 dark
 Xpd0 PD0 0 photodiode iph=10p
@@ -46,13 +46,13 @@ Xns IOUT VNS next_stage
 * Tolerances are tight because the held memory gate floats: with abstol 0.1 nA the 10 pA read
 * moved by 5 nA, and with these settings it stays within 0.5 nA of a reltol 1e-6 run.
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
-.tran 5n 55u 0 50n
+.tran 5n 57u 0 50n
 .control
 run
 
 * reads at the end of clock 18 of rows 0 and 1 in frame 1
-meas tran i0 find i(Vns) at=52.45u
-meas tran i1 find i(Vns) at=54.45u
+meas tran i0 find i(Vns) at=54.45u
+meas tran i1 find i(Vns) at=56.45u
 let read10_ua = -i0*1e6
 let dark_ua = -i1*1e6
 echo "read10_ua = $&read10_ua"

@@ -12,22 +12,23 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER SELBD
 + column_core
 
 * start COL near its reset-state level
 * From a flat start Newton overshoots this node, where five currents meet, and at ss_hot gmin and
 * source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
 .nodeset v(COL)=1.05
-Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER OFF ON 0 core_rows vhigh={vdd}
+Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd} expose1=24
 
-* flash on row 0 between the end of its frame 0 reset and its frame 0 reset pulse
-* 6 nA for 0.84 us is 5 fC, the charge of a 100 pA frame, so row 0 enters its reset as after a
-* full-scale frame. Row 1 is never lit in the first run and sees 100 pA in the second.
-.param flash=6n ipb=0
-Xpd0 PD0 0 photodiode
-Iflash PD0 0 PWL(0 0 0.56u 0 {0.56u+1n} {flash} 1.40u {flash} {1.40u+1n} 0)
-Xpd1 PD1 0 photodiode iph={ipb}
+* flash on row 1 between its first release and its shutter reset 24 slots ahead of its frame 1 read
+* 3.1 nA for 1.6 us is 5 fC, the charge of a 100 pA frame, so row 1 enters the shutter reset as
+* after a full-scale frame. The shutter is the shortest reset that a pixel sees, three clocks.
+* Row 0 is dark in the first run and at 100 pA in the second, for the swing.
+.param flash=3.1n ipa=0
+Xpd0 PD0 0 photodiode iph={ipa}
+Xpd1 PD1 0 photodiode
+Iflash PD1 0 PWL(0 0 5.8u 0 {5.8u+1n} {flash} 7.4u {flash} {7.4u+1n} 0)
 Xpd2 PD2 0 photodiode
 Xpd3 PD3 0 photodiode
 Xpd4 PD4 0 photodiode
@@ -49,37 +50,35 @@ Xns IOUT VNS next_stage
 
 * The held memory gate floats, so tolerances are those of the linearity bench.
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
-.save i(Vns) v(PD0)
+.save i(Vns) v(PD1)
 .control
-* flashed row 0 and dark row 1, both read dark in frame 1
-tran 5n 55u 0 50n
-meas tran flash_top_v find v(PD0) at=0.55u
-meas tran flash_low_v find v(PD0) at=1.40u
+* flashed row 1 and dark row 0, both read dark in frame 1
+tran 5n 57u 0 50n
+meas tran flash_top_v find v(PD1) at=5.8u
+meas tran flash_low_v find v(PD1) at=7.4u
 let flash_drop_v = flash_top_v - flash_low_v
-meas tran lag_read find i(Vns) at=52.45u
 meas tran dark_read find i(Vns) at=54.45u
+meas tran lag_read find i(Vns) at=56.45u
 set lag_read = $&lag_read
 set dark_read = $&dark_read
 set flash_drop_v = $&flash_drop_v
 
-* full scale on row 1, with row 0 left dark
+* the same shutter with no flash, and row 0 at full scale
 alterparam flash = 0
-alterparam ipb = 100p
+alterparam ipa = 100p
 reset
-tran 5n 55u 0 50n
-meas tran clean_read find i(Vns) at=52.45u
+tran 5n 57u 0 50n
 meas tran bright_read find i(Vns) at=54.45u
+meas tran clean_read find i(Vns) at=56.45u
 
 * reads, as current sunk from the next stage
 let swing_ua = ($dark_read - bright_read)*1e6
-let lag_ua = ($dark_read - $lag_read)*1e6
+let lag_ua = (clean_read - $lag_read)*1e6
 let lag_pct = 100*lag_ua/swing_ua
 let lag_abs_pct = abs(lag_pct)
-let lag_same_pixel_ua = (clean_read - $lag_read)*1e6
 echo "flash_drop_v = $flash_drop_v"
 echo "swing_ua = $&swing_ua"
 echo "lag_ua = $&lag_ua"
-echo "lag_same_pixel_ua = $&lag_same_pixel_ua"
 echo "lag_pct = $&lag_pct"
 echo "lag_abs_pct = $&lag_abs_pct"
 .endc

@@ -12,14 +12,14 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER SELBD
 + column_core
 
 * start COL near its reset-state level
 * From a flat start Newton overshoots this node, where five currents meet, and at ss_hot gmin and
 * source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
 .nodeset v(COL)=1.05
-Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER OFF ON 0 core_rows vhigh={vdd}
+Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
 
 * rows 0 and 1 take two photocurrents a run: the nine points from 0 to 100 pA, then 1 nA
 .param ipa=0 ipb=12.5p
@@ -48,10 +48,10 @@ Xhpix HPD HVRST HVRST HVRST 0 VDD VDD VDD 0 VDD VDD VDD HVRST HTAIL HCOLDP 0 pix
 Vhcold HCOLDP HCOLD 0
 Xhamp HTAIL HCOLD HCOL HVREF HVCP 0 column_amp
 Vhvrst HVRST 0 1.1
-Vhvref HVREF 0 0.85
+Vhvref HVREF 0 0.81
 Vhcol HCOL 0 1.0
 Vhj HJ 0 1.0
-Vhpd HPD 0 0.85
+Vhpd HPD 0 0.81
 * start the harness's J gate line near its level, one PMOS diode below VDD
 * It sits behind 800 kohm with no DC current, and at ss_hot gmin and source stepping failed without it.
 .nodeset v(xhbias.vj)={vdd - 1.6}
@@ -65,7 +65,7 @@ Xns IOUT VNS next_stage
 * Tolerances are tight because the held memory gate floats: with abstol 0.1 nA the 10 pA read
 * moved by 5 nA, and with these settings it stays within 0.5 nA of a reltol 1e-6 run.
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
-.tran 5n 55u 0 50n
+.tran 5n 57u 0 50n
 .save i(Vns) v(IOUT) v(PD0) v(HUNBALANCE)
 .save @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
 .save @n.xc.xamp.xmref.nsg13_hv_pmos[vds] @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
@@ -73,7 +73,7 @@ Xns IOUT VNS next_stage
 * balance point: the sense-node voltage at which the pixel carries half the tail
 dc Vhpd 0.6 1.1 5m
 meas dc balance_v when v(HUNBALANCE)=0
-let balance_offset_mv = (balance_v - 0.85)*1000
+let balance_offset_mv = (balance_v - 0.81)*1000
 echo "balance_offset_mv = $&balance_offset_mv"
 
 * reads at the end of clock 18 of rows 0 and 1 in frame 1, two photocurrents a run
@@ -85,9 +85,9 @@ reset
 run
 let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
-meas tran ia find i(Vns) at=52.45u
-meas tran ib find i(Vns) at=54.45u
-foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran ia find i(Vns) at=54.45u
+meas tran ib find i(Vns) at=56.45u
+foreach t 53.35u 54.45u 55.35u 56.45u
 meas tran rc_at find rc_margin at=$t
 meas tran ref_at find ref_margin at=$t
 set rc_list = ( $rc_list $&rc_at )
@@ -95,7 +95,7 @@ set ref_list = ( $ref_list $&ref_at )
 end
 set ia0 = $&ia
 set ib0 = $&ib
-meas tran window_dark_v find v(PD0) at=51.35u
+meas tran window_dark_v find v(PD0) at=53.35u
 set window_dark = $&window_dark_v
 
 alterparam ipa = 25p
@@ -104,9 +104,9 @@ reset
 run
 let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
-meas tran ia find i(Vns) at=52.45u
-meas tran ib find i(Vns) at=54.45u
-foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran ia find i(Vns) at=54.45u
+meas tran ib find i(Vns) at=56.45u
+foreach t 53.35u 54.45u 55.35u 56.45u
 meas tran rc_at find rc_margin at=$t
 meas tran ref_at find ref_margin at=$t
 set rc_list = ( $rc_list $&rc_at )
@@ -121,9 +121,9 @@ reset
 run
 let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
-meas tran ia find i(Vns) at=52.45u
-meas tran ib find i(Vns) at=54.45u
-foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran ia find i(Vns) at=54.45u
+meas tran ib find i(Vns) at=56.45u
+foreach t 53.35u 54.45u 55.35u 56.45u
 meas tran rc_at find rc_margin at=$t
 meas tran ref_at find ref_margin at=$t
 set rc_list = ( $rc_list $&rc_at )
@@ -138,9 +138,9 @@ reset
 run
 let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
-meas tran ia find i(Vns) at=52.45u
-meas tran ib find i(Vns) at=54.45u
-foreach t 51.35u 52.45u 53.35u 54.45u
+meas tran ia find i(Vns) at=54.45u
+meas tran ib find i(Vns) at=56.45u
+foreach t 53.35u 54.45u 55.35u 56.45u
 meas tran rc_at find rc_margin at=$t
 meas tran ref_at find ref_margin at=$t
 set rc_list = ( $rc_list $&rc_at )
@@ -155,9 +155,9 @@ reset
 run
 let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
 let ref_margin = @n.xc.xamp.xmref.nsg13_hv_pmos[vds] - @n.xc.xamp.xmref.nsg13_hv_pmos[vgs] + @n.xc.xamp.xmref.nsg13_hv_pmos[vth]
-meas tran ia find i(Vns) at=52.45u
-meas tran ib find i(Vns) at=54.45u
-foreach t 51.35u 52.45u
+meas tran ia find i(Vns) at=54.45u
+meas tran ib find i(Vns) at=56.45u
+foreach t 53.35u 54.45u
 meas tran rc_at find rc_margin at=$t
 meas tran ref_at find ref_margin at=$t
 set rc_list = ( $rc_list $&rc_at )
@@ -167,8 +167,8 @@ set ia4 = $&ia
 set ib4 = $&ib
 
 * sense-node window at the end of the signal sample, and IOUT at full scale
-meas tran window_full_v find v(PD0) at=51.35u
-meas tran iout_full_v find v(IOUT) at=52.45u
+meas tran window_full_v find v(PD0) at=53.35u
+meas tran iout_full_v find v(IOUT) at=54.45u
 set window_full = $&window_full_v
 
 * nine points for the endpoint fit

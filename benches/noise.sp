@@ -11,7 +11,7 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SEL OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP
 + OFFN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER OFFP
 + column_core
 
 * start COL near its reset-state level
@@ -37,7 +37,7 @@ Vx XSRC 0 0
 Rx XSRC XFER 1k
 
 * sense node of row 0 at the dark level, held through a noiseless resistor
-Vpd0 PDSRC 0 dc 1.07 ac 1
+Vpd0 PDSRC 0 dc 1.03 ac 1
 Rpd0 PDSRC PD0 1m noisy=0
 Iac 0 PD0 dc 0 ac 0
 Xpd0 PD0 0 photodiode

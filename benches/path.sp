@@ -12,14 +12,14 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER SELBD
 + column_core
 
 * start COL near its reset-state level
 * From a flat start Newton overshoots this node, where five currents meet, and at ss_hot gmin and
 * source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
 .nodeset v(COL)=1.05
-Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER OFF ON 0 core_rows vhigh={vdd}
+Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
 
 * row 0 dark and row 1 at 100 pA, both read in frame 1
 Xpd0 PD0 0 photodiode
@@ -46,11 +46,11 @@ Xns IOUT VNS next_stage
 * The held memory gate floats, so tolerances are those of the linearity bench.
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .save i(Vns)
-.tran 5n 55u 0 50n
+.tran 5n 57u 0 50n
 .control
 run
-meas tran dark_read find i(Vns) at=52.45u
-meas tran bright_read find i(Vns) at=54.45u
+meas tran dark_read find i(Vns) at=54.45u
+meas tran bright_read find i(Vns) at=56.45u
 
 * reads, as current sunk from the next stage
 let dark_ua = -dark_read*1e6

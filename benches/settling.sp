@@ -17,7 +17,7 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER SELBD
 + column_core
 
 * start COL near its reset-state level
@@ -25,12 +25,13 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 * source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
 .nodeset v(COL)=1.05
 
-* row 0 after the timing table, starting in the reset state
+* row 0 after the timing table, starting in the reset state, its reset held from clock 9 to the end
 * Each line is a VDD-level source with the level shifter's 12 ns edge behind its 6 kohm pull-down
 * resistance, both from the level_shifter bench at typical.
 .param h={vdd} e=15n rout=6k
 Vselb SELBA 0 PWL(0 {h} {t0} {h} {t0+e} 0 {tend} 0 {tend+e} {h})
-Vrst RSTA 0 PWL(0 {h} 1u {h} {1u+e} 0 {tsample+tr} 0 {tsample+tr+e} {h} {tsample+2*tr} {h} {tsample+2*tr+e} 0)
+Vrst RSTA 0 PWL(0 {h} 1u {h} {1u+e} 0 {tsample+tr} 0 {tsample+tr+e} {h})
+Vselbd SELBDA 0 PWL(0 0 {t0} 0 {t0+e} {h} {tend} {h} {tend+e} 0)
 Vsample SAMPLEA 0 PWL(0 {h} {tsample} {h} {tsample+e} 0)
 Vsampleb SAMPLEBA 0 PWL(0 0 {tsample} 0 {tsample+e} {h})
 Vxfer XFERA 0 PWL(0 0 {tsample} 0 {tsample+e} {h} {tend} {h} {tend+e} 0)
@@ -40,6 +41,7 @@ Rrst RSTA RST0 {rout}
 Rsample SAMPLEA SAMPLE {rout}
 Rsampleb SAMPLEBA SAMPLEB {rout}
 Rxfer XFERA XFER {rout}
+Rselbd SELBDA SELBD {rout}
 Roff OFFA OFF {rout}
 
 * light before the read and none during it; the other rows stay deselected

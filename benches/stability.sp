@@ -11,7 +11,7 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL MEM VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SEL OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP
 + OFFN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER OFFP
 + column_core
 
 * start COL near its reset-state level

@@ -8,17 +8,28 @@
 XR XFER XFERD VSS rhigh w=0.5u l=33.8u b=0 $ about 100 kohm in one strip
 XC XFERD VSS cap_cmim w=7.3u l=7.3u $ about 80 fF
 .ends xfer_delay
+* idle load: a pixel without light, selected whenever no row is
+* Every reset is released while its row is deselected, at clock 12 of a slot. The row read in that
+* slot is then held at VRST, and in idle slots and in the reset state this pixel stands in for it, so
+* TAIL and COLD are the same at every release. It also keeps COLD off the floor that a column with
+* no pixel selected falls to, which put 3.33 V on the select device of a saturated pixel at 3.6 V.
+.subckt idle_pixel SELBD VRST TAIL COLD
+XMin D VRST TAIL TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1 $ as a pixel's input, its gate at the reset level
+XMsel COLD SELBD D TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1 $ as a pixel's select
+.ends idle_pixel
+
 .subckt column_core VDD VSS IBIAS VRST VREF IOUT COL MEM VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER SELBD
 
 * pixels
 Xpix0 PD0 PD1 PD2 PD3 RST0 RST1 RST2 RST3 SELB0 SELB1 SELB2 SELB3 VRST TAIL COLD VSS pixel4
 Xpix1 PD4 PD5 PD6 PD7 RST4 RST5 RST6 RST7 SELB4 SELB5 SELB6 SELB7 VRST TAIL COLD VSS pixel4
 Xpix2 PD8 PD9 PD10 PD11 RST8 RST9 RST10 RST11 SELB8 SELB9 SELB10 SELB11 VRST TAIL COLD VSS pixel4
 Xpix3 PD12 PD13 PD14 PD15 RST12 RST13 RST14 RST15 SELB12 SELB13 SELB14 SELB15 VRST TAIL COLD VSS pixel4
+Xidle SELBD VRST TAIL COLD idle_pixel
 
 * column circuits
 Xbias IBIAS TAIL COL PED VCP VCN VCNO VMID VDD VSS bias
@@ -38,14 +49,14 @@ Ccol COL VSS 30f
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELBL0 SELBL1 SELBL2 SELBL3 SELBL4 SELBL5 SELBL6 SELBL7 SELBL8 SELBL9 SELBL10 SELBL11 SELBL12 SELBL13 SELBL14 SELBL15
 + RSTL0 RSTL1 RSTL2 RSTL3 RSTL4 RSTL5 RSTL6 RSTL7 RSTL8 RSTL9 RSTL10 RSTL11 RSTL12 RSTL13 RSTL14 RSTL15
-+ SAMPLEL XFERL
++ SAMPLEL XFERL SELBDL
 
 * analog core, with the memory output joined to COL
 Xcore VDD VSS IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER SELBD
 + column_core
 
 * level shifters
@@ -83,5 +94,6 @@ Xls_rst14 RSTL14 RST14 RSTN14 VDD VDDD VMID VSS level_shifter
 Xls_rst15 RSTL15 RST15 RSTN15 VDD VDDD VMID VSS level_shifter
 Xls_sample SAMPLEL SAMPLE SAMPLEB VDD VDDD VMID VSS level_shifter
 Xls_xfer XFERL XFER XFERN VDD VDDD VMID VSS level_shifter
+Xls_selbd SELBDL SELBD SELBDN VDD VDDD VMID VSS level_shifter
 
 .ends column

@@ -2,10 +2,10 @@
 .subckt column_amp TAIL COLD COL VREF VCP VSS
 
 * reference half of the pair
-* select dummy matches the pixel's select drop
-XMrsel SR VSS TAIL TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1
 * unit device of the pixel input, so the pair balances at VREF
-XMref DR VREF SR TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1
+XMref SR VREF TAIL TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1
+* select dummy on the drain side, as in the pixel
+XMrsel DR VSS SR TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1
 * cascode: Vov near 0.1 V keeps M_ref 0.2 V inside saturation with COL up to VCP + |Vth|; own well on its source
 XMrc COL VCP DR DR sg13_hv_pmos w=8u l=0.5u ng=2
 

@@ -71,21 +71,21 @@ place(input_pmos, X_REF, Y_REF)
 place(select_pmos, X_REF, Y_REF + 1.2)
 box("Metal1", X_REF + 0.07, Y_REF, X_REF + 0.23, Y_REF + 2.2)
 
-# DR from the reference drain to the cascode source on Metal2
-via1(X_REF + 1.03, Y_REF + 0.3)
-via1(X_CASCODE + 1.91, Y_REF + 0.3)
-box("Metal2", X_CASCODE + 1.76, Y_REF + 0.15, X_REF + 1.18, Y_REF + 0.45)
+# DR from the select drain to the cascode source on Metal2
+via1(X_REF + 1.03, Y_REF + 1.7)
+via1(X_CASCODE + 1.91, Y_REF + 1.7)
+box("Metal2", X_CASCODE + 1.76, Y_REF + 1.55, X_REF + 1.18, Y_REF + 1.85)
 
 # VREF on the reference gate, below
 place(gate_contact, X_REF + 0.59, Y_REF - 0.3)
 box("Metal1", X_REF + 0.44, 1.5, X_REF + 0.74, Y_REF - 0.22)
 label("Metal1", "VREF", X_REF + 0.59, 1.7)
 
-# TAIL to the select source and the well tap above
+# TAIL to the reference source and the well tap above
 place(pcell("ntap1", w="1.0u", l="0.55u"), X_REF, Y_REF + 2.85)
-box("Metal1", X_REF + 0.85, Y_REF + 1.55, X_TAIL + 0.15, Y_REF + 1.85)
+box("Metal1", X_REF + 0.85, Y_REF + 0.15, X_TAIL + 0.15, Y_REF + 0.45)
 box("Metal1", X_REF + 0.9, Y_REF + 2.975, X_TAIL + 0.15, Y_REF + 3.275)
-box("Metal1", X_TAIL - 0.15, Y_REF + 1.55, X_TAIL + 0.15, Y_REF + 3.275)
+box("Metal1", X_TAIL - 0.15, Y_REF + 0.15, X_TAIL + 0.15, Y_REF + 3.275)
 label("Metal1", "TAIL", X_TAIL, Y_REF + 2.4)
 box("NWell", X_REF - 0.63, Y_REF - 0.62, X_REF + 1.85, Y_REF + 4.02)
 

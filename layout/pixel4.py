@@ -37,7 +37,7 @@ def row_contact(x, y):
 # column lines (bus centres), shared by every pixel
 X_VSS, X_VRST, X_COLD, X_TAIL = 4.75, 5.35, 8.63, 9.25
 X_RESET = 5.2     # reset drain sits under the VRST line
-X_PMOS = 7.6      # input drain sits under the COLD line
+X_PMOS = 7.6      # select drain sits under the COLD line
 
 for x, name in ((X_VSS, "VSS"), (X_VRST, "VRST"), (X_COLD, "COLD"), (X_TAIL, "TAIL")):
     box("Metal2", x - 0.15, 0, x + 0.15, HEIGHT)
@@ -63,9 +63,9 @@ for k in range(4):
     place(input_pmos, X_PMOS, y0 + 1.2)
     place(select_pmos, X_PMOS, y0 + 2.4)
     box("Metal1", X_PMOS + 0.07, y0 + 1.2, X_PMOS + 0.23, y0 + 3.4)
-    via1(X_COLD, y0 + 1.5)
-    box("Metal1", X_PMOS + 0.85, y0 + 2.75, X_TAIL + 0.145, y0 + 3.05)
-    via1(X_TAIL, y0 + 2.9)
+    box("Metal1", X_PMOS + 0.85, y0 + 1.35, X_TAIL + 0.145, y0 + 1.65)
+    via1(X_TAIL, y0 + 1.5)
+    via1(X_COLD, y0 + 2.9)
 
     # well tie to TAIL
     place(ntap, X_PMOS, y0 + 4.05)

@@ -9,7 +9,7 @@ Xcol VDD 0 VDDDCOL IBIAS VRST VREF IOUT
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELBL0 SELBL1 SELBL2 SELBL3 SELBL4 SELBL5 SELBL6 SELBL7 SELBL8 SELBL9 SELBL10 SELBL11 SELBL12 SELBL13 SELBL14 SELBL15
 + RSTL0 RSTL1 RSTL2 RSTL3 RSTL4 RSTL5 RSTL6 RSTL7 RSTL8 RSTL9 RSTL10 RSTL11 RSTL12 RSTL13 RSTL14 RSTL15
-+ SAMPLEL XFERL
++ SAMPLEL XFERL SELBDL
 + column
 
 * measure the column's own VDDD current apart from the sequencer's
@@ -20,17 +20,24 @@ Vrstn RSTNSRC 0 PWL(0 0 0.2u 0 {0.2u+1n} {vddd})
 Rrstn RSTNSRC RST_N 1k
 Vstart STARTSRC 0 PWL(0 0 0.5u 0 {0.5u+1n} {vddd} 0.7u {vddd} {0.7u+1n} 0)
 Rstart STARTSRC START 1k
-Xseq RST_N START VDDD 0
+* exposure setting, whole frame unless the deck sets expose
+.param expose=25
+Vexpose4 EXPOSE4 0 {vddd*(floor(expose/16) - 2*floor(expose/32))}
+Vexpose3 EXPOSE3 0 {vddd*(floor(expose/8) - 2*floor(expose/16))}
+Vexpose2 EXPOSE2 0 {vddd*(floor(expose/4) - 2*floor(expose/8))}
+Vexpose1 EXPOSE1 0 {vddd*(floor(expose/2) - 2*floor(expose/4))}
+Vexpose0 EXPOSE0 0 {vddd*(expose - 2*floor(expose/2))}
+Xseq RST_N START EXPOSE4 EXPOSE3 EXPOSE2 EXPOSE1 EXPOSE0 VDDD 0
 + SELBL0 SELBL1 SELBL2 SELBL3 SELBL4 SELBL5 SELBL6 SELBL7 SELBL8 SELBL9 SELBL10 SELBL11 SELBL12 SELBL13 SELBL14 SELBL15
 + RSTL0 RSTL1 RSTL2 RSTL3 RSTL4 RSTL5 RSTL6 RSTL7 RSTL8 RSTL9 RSTL10 RSTL11 RSTL12 RSTL13 RSTL14 RSTL15
-+ SAMPLEL XFERL STROBE VALID ROW0 ROW1 ROW2 ROW3
++ SAMPLEL XFERL SELBDL STROBE VALID ROW0 ROW1 ROW2 ROW3
 + sequencer_logic vddd={vddd}
 
 * start every level shifter in the reset state
 * Each latch has two stable states. From a flat start, and with .nodeset, the operating point failed at
 * ss_cold through gmin and source stepping, so every shifter node is held at its reset-state level for the
 * operating point and released at the start of the transient. The inputs are high in the reset state
-* except XFER's, which is low.
+* except XFER's and the idle pixel's select, which are low.
 .ic v(xcol.xls_selb0.inb)=0 v(xcol.xls_selb0.inbb)={vddd} v(xcol.xls_selb0.latchl)={vddd} v(xcol.xls_selb0.latchr)={vdd} v(xcol.selb0)={vdd} v(xcol.selbn0)=0
 .ic v(xcol.xls_selb1.inb)=0 v(xcol.xls_selb1.inbb)={vddd} v(xcol.xls_selb1.latchl)={vddd} v(xcol.xls_selb1.latchr)={vdd} v(xcol.selb1)={vdd} v(xcol.selbn1)=0
 .ic v(xcol.xls_selb2.inb)=0 v(xcol.xls_selb2.inbb)={vddd} v(xcol.xls_selb2.latchl)={vddd} v(xcol.xls_selb2.latchr)={vdd} v(xcol.selb2)={vdd} v(xcol.selbn2)=0
@@ -65,6 +72,7 @@ Xseq RST_N START VDDD 0
 .ic v(xcol.xls_rst15.inb)=0 v(xcol.xls_rst15.inbb)={vddd} v(xcol.xls_rst15.latchl)={vddd} v(xcol.xls_rst15.latchr)={vdd} v(xcol.rst15)={vdd} v(xcol.rstn15)=0
 .ic v(xcol.xls_sample.inb)=0 v(xcol.xls_sample.inbb)={vddd} v(xcol.xls_sample.latchl)={vddd} v(xcol.xls_sample.latchr)={vdd} v(xcol.sample)={vdd} v(xcol.sampleb)=0
 .ic v(xcol.xls_xfer.inb)={vddd} v(xcol.xls_xfer.inbb)=0 v(xcol.xls_xfer.latchl)={vdd} v(xcol.xls_xfer.latchr)={vddd} v(xcol.xfer)=0 v(xcol.xfern)={vdd}
+.ic v(xcol.xls_selbd.inb)={vddd} v(xcol.xls_selbd.inbb)=0 v(xcol.xls_selbd.latchl)={vdd} v(xcol.xls_selbd.latchr)={vddd} v(xcol.selbd)=0 v(xcol.selbdn)={vdd}
 
 * start COL near its reset-state level, as the core benches do
 * With the drawn blocks extracted, the operating point at ss_hot failed without it and fell back to

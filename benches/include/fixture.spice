@@ -21,7 +21,7 @@ Cpin IOUT 0 100f
 * moves all columns alike and is no column-to-column FPN, while here it would move every current of
 * a sample. It keeps its output resistance, its noise and its floor above ground, which an ideal
 * source lacks (with one the operating point at tt needed the transient fallback).
-.subckt references IBIAS VRST VREF VSS params: vrst=1.10 vref=0.85 ibias=5u
+.subckt references IBIAS VRST VREF VSS params: vrst=1.10 vref=0.81 ibias=5u
 Ib VDDREF SINKREF {ibias}
 Vref_supply VDDREF VSS 3
 XMsinkref SINKREF SINKREF VSS VSS sg13_hv_nmos w=4u l=4u ng=1 mm_ok=0

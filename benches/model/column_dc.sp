@@ -12,7 +12,7 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL MEM VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + 0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + 0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
-+ HIGH 0 0
++ HIGH 0 0 HIGH
 + column_core
 Vhigh HIGH 0 {vdd}
 Vpd PD0 0 0.85

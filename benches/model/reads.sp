@@ -12,10 +12,10 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
-+ SAMPLE SAMPLEB XFER
++ SAMPLE SAMPLEB XFER SELBD
 + column_core
 .nodeset v(COL)=1.05
-Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER OFF ON 0 core_rows vhigh={vdd}
+Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
 
 * rows 0 and 1 take the photocurrents ipa and ipb
 .param ipa=0 ipb=0
