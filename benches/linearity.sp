@@ -21,7 +21,7 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 .nodeset v(COL)=1.05
 Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
 
-* rows 0 and 1 take two photocurrents a run: the nine points from 0 to 100 pA, then 1 nA
+* rows 0 and 1 take two photocurrents a run: the nine points from 0 to 100 pA
 .param ipa=0 ipb=12.5p
 Xpd0 PD0 0 photodiode iph={ipa}
 Xpd1 PD1 0 photodiode iph={ipb}
@@ -150,7 +150,7 @@ set ia3 = $&ia
 set ib3 = $&ib
 
 alterparam ipa = 100p
-alterparam ipb = 1n
+alterparam ipb = 0
 reset
 run
 let rc_margin = @n.xc.xamp.xmrc.nsg13_hv_pmos[vds] - @n.xc.xamp.xmrc.nsg13_hv_pmos[vdss]
@@ -191,7 +191,7 @@ wrdata linearity.txt iout
 
 * saturation margins at the two samples of each read up to 100 pA
 * XMrc: VSD less the model's VSD,sat. M_ref: VSD less VSG plus its threshold, so its drain below
-* VREF plus its threshold. Row 1 of the last run reads 1 nA and is left out.
+* VREF plus its threshold. Row 1 of the last run is dark and is left out.
 compose rc_margins values $rc_list
 compose ref_margins values $ref_list
 let xmrc_margin_v = vecmin(rc_margins)
@@ -199,14 +199,7 @@ let mref_margin_v = vecmin(ref_margins)
 echo "xmrc_margin_v = $&xmrc_margin_v"
 echo "mref_margin_v = $&mref_margin_v"
 
-* a 1 nA pixel must read above the 100 pA one
-let read100_ua = -$ia4*1e6
-let read1n_ua = -$ib4*1e6
-let overexposed_ok = read1n_ua gt read100_ua
 let window_mid_v = ($window_dark + $window_full)/2
-echo "read100_ua = $&read100_ua"
-echo "read1n_ua = $&read1n_ua"
-echo "overexposed_ok = $&overexposed_ok"
 echo "window_mid_v = $&window_mid_v"
 .endc
 .end

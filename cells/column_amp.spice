@@ -10,8 +10,9 @@ XMrsel DR VSS SR TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1
 XMrc COL VCP DR DR sg13_hv_pmos w=8u l=0.5u ng=2
 
 * load mirror
-* long devices for output resistance at COL and for matching; Vov near 0.35 V at 10 uA
-XMl1 COLD COLD VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-XMl2 COL COLD VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+* long for output resistance at COL and for matching; wide for Vov near 0.2 V at 10 uA, so that COLD
+* leaves the input its drain room at full scale behind the select's drop
+XMl1 COLD COLD VSS VSS sg13_hv_nmos w=6u l=4u ng=1
+XMl2 COL COLD VSS VSS sg13_hv_nmos w=6u l=4u ng=1
 
 .ends column_amp

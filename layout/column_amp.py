@@ -15,7 +15,7 @@ def via1(x, y):
 
 
 # devices, sized as in cells/column_amp.spice
-load = pcell("nmosHV", w="2u", l="4u", ng="1")
+load = pcell("nmosHV", w="6u", l="4u", ng="1")
 select_pmos = pcell("pmosHV", w="1.0u", l="0.4u", ng="1")
 input_pmos = pcell("pmosHV", w="0.6u", l="0.5u", ng="1")
 cascode = pcell("pmosHV", w="8u", l="0.5u", ng="2")
@@ -23,6 +23,7 @@ gate_contact = pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_column
 
 X_LOAD2 = 5.5     # second load device, same orientation as the first
 Y_LOAD = 1.6
+LOAD_W = 6.0
 X_CASCODE, Y_CASCODE = 11.7, 3.6
 X_REF, Y_REF = 17.1, 3.6
 X_TAIL = X_REF + 1.9
@@ -39,11 +40,11 @@ place(load, 0, Y_LOAD)
 place(load, X_LOAD2, Y_LOAD)
 for x in (0, X_LOAD2):
     box("Metal1", x + 0.07, 0.5, x + 0.23, Y_LOAD)
-box("GatPoly", 0.34, Y_LOAD + 2.18, X_LOAD2 + 4.34, Y_LOAD + 2.48)
+box("GatPoly", 0.34, Y_LOAD + LOAD_W + 0.18, X_LOAD2 + 4.34, Y_LOAD + LOAD_W + 0.48)
 
 # diode: contact the strap right over XMl1's drain
-place(gate_contact, 4.53, Y_LOAD + 2.33)
-box("Metal1", 4.45, Y_LOAD + 2.0, 4.61, Y_LOAD + 2.41)
+place(gate_contact, 4.53, Y_LOAD + LOAD_W + 0.33)
+box("Metal1", 4.45, Y_LOAD + LOAD_W, 4.61, Y_LOAD + LOAD_W + 0.41)
 label("Metal1", "COLD", 4.53, Y_LOAD + 1.0)
 
 # cascode in its own well, with the tap below joining both source strips
@@ -62,7 +63,7 @@ label("Metal1", "VCP", X_CASCODE + 1.47, head + 1.5)
 
 # COL from the cascode drain over to XMl2's drain
 box("Metal1", X_CASCODE + 0.95, head, X_CASCODE + 1.11, head + 1.1)
-box("Metal1", X_LOAD2 + 4.45, Y_LOAD + 2.0, X_LOAD2 + 4.61, head + 1.1)
+box("Metal1", X_LOAD2 + 4.45, Y_LOAD + LOAD_W, X_LOAD2 + 4.61, head + 1.1)
 box("Metal1", X_LOAD2 + 4.45, head + 0.8, X_CASCODE + 1.11, head + 1.1)
 label("Metal1", "COL", X_LOAD2 + 5.0, head + 0.95)
 
