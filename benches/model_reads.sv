@@ -7,8 +7,10 @@ module model_reads;
     logic        clk;
     logic        rst_n;
     logic        start;
+    logic [4:0]  expose;
     logic [15:0] selb;
     logic [15:0] rst;
+    logic        selbd;
     logic        sample;
     logic        xfer;
     logic        strobe;
@@ -55,6 +57,7 @@ module model_reads;
         // run each group from the reset state: frame 0 integrates, frame 1 is read
         rst_n = 1'b0;
         start = 1'b0;
+        expose = 5'd25;
         for (groups = 0; groups < lights.size() / 16; groups++) begin
             rst_n = 1'b0;
             repeat (3) @(posedge clk);

@@ -6,14 +6,16 @@ module sequencer_reset;
 
     localparam int RESET_CLOCKS = 8;
     localparam int IDLE_CLOCKS = 20;
-    localparam int OUTPUT_BITS = 40;
+    localparam int OUTPUT_BITS = 41;
     localparam int REPORT_LIMIT = 10;
 
     logic        clk;
     logic        rst_n;
     logic        start;
+    logic [4:0]  expose;
     logic [15:0] selb;
     logic [15:0] rst;
+    logic        selbd;
     logic        sample;
     logic        xfer;
     logic        strobe;
@@ -33,15 +35,15 @@ module sequencer_reset;
     task automatic sample_outputs(input string phase);
         logic [OUTPUT_BITS-1:0] bits;
         int unknown;
-        bits = {selb, rst, sample, xfer, strobe, valid, row};
+        bits = {selb, rst, selbd, sample, xfer, strobe, valid, row};
         unknown = 0;
         for (int i = 0; i < OUTPUT_BITS; i++)
             if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
                 unknown++;
         if (unknown > 0 && reported < REPORT_LIMIT) begin
             reported++;
-            $display("UNKNOWN %s: %0d output bits in selb %b rst %b sample %b xfer %b strobe %b valid %b row %b",
-                     phase, unknown, selb, rst, sample, xfer, strobe, valid, row);
+            $display("UNKNOWN %s: %0d output bits in selb %b rst %b selbd %b sample %b xfer %b strobe %b valid %b row %b",
+                     phase, unknown, selb, rst, selbd, sample, xfer, strobe, valid, row);
         end
         unknown_outputs += unknown;
         samples++;
@@ -57,17 +59,18 @@ module sequencer_reset;
         // asynchronous reset alone must clear the outputs and no time-zero race can do it.
         rst_n = 1'bx;
         start = 1'bx;
+        expose = 'x;
         #1 rst_n = 1'b0;
         #0.5 sample_outputs("before the first clock edge");
 
-        // Hold reset with START unknown
+        // Hold reset with START and EXPOSE unknown
         repeat (RESET_CLOCKS) begin
             @(posedge clk);
             #0.5 sample_outputs("with RST_N low");
             @(negedge clk);
             sample_outputs("with RST_N low");
         end
-        $display("sequencer_reset: %0d samples with RST_N low and START unknown", samples);
+        $display("sequencer_reset: %0d samples with RST_N low and START and EXPOSE unknown", samples);
 
         // Release reset with START low
         start = 1'b0;

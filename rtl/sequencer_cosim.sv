@@ -3,14 +3,15 @@
 `timescale 10ns/10ns
 
 module sequencer_cosim (
-    input  logic [1:0]  control,
+    input  logic [6:0]  control,
     output logic [31:0] row_drive,
-    output logic [7:0]  column_drive
+    output logic [8:0]  column_drive
 );
 
     logic        clk;
     logic [15:0] selb;
     logic [15:0] rst;
+    logic        selbd;
     logic        sample;
     logic        xfer;
     logic        strobe;
@@ -25,10 +26,12 @@ module sequencer_cosim (
 
     sequencer core (
         .clk    (clk),
-        .rst_n  (control[1]),
-        .start  (control[0]),
+        .rst_n  (control[6]),
+        .start  (control[5]),
+        .expose (control[4:0]),
         .selb   (selb),
         .rst    (rst),
+        .selbd  (selbd),
         .sample (sample),
         .xfer   (xfer),
         .strobe (strobe),
@@ -39,8 +42,9 @@ module sequencer_cosim (
     // Pack outputs
     // The Icarus shim of d_cosim handles at most 32 bits a port and hangs on a wider one, so the outputs are split in two.
     // SELB, RST and SAMPLE leave inverted and are inverted back by the kit's inverters. Every d_cosim output is
-    // low at the operating point, which then reads as the reset state: all rows deselected and in reset, SAMPLE closed.
+    // low at the operating point, which then reads as the reset state: all rows deselected and in reset, SAMPLE
+    // closed, and the dummy selected, which needs no inverter because SELBD is low in that state.
     assign row_drive    = {~selb, ~rst};
-    assign column_drive = {~sample, xfer, strobe, valid, row};
+    assign column_drive = {~sample, xfer, strobe, valid, selbd, row};
 
 endmodule
