@@ -18,11 +18,22 @@ Vstart start_source 0 PWL(0 0 1u 0 1.005u {vddd} 1.2u {vddd} 1.205u 0 30u 0 30.0
 Rstart start_source START 1k
 Cstart START 0 10f
 
+* Set EXPOSE to 25 for START, then to 1 at 10 us, which only frame 1 takes
+Vexpose4 expose4_source 0 PWL(0 {vddd} 10u {vddd} 10.005u 0)
+Rexpose4 expose4_source EXPOSE4 1k
+Cexpose4 EXPOSE4 0 10f
+Vexpose3 expose3_source 0 PWL(0 {vddd} 10u {vddd} 10.005u 0)
+Rexpose3 expose3_source EXPOSE3 1k
+Cexpose3 EXPOSE3 0 10f
+Vexpose2 EXPOSE2 0 0
+Vexpose1 EXPOSE1 0 0
+Vexpose0 EXPOSE0 0 {vddd}
+
 * Device under test
-Xdrive RST_N START VDDD 0
+Xdrive RST_N START EXPOSE4 EXPOSE3 EXPOSE2 EXPOSE1 EXPOSE0 VDDD 0
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15
-+ SAMPLE XFER STROBE VALID ROW0 ROW1 ROW2 ROW3
++ SAMPLE XFER SELBD STROBE VALID ROW0 ROW1 ROW2 ROW3
 + sequencer_drive vddd={vddd}
 
 * Load each output
@@ -60,6 +71,7 @@ Crst14 RST14 0 10f
 Crst15 RST15 0 10f
 Csample SAMPLE 0 10f
 Cxfer XFER 0 10f
+Cselbd SELBD 0 10f
 Cstrobe STROBE 0 10f
 Cvalid VALID 0 10f
 Crow0 ROW0 0 10f
@@ -69,11 +81,11 @@ Crow3 ROW3 0 10f
 
 .control
 set noaskquit
-tran 2n 55.2u
+tran 2n 57.2u
 echo "sequencer_drive: transient done"
 
 * Resample on the transient step
-linearize v(VDDD) v(SELB0) v(SELB1) v(SELB14) v(RST0) v(RST1) v(SAMPLE) v(XFER) v(STROBE) v(VALID) v(ROW0) v(ROW1) v(ROW2) v(ROW3)
+linearize v(VDDD) v(SELB0) v(SELB1) v(SELB14) v(RST0) v(RST1) v(SAMPLE) v(XFER) v(SELBD) v(STROBE) v(VALID) v(ROW0) v(ROW1) v(ROW2) v(ROW3)
 let step = 2n
 let vhalf = mean(v(VDDD)) / 2
 let mismatches = 0
@@ -86,6 +98,7 @@ while n lt length(hold_times)
   let i = floor(hold_times[n] / step + 0.5)
   let bad = (v(RST0)[i] lt vhalf) + (v(RST1)[i] lt vhalf) + (v(SELB0)[i] lt vhalf) + (v(SELB1)[i] lt vhalf)
   let bad = bad + (v(SAMPLE)[i] lt vhalf) + (v(XFER)[i] gt vhalf) + (v(STROBE)[i] gt vhalf) + (v(VALID)[i] gt vhalf)
+  let bad = bad + (v(SELBD)[i] gt vhalf)
   if bad gt 0
     echo "mismatch before start at sample $&n"
   end
@@ -96,10 +109,13 @@ end
 
 * Check rows 0, 1 and 14 and two idle slots of frame 0, then rows 0 and 1 of frame 1
 * Clock 0 of frame 0 starts on the first rising clock edge after START, at 1.05 us. Slot 14 holds the second START pulse.
+* Frame 0 runs at E = 25, so rows 0 and 1 stay in reset from START to their held releases and no read is valid.
+* Frame 1 runs at E = 1: row 1 gets its shutter in slot 0 and its read is valid, while row 0 was last released
+* 25 slots before its read and is not. A shutter of row 0 in slot 25 of frame 0 would show EXPOSE taken mid-frame.
 let first_edge = 1.05u
 let period = 100n
 compose frames values 0 0 0 0 0 1 1
-compose slots values 0 1 14 20 24 0 1
+compose slots values 0 1 14 20 25 0 1
 let n = 0
 while n lt length(slots)
   let frame = frames[n]
@@ -107,17 +123,22 @@ while n lt length(slots)
   let reading = slot lt 16
   let clock = 0
   while clock lt 20
-    let i = floor((first_edge + (frame*500 + slot*20 + clock + 0.5)*period) / step + 0.5)
+    let i = floor((first_edge + (frame*520 + slot*20 + clock + 0.5)*period) / step + 0.5)
     let expect_sample = 1 - reading*(clock ge 8)
     let expect_xfer = reading*(clock ge 8)
     let expect_strobe = reading*((clock eq 17) + (clock eq 18))
     let expect_row = reading*slot
+    let expect_rst0 = (frame eq 0)*(slot eq 0) + (frame eq 1)*(slot eq 0)*(clock ge 9) + (slot eq 1)*(clock lt 12)
+    let expect_rst1 = (frame eq 0)*((slot eq 0) + (slot eq 1))
+    let expect_rst1 = expect_rst1 + (frame eq 1)*((slot eq 0)*(clock ge 9)*(clock lt 12) + (slot eq 1)*(clock ge 9))
+    let expect_valid = (frame eq 1)*(slot eq 1)
     let got_row = (v(ROW0)[i] gt vhalf) + 2*(v(ROW1)[i] gt vhalf) + 4*(v(ROW2)[i] gt vhalf) + 8*(v(ROW3)[i] gt vhalf)
     let bad = ((v(SELB0)[i] gt vhalf) ne (slot ne 0)) + ((v(SELB1)[i] gt vhalf) ne (slot ne 1))
     let bad = bad + ((v(SELB14)[i] gt vhalf) ne (slot ne 14))
-    let bad = bad + ((v(RST0)[i] gt vhalf) ne ((slot eq 0)*(clock eq 9))) + ((v(RST1)[i] gt vhalf) ne ((slot eq 1)*(clock eq 9)))
+    let bad = bad + ((v(RST0)[i] gt vhalf) ne expect_rst0) + ((v(RST1)[i] gt vhalf) ne expect_rst1)
     let bad = bad + ((v(SAMPLE)[i] gt vhalf) ne expect_sample) + ((v(XFER)[i] gt vhalf) ne expect_xfer)
-    let bad = bad + ((v(STROBE)[i] gt vhalf) ne expect_strobe) + ((v(VALID)[i] gt vhalf) ne frame) + (got_row ne expect_row)
+    let bad = bad + ((v(STROBE)[i] gt vhalf) ne expect_strobe) + ((v(VALID)[i] gt vhalf) ne expect_valid) + (got_row ne expect_row)
+    let bad = bad + ((v(SELBD)[i] gt vhalf) ne reading)
     if bad gt 0
       echo "mismatch in frame $&frame slot $&slot clock $&clock"
     end
