@@ -77,14 +77,14 @@ Other figures of the extracted run (commit 5934d01 with `signoff sim`, unless a 
 
 ### Sequencer place and route
 
-The sequencer (`rtl/sequencer.sv`, the same RTL that d_cosim runs) is placed and routed by the stock OpenROAD flow on the ihp-sg13g2 platform. The final layout is then timed with one corner loaded at a time, on the flow's extracted SPEF, with 5% early and late derates. The constraints in `flow/constraint.sdc` put 10 fF on every output (a level shifter's input and its wire, estimated) and keep 30 ns of each 100 ns period for the shifter. The figures are from `make flow` on commit 39b55b4.
+The sequencer (`rtl/sequencer.sv`, the same RTL that d_cosim runs) is placed and routed by the stock OpenROAD flow on the ihp-sg13g2 platform. The final layout is then timed with one corner loaded at a time, on the flow's extracted SPEF, with 5% early and late derates. The constraints in `flow/constraint.sdc` put 10 fF on every output (a level shifter's input and its wire, estimated) and keep 30 ns of each 100 ns period for the shifter. The figures are from `make flow` on commit 2994b07.
 
 | Figure | Specification | Result |
 |---|---|---|
 | Detailed-routing and antenna violations | none | 0 |
-| Worst setup or hold slack, slow corner (1.08 V, 125 C) | at least 0 ns | 0.377 ns, hold (setup 68.8 ns) |
-| Worst setup or hold slack, fast corner (1.32 V, -40 C) | at least 0 ns | 0.131 ns, hold (setup 69.4 ns) |
-| Die | | 151.4 x 151.4 um, the flow's default square floorplan, with cells on 39% of the core |
+| Worst setup or hold slack, slow corner (1.08 V, 125 C) | at least 0 ns | 0.375 ns, hold (setup 68.7 ns) |
+| Worst setup or hold slack, fast corner (1.32 V, -40 C) | at least 0 ns | 0.128 ns, hold (setup 69.3 ns) |
+| Die | | 189.6 x 189.6 um, the flow's default square floorplan, with cells on 41% of the core |
 
 ### Run time
 
@@ -138,7 +138,7 @@ Run the sequencer in Icarus with the column model around it:
 
     make sequencer
 
-This compiles and runs two testbenches in `build/sequencer`. `benches/sequencer_check.sv` compares every output at every clock of two frames with the timing table, sends a second START in mid-row, asserts RST_N in mid-row, and checks that the frame-1 reads of sixteen rows lit from 0 to 100 pA rise with the light. It prints `failures = N`. `benches/sequencer_reset.sv` powers up with START unknown and counts the unknown output bits while RST_N is low and after it rises, and prints `unknown_outputs = N`. The model's parameters are read from `model/column_model_tt.txt`, which `make model-params` writes. Set `MODEL_PARAMS` to use another file. The script exits with status 1 when a bench does not compile, stops early or prints no figure. It takes under a second, and `signoff` runs it as the bench `sequencer`.
+This compiles and runs two testbenches in `build/sequencer`. `benches/sequencer_check.sv` follows the timing table from RST_N, START and EXPOSE alone and compares every output, SELBD included, with it at every clock. It runs two frames at EXPOSE 25 with a second START in mid-row and checks that the frame-1 reads of sixteen rows lit from 0 to 100 pA rise with the light. It then starts at every EXPOSE code from 0 to 31 for two frames, changes EXPOSE in mid-frame over nine frames, sends START in a shutter reset and asserts RST_N in another. Apart from the table, it checks that every RST falling edge comes at the start of clock 12 with its row deselected, and that VALID is high exactly when the read's integration time, from the row's last release to the fall of SAMPLE, is E x 20 - 4 clocks. It prints `failures = N`. `benches/sequencer_reset.sv` powers up with START and EXPOSE unknown and counts the unknown output bits while RST_N is low and after it rises, and prints `unknown_outputs = N`. The model's parameters are read from `model/column_model_tt.txt`, which `make model-params` writes. Set `MODEL_PARAMS` to use another file. The script exits with status 1 when a bench does not compile, stops early or prints no figure. It takes about 30 seconds, most of it in the model's reads, and `signoff` runs it as the bench `sequencer`.
 
 Place and route the sequencer with the stock OpenROAD flow, and print its routing violations and its worst slack at the slow and fast corners:
 
