@@ -94,9 +94,9 @@ module sequencer (
     assign released_rows = (next_slot != 5'd0 && next_slot <= ROWS) ? 16'd1 << 4'(next_slot - 5'd1) : '0;
 
     // Judge the coming read
-    // A row at or past the setting had its shutter earlier in this frame. Any other row was last
-    // released in the previous frame, by its shutter there if it had one, else by its held release
-    // 25 slots back, and frame 0 has no previous frame.
+    // VALID needs the row's last release exactly E slots back. A row at or past E had its shutter
+    // earlier in this frame. Any other row was last released in the previous frame, by its shutter
+    // there if it had one, else by its held release 25 slots back. Frame 0 has no previous frame.
     assign shuttered  = next_exposure != WHOLE_FRAME && {1'b0, next_row} >= next_exposure;
     assign carried    = (next_last_exposure != WHOLE_FRAME && {1'b0, next_row} < next_last_exposure)
                       ? next_last_exposure : WHOLE_FRAME;
