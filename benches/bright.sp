@@ -67,6 +67,12 @@ end
 * every brighter read against the 100 pA read
 setplot new
 compose lit values $reads
+compose photocurrent values 100e-12 300e-12 1e-9 3e-9 10e-9 30e-9 100e-9 300e-9 1e-6
+let iout = lit*1e-6
+setscale photocurrent
+set wr_singlescale
+set wr_vecnames
+wrdata bright.txt iout
 let read100_ua = lit[0]
 let read1u_ua = lit[8]
 let read_max_ua = vecmax(lit)

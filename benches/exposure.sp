@@ -41,6 +41,9 @@ Xpd13 PD13 0 photodiode
 Xpd14 PD14 0 photodiode
 Xpd15 PD15 0 photodiode
 
+* die temperature, for the photodiode's dark current
+Btemp TEMPC 0 V=temper
+
 * next stage, as in the linearity bench
 Vns VNS 0 {vdd}
 Xns IOUT VNS next_stage
@@ -48,7 +51,7 @@ Xns IOUT VNS next_stage
 * The held memory gate floats, so tolerances are those of the linearity bench.
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .tran 5n 57u 0 50n
-.save i(Vns) v(PD1)
+.save i(Vns) v(PD1) v(TEMPC)
 .control
 * dark row 1 at four settings, row 0 at 100 pA beside it
 set darks = ( )
@@ -63,6 +66,8 @@ let dark_ua = -dark_read*1e6
 echo "expose $setting: row 1 dark $&dark_ua uA, row 0 at 100 pA $&lit_ua uA"
 set darks = ( $darks $&dark_ua )
 end
+meas tran temp_c find v(TEMPC) at=1u
+set temp_c = $&temp_c
 
 * row 1 at 100 pA for the whole frame
 alterparam expose = 25
@@ -88,12 +93,25 @@ let dark25_ua = dark_levels[0]
 let full_ua = -$full_ua*1e6
 let short_ua = -$short_ua*1e6
 let swing_ua = full_ua - dark25_ua
-let release_spread_ua = vecmax(dark_levels) - vecmin(dark_levels)
+let dark_spread_ua = vecmax(dark_levels) - vecmin(dark_levels)
+
+* take out the photodiode's dark current, which integrates with the exposure like light
+* Full scale is 100 pA over 496 clocks, and the settings integrate for 20 x E - 4 clocks.
+let settings = vector(4)
+let settings[0] = 25
+let settings[1] = 24
+let settings[2] = 10
+let settings[3] = 1
+let idark = 1e-15*2^(($temp_c - 25)/8)
+let dark_signal_ua = swing_ua*idark*(20*settings - 4)/(100e-12*496)
+let released = dark_levels - dark_signal_ua
+let release_spread_ua = vecmax(released) - vecmin(released)
 let expose2_error_pct = 100*abs(short_ua - full_ua)/swing_ua
 echo "dark25_ua = $&dark25_ua"
 echo "full_ua = $&full_ua"
 echo "short_ua = $&short_ua"
 echo "swing_ua = $&swing_ua"
+echo "dark_spread_ua = $&dark_spread_ua"
 echo "release_spread_ua = $&release_spread_ua"
 echo "expose2_error_pct = $&expose2_error_pct"
 .endc

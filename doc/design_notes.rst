@@ -353,6 +353,143 @@ Noise bench hold phase at ss_hot with bcs passives
    more than one operating point (see Held memory gate on a leaky tie). With
    the 10 Mohm tie the crossings read 2.17 to 2.21 uA there (commit c3841a6).
 
+Bright scenes
+-------------
+
+A lit pixel read dark
+   The reset sample followed a one-clock reset pulse and then integrated the
+   pixel's light for 0.9 us until STROBE. Once the signal sample reached its
+   floor, more light only pulled the reset sample down, so the read fell back
+   to the dark level. The ``bright`` bench, run on the old timing (commit
+   8169205, ``signoff sim`` at each corner, row 1 lit beside a dark row 0),
+   read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Light
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - dark row
+        - 2.11 uA
+        - 2.07 uA
+        - 2.11 uA
+        - 2.19 uA
+      * - 100 pA
+        - 11.65 uA
+        - 11.89 uA
+        - 9.93 uA
+        - 11.06 uA
+      * - 1 nA
+        - 19.54 uA
+        - 20.74 uA
+        - 16.41 uA
+        - 17.45 uA
+      * - 10 nA
+        - 6.47 uA
+        - 6.95 uA
+        - 5.86 uA
+        - 5.72 uA
+      * - 1 uA
+        - 2.11 uA
+        - 2.05 uA
+        - 2.19 uA
+        - 2.31 uA
+
+   The reset is now held from clock 9 of the read slot to clock 12 of the
+   next slot, so the reset sample sees VRST through the closed reset switch
+   and no light. The frame grew to 26 slots to keep the integration near 50
+   us (49.6 us, from the release at clock 12 to the end of the next signal
+   sample). The same bench on commit deff338 reads every light from 300 pA to
+   1 uA 8.8 to 10.6 uA above the 100 pA read at the four corners.
+
+Floating input source pumped the dark pixels
+   With the select device between TAIL and the input PMOS, a deselected
+   input's source floated, held only by the input's subthreshold current.
+   Every step of TAIL, which moves with each row read, was rectified there:
+   in the exposure bench at tt a dark pixel lost about 1 mV of sense-node
+   voltage each time another row was selected, lit or dark, and its dark read
+   moved by 39 nA between EXPOSE 25 and 1. The input now has its source and
+   well on TAIL, and the select sits between its drain and COLD, as in the
+   reference half of the column amplifier. A deselected input keeps its
+   channel tied to TAIL, so its gate couples to the column through a fixed
+   capacitance and gives back what it took. With schematic pixels the spread
+   fell to 0.7 nA.
+
+Select drop on the drain side squeezed the input
+   On the drain side the select device carries the body effect of the well on
+   TAIL and drops about 0.19 V at full scale, so the input lost that much
+   drain room and the endpoint nonlinearity rose to 3.4% at tt. The load
+   mirror went from 2 to 6 um wide at the same 4 um length, which lowers COLD
+   by about 0.15 V. The nonlinearity is 1.82% at tt, 1.75% at ss_cold, 2.26%
+   at ss_hot and 2.00% at ff_hot (``signoff sim``, commit deff338), with the
+   row held at tt. The pair's gain without the old source degeneration is
+   about 20% higher, so the swing rose from 9.5 to 11.4 uA at tt.
+
+Reset released at EXPOSE 1
+   Every reset is released at clock 12, when the row read in that slot is held
+   at VRST or the idle pixel is selected, so the column is in the same state
+   at each release. At EXPOSE 1 the shutter falls in the slot of the row below,
+   whose SELB line the extracted pixel4 placed 3.2 aF from the sense node, and
+   that line rises after the release. The dark read at EXPOSE 1 was 25 to 37 nA
+   below the other settings (``signoff sim``, commit deff338). A Metal1 plate
+   on TAIL now lies in each pixel between its select and the next pixel's
+   sense node, and the extraction finds no capacitance left between a sense
+   node and another row's SELB. The exposure bench also takes the
+   photodiode's dark current out of each read, computed from the corner's
+   temperature and the bench's own full scale, because at 85 C it adds about
+   17 nA between EXPOSE 25 and 1 like any light. The dark reads then spread by
+   0.4 nA at tt, 5.0 nA at ss_cold, 3.7 nA at ss_hot and 3.5 nA at ff_hot, and
+   by 0.6, 5.0, 20.3 and 22.1 nA with the dark current left in (``signoff
+   sim``, commit 9f0e4b1 below).
+
+Cost of the held reset
+   The table compares ``make signoff`` on commit 4817ed3 (before, extracted
+   pixel4, sample_hold and bias) with ``signoff sim`` on commit deff338
+   (after, same netlists, the column bench on commit 596fe5c). The reset
+   feedthrough no longer cancels, since the reset sample holds VRST, so it
+   lands on the dark read as an offset of each pixel and its spread joins the
+   fixed pattern.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - Swing, dark to 100 pA, linearity bench at tt
+        - 9.69 uA (old timing, commit 47ce820 without the new pixel)
+        - 11.39 uA
+      * - Dark read, tt
+        - 2.11 uA
+        - 3.85 uA
+      * - Nonlinearity, tt
+        - 1.57%
+        - 1.82%
+      * - Fixed pattern at 10 pA and dark, 30 samples
+        - 18.9 and 12.2 nA
+        - 38.6 and 38.2 nA
+      * - Read noise at 85 C
+        - 29.4 to 29.8 e-
+        - 27.0 to 27.7 e-
+      * - Settling at ss_cold
+        - 0.071%
+        - 0.081%
+      * - Image lag (after: a shutter, the shortest reset)
+        - 0.012 to 0.060%
+        - 0.0002 to 0.051%
+      * - Reset kTC of a read at 27 C
+        - 59 e- (two resets)
+        - 42 e- (one reset)
+      * - Reset feedthrough and select step on the dark signal sample, tt
+        - cancelled between the samples
+        - 67 mV below VRST
+      * - Largest IOUT measured, 300 pA to 1 uA
+        - 20.6 uA at ss_cold, reads falling above 1 nA
+        - 27.0 uA at ss_cold, every read rising with light
+
 Column model
 ------------
 

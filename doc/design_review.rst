@@ -305,3 +305,74 @@ Review of the plan for the corners, layout, model and logic
        within 0.3 points of the transistors' at tt (0.005 points), and
        ``model_sweep_tight`` holds the sweep within 0.5% of full scale (0.24%),
        both on commit 4817ed3.
+
+Review of the finished column
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 52 44
+
+   * - No.
+     - Failing case
+     - Fix and status
+   * - 29
+     - A pixel lit far above full scale reads dark. At tt on schematic
+       transistors, beside a dark row at 2.11 uA, the old timing read 11.6 uA
+       at 100 pA, 19.5 uA at 1 nA, 6.5 uA at 10 nA and 2.11 uA from 30 nA up,
+       because the reset sample integrated 0.9 us of light after the reset
+       pulse (``bright`` bench on commit 8169205, kept in the design notes).
+     - The reset is held from clock 9 of the read slot to clock 12 of the
+       next, so the reset sample sees VRST through the reset switch. Every
+       read from 300 pA to 1 uA is now 8.8 to 10.6 uA above the 100 pA read
+       at the four corners; ``bright`` row.
+   * - 30
+     - The model gave NaN from about 350 pA, with no sense-node floor and fits
+       used outside their range.
+     - See the model's section of the design notes and the model rows
+       ``model_1na``, ``model_10na``, ``model_1ua`` and ``model_expose2``.
+   * - 31
+     - The column does not reach its operating point in an integrator's plain
+       deck.
+     - Open: the operating-point work of the hard macro. The benches still
+       set the shifters' nodes by ``.ic``; ``signoff/pending`` lists it.
+   * - 32
+     - The column cannot tile at the pixel pitch.
+     - Open: the slice and periphery of the hard macro; ``signoff/pending``.
+   * - 33
+     - The light between the reset pulse and STROBE took 1.8% (tt) to 3.5%
+       (ff_hot) of full scale off a 100 pA read.
+     - Removed with finding 29: the reset sample sees no light. The
+       before-and-after table is in the design notes.
+   * - 34
+     - A reset released while its row is deselected leaves the sense node 30
+       to 36 mV higher than one released while selected, and the shift
+       depends on the column's state at the release.
+     - Every reset, held or shutter, is released at clock 12 with its row
+       deselected, while the row read in that slot is held at VRST or, in idle
+       slots and in the reset state, the idle pixel at VRST is selected. The
+       pixel's select now sits on the drain side, so a deselected input keeps
+       a channel tied to TAIL instead of a floating source, and a TAIL plate
+       shields each sense node from the next row's SELB. ``reset_release``
+       row: 0.4 to 5.0 nA at the four corners, the dark current taken out.
+   * - 35
+     - Shared gate lines couple columns in an array.
+     - Open: the hard macro's crosstalk bench; ``signoff/pending``.
+   * - 36
+     - The filtered lines settle slowly after power-up in a large array.
+     - Open: the periphery's start-up; ``signoff/pending``.
+   * - 37
+     - At 10 um pitch the devices stand about 250 um tall.
+     - Open: the slice's layout; ``signoff/pending``.
+   * - 38
+     - At VDD 3.6 V a 1 uA pixel put 3.33 V from gate to drain on its select
+       device in idle slots, where COLD fell to about 0.27 V.
+     - The idle pixel keeps COLD at its read level in idle slots and in the
+       reset state. The column bench now carries a 1 uA pixel (row 3), and
+       ``make column_stress`` reports the largest voltage on each device.
+   * - 39
+     - A read carried the kTC of two independent resets, 59 e- at 27 C, while
+       42 e- was reported.
+     - With the reset held through the reset sample a read carries the kTC of
+       one reset, the release before the integration. The datasheet gives it
+       from the sense-node capacitance and that count.

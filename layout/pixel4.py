@@ -72,6 +72,11 @@ for k in range(4):
     box("Metal1", X_PMOS + 0.9, y0 + 4.175, X_TAIL + 0.145, y0 + 4.475)
     via1(X_TAIL, y0 + 4.325)
 
+    # TAIL plate between this pixel's select and the next pixel's sense node
+    # Without it the next sense node sat 3.2 aF from this SELB, so a shutter released in this
+    # row's slot (EXPOSE 1) was kicked when the row was deselected after it.
+    box("Metal1", 7.0, y0 + 4.175, X_TAIL + 0.145, y0 + 9.6)
+
     # sense node: reset source straight to the input gate, kept short
     place(gate_contact, X_PMOS + 0.59, y0 + 0.9)
     box("Metal1", X_RESET + 0.9, y0 + 0.8, X_PMOS + 0.72, y0 + 1.0)
