@@ -443,7 +443,7 @@ Reset released at EXPOSE 1
    17 nA between EXPOSE 25 and 1 like any light. The dark reads then spread by
    0.4 nA at tt, 5.0 nA at ss_cold, 3.7 nA at ss_hot and 3.5 nA at ff_hot, and
    by 0.6, 5.0, 20.3 and 22.1 nA with the dark current left in (``signoff
-   sim``, commit 9f0e4b1 below).
+   sim``, commit 66e52af).
 
 Cost of the held reset
    The table compares ``make signoff`` on commit 4817ed3 (before, extracted
