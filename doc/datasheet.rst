@@ -3,11 +3,13 @@ navpix column datasheet
 
 navpix reads sixteen current-mode pixels through one column on IHP SG13G2,
 with every analog device a 3.3 V thick-oxide transistor. Each pixel integrates
-its photocurrent on its sense node for one 50 us frame. When the row is read,
-the pixel's input PMOS and the column's reference PMOS share a 20 uA tail, the
-sample-and-hold stores the column current, the pixel is reset, and the output
-carries the difference of the two samples on a 2 uA pedestal. Light raises the
-output current.
+its photocurrent on its sense node for up to 49.6 us of a 52 us frame. When the
+row is read, the pixel's input PMOS and the column's reference PMOS share a
+20 uA tail, the sample-and-hold stores the column current, the pixel is reset
+and held at VRST, and the output carries the difference of the two samples on
+a 2 uA pedestal. Light raises the output current, and light far above full
+scale reads at or above full scale. EXPOSE sets the integration time from one
+row slot to the whole frame.
 
 Operating conditions
 --------------------
@@ -41,10 +43,12 @@ resistor and MIM models.
 Operation
 ---------
 
-A row slot is 20 clocks of the 10 MHz clock, and a frame is 25 slots, rows 0
-to 15 in slots 0 to 15. One START pulse after RST_N begins continuous frames.
-Later START pulses are ignored, and only RST_N stops the frames. Until START
-every pixel is held in reset, so the reads of frame 0 are flagged as not valid.
+A row slot is 20 clocks of the 10 MHz clock, and a frame is 26 slots, rows 0
+to 15 in slots 0 to 15 and ten idle slots after them. One START pulse after
+RST_N begins continuous frames. Later START pulses are ignored, and only RST_N
+stops the frames. Until START every pixel is held in reset, and after START
+each row stays in reset until its first release, so no reset is ever released
+at START.
 
 .. list-table:: Timing of the slot of row k
    :header-rows: 1
@@ -57,7 +61,8 @@ every pixel is held in reset, so the reads of frame 0 are flagged as not valid.
      - SAMPLE low and XFER high on the same edge: the signal current is held and
        COL joins the output mirror
    * - 9
-     - RST[k] high for one clock
+     - RST[k] high, and held: the reset sample sees VRST through the reset
+       switch and no light
    * - 10 to 18
      - the reset current settles, STROBE high in clocks 17 and 18
    * - end of 18
@@ -65,8 +70,52 @@ every pixel is held in reset, so the reads of frame 0 are flagged as not valid.
    * - end of 19
      - XFER low, SELB[k] high, ROW advances, which leaves IOUT steady for 100 ns
        after STROBE falls
+   * - 12 of the next slot
+     - RST[k] low: row k starts to integrate
 
-In idle slots SAMPLE stays closed, so COL always has SAMPLE or XFER closed.
+Every reset is released at clock 12 of a slot with its row deselected. The row
+read in that slot is then held at VRST, and in idle slots and before START an
+idle pixel with its gate at VRST is selected in its place, so TAIL and COLD
+are the same at every release. In idle slots SAMPLE stays closed, so COL
+always has SAMPLE or XFER closed.
+
+Exposure control
+~~~~~~~~~~~~~~~~
+
+The sequencer takes EXPOSE[4:0] at START and at the start of every frame. A
+setting E from 1 to 24 gives each row a second reset in clocks 9 to 11 of the
+slot E slots ahead of its read, released at clock 12, so each row integrates
+for 20 E - 4 clocks. EXPOSE 25, 0 and every value above 25 give the whole
+frame, 496 clocks. VALID is high on a read only when its row's last release
+lay exactly E slots before it under the setting in force, so the reads of
+frame 0 at the whole frame, and of rows whose second reset came under an
+earlier setting, are flagged.
+
+.. list-table:: Integration time and full scale against EXPOSE
+   :header-rows: 1
+
+   * - EXPOSE
+     - Integration
+     - Full-scale photocurrent
+   * - 25 (0, 26 to 31)
+     - 49.6 us
+     - 100 pA
+   * - 10
+     - 19.6 us
+     - 253 pA
+   * - 2
+     - 3.6 us
+     - 1.38 nA
+   * - 1
+     - 1.6 us
+     - 3.10 nA
+
+At EXPOSE 2 a read with the light scaled to the whole frame's charge agrees
+with the whole-frame read within 0.77% (tt) to 1.13% (ss_hot) of full scale
+(``exposure`` bench, ``signoff sim`` on commit 66e52af). At EXPOSE 1 the
+sense node falls at about 0.28 V/us at full scale while the sample-and-hold
+tracks it, and its time constant takes part of the gain, which the column
+model carries.
 
 Ports
 -----

@@ -26,6 +26,9 @@ SIZE_IN = (5, 3.4)
 DPI = 100
 LARGEST_BYTES = 100_000
 TRANSFER_NAMES = ["photocurrent_a", "model_iout_a", "transistor_iout_a"]
+BRIGHT_LIGHTS = [100e-12, 300e-12, 1e-9, 3e-9, 10e-9, 30e-9, 100e-9, 300e-9, 1e-6]
+BRIGHT_LEVELS = 41
+BRIGHT_NAMES = ["photocurrent_a", "model_iout_a"]
 SWEEP_NAMES = ["photocurrent_a", "model_iout_a"]
 FPN_NAMES = ("read10_ua", "dark_ua")
 
@@ -197,6 +200,35 @@ def transfer(runs, label):
     return finish(figure, [axis])
 
 
+def bright_reads(path):
+    """Transistor reads of the bright bench against their photocurrents, in A."""
+    record = read_record(path)
+    lights, reads = column(record, "photocurrent"), column(record, "iout")
+    if len(lights) != len(BRIGHT_LIGHTS) or not np.allclose(lights, BRIGHT_LIGHTS, rtol=1e-6, atol=0):
+        raise PlotError(f"{path}: photocurrents are not the bench's {len(BRIGHT_LIGHTS)} from 100 pA to 1 uA")
+    return lights, reads
+
+
+def transfer_bright(runs, label):
+    lights, reads = bright_reads(runs / "bright" / "tt" / "bright.txt")
+    low = read_record(runs / "linearity" / "tt" / "linearity.txt")
+    low_lights, low_reads = column(low, "iph"), column(low, "iout")
+    sweep = read_table(runs / "model" / "tt" / "bright_sweep.txt", BRIGHT_NAMES, BRIGHT_LEVELS)
+
+    # Draw from the first lit linearity point up, on a log axis
+    lit = low_lights > 0
+    figure, axis = plt.subplots(figsize=SIZE_IN)
+    axis.semilogx(sweep["photocurrent_a"], sweep["model_iout_a"] * 1e6, "-", linewidth=1, label="model")
+    axis.semilogx(np.concatenate([low_lights[lit], lights]), np.concatenate([low_reads[lit], reads]) * 1e6, "o",
+                  markersize=4, label="transistors")
+    axis.axvline(100e-12, color="0.5", linewidth=0.8, linestyle=":")
+    axis.set_xlabel("photocurrent (A), whole frame")
+    axis.set_ylabel("IOUT (uA)")
+    axis.set_title(f"Transfer to 1 uA at tt, {label}", fontsize=8)
+    axis.legend(fontsize=7)
+    return finish(figure, [axis])
+
+
 def nonlinearity(runs, label):
     folder = runs / "model" / "tt"
     points = read_table(folder / "transfer.txt", TRANSFER_NAMES, POINTS)
@@ -310,7 +342,7 @@ def render(runs, label):
     """Every plot as PNG bytes by file name, or an error before any is written."""
     if not runs.is_dir():
         raise PlotError(f"{runs}: no such run folder")
-    plots = [transfer, nonlinearity, noise, fpn]
+    plots = [transfer, transfer_bright, nonlinearity, noise, fpn]
     if (runs / "stability" / "tt" / "stability_loop.txt").exists():
         plots.append(loop_gain)
     else:

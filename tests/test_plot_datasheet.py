@@ -48,6 +48,11 @@ def write_raw(path, devices, total):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_wrdata(path, names, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(" " + " ".join(names) + "\n" + "".join(" ".join(f"{value:.10e}" for value in row) + "\n" for row in rows))
+
+
 def fake_run(folder):
     """A run folder with every input of the plots."""
     model = folder / "model" / "tt"
@@ -55,6 +60,12 @@ def fake_run(folder):
     write_table(model / "transfer.txt", plot_datasheet.TRANSFER_NAMES, zip(NINE, line + 1e-8 * np.sin(NINE / 1e-10 * math.pi), line))
     lights = np.linspace(0, 100e-12, 256)
     write_table(model / "sweep.txt", plot_datasheet.SWEEP_NAMES, zip(lights, 2e-6 + 1e5 * lights + 1e-8 * np.sin(lights / 1e-10 * math.pi)))
+
+    bright_lights = np.array(plot_datasheet.BRIGHT_LIGHTS)
+    write_wrdata(folder / "bright" / "tt" / "bright.txt", ["photocurrent", "iout"], zip(bright_lights, 15e-6 + 1e-6 * np.log10(bright_lights / 1e-10)))
+    write_wrdata(folder / "linearity" / "tt" / "linearity.txt", ["iph", "iout"], zip(NINE, line))
+    sweep = np.logspace(-11, -6, plot_datasheet.BRIGHT_LEVELS)
+    write_table(model / "bright_sweep.txt", plot_datasheet.BRIGHT_NAMES, zip(sweep, np.minimum(2e-6 + 1e5 * sweep, 20e-6)))
 
     for index, (read10, dark) in enumerate(zip(READ10_UA, DARK_UA), start=1):
         sample = folder / "fpn" / f"tt_sample_{index}"
@@ -134,6 +145,28 @@ def test_sweep_short_of_the_nine_points_fails(tmp_path):
         plot_datasheet.nonlinearity(runs, "test")
 
 
+# Bright transfer
+
+def test_bright_reads_are_read_in_order(tmp_path):
+    lights, reads = plot_datasheet.bright_reads(fake_run(tmp_path) / "bright" / "tt" / "bright.txt")
+    assert lights == pytest.approx(plot_datasheet.BRIGHT_LIGHTS, rel=1e-9, abs=0)
+    assert reads[0] == pytest.approx(15e-6, rel=1e-9, abs=0)
+    assert reads[-1] == pytest.approx(19e-6, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda lines: lines[:3] + lines[4:], "not the bench's 9"),
+    (lambda lines: lines[:2] + [lines[3], lines[2]] + lines[4:], "not the bench's 9"),
+    (lambda lines: lines[:4] + [lines[4].replace("e-0", "x-0", 1)] + lines[5:], "not a number"),
+    (lambda lines: [lines[0].replace("iout", "i_out")] + lines[1:], "no column iout"),
+])
+def test_garbled_bright_reads_fail(tmp_path, edit, words):
+    path = fake_run(tmp_path) / "bright" / "tt" / "bright.txt"
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(PlotError, match=words):
+        plot_datasheet.bright_reads(path)
+
+
 # Fixed pattern
 
 def test_fpn_sigma_is_the_sample_sigma(tmp_path):
@@ -204,7 +237,7 @@ def test_noise_without_a_block_in_the_spectrum_fails(tmp_path):
 def test_run_writes_every_plot(tmp_path):
     runs, out = fake_run(tmp_path / "run"), tmp_path / "figures"
     assert plot_datasheet.main([str(runs), "--out", str(out), "--label", "test"]) == 0
-    names = ["transfer.png", "nonlinearity.png", "noise.png", "fpn.png", "loop_gain.png"]
+    names = ["transfer.png", "transfer_bright.png", "nonlinearity.png", "noise.png", "fpn.png", "loop_gain.png"]
     assert sorted(path.name for path in out.iterdir()) == sorted(names)
     for name in names:
         assert 0 < (out / name).stat().st_size < plot_datasheet.LARGEST_BYTES
@@ -217,7 +250,8 @@ def test_run_without_stability_leaves_loop_gain_out(tmp_path):
     assert not (out / "loop_gain.png").exists() and (out / "fpn.png").exists()
 
 
-@pytest.mark.parametrize("missing", ["fpn/tt_sample_30/run.log", "model/tt/sweep.txt", "noise/tt_temp_85/spectrum_hold.raw"])
+@pytest.mark.parametrize("missing", ["fpn/tt_sample_30/run.log", "model/tt/sweep.txt", "noise/tt_temp_85/spectrum_hold.raw",
+                                     "bright/tt/bright.txt", "model/tt/bright_sweep.txt"])
 def test_run_with_an_input_missing_writes_nothing(tmp_path, capsys, missing):
     runs, out = fake_run(tmp_path / "run"), tmp_path / "figures"
     (runs / missing).unlink()
