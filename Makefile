@@ -55,7 +55,7 @@ column: cosim
 
 # terminal voltages of every column device at ff_hot, outside CI
 
-column_stress: cosim venv
+column_stress: cosim venv gds
 	PATH=$(abspath $(VENV))/bin:$$PATH scripts/column_stress.sh $(BUILD)/column_stress doc/column_stress.rst
 
 # model parameters at typical, committed for the sequencer bench
