@@ -17,24 +17,42 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 MODEL_SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "column_model.sv", ROOT / "benches" / "model_reads.sv"]
 
-# timing of core_rows: rows start at 0.55 us, 100 ns clocks, 12 ns edges over 80% of the swing
+# timing of core_rows: rows start at 0.55 us, 100 ns clocks, 20-clock slots, 26-slot frames
+# A falling line takes 3 ns from 10 to 90%, so 3.75 ns in all.
 TSTART = 0.55e-6
 TCLK = 100e-9
-EDGE = 15e-9
-READ_ROW0 = TSTART + 519 * TCLK
-READ_ROW1 = TSTART + 539 * TCLK
+SLOT = 20 * TCLK
+FRAME = 26 * SLOT
+FALL = 3.75e-9
+READ_ROW0 = TSTART + FRAME + 19 * TCLK
+READ_ROW1 = READ_ROW0 + SLOT
+SAMPLE_ROW1 = TSTART + FRAME + SLOT + 8 * TCLK
 
 NINE_POINTS = [12.5e-12 * k for k in range(9)]
 FIFTY = 50e-12
 FULL = 100e-12
 
-# fit windows and centres
-PAIR_ORDER = (7, 2)
-MEMORY_ORDER = (5, 4)
+# exposure settings, each integrating for 20 E - 4 clocks
+WHOLE_FRAME = 25
+SETTINGS = (25, 10, 2, 1)
+EXPOSE2_LIGHT = FULL * (20 * WHOLE_FRAME - 4) / (20 * 2 - 4)
+
+# bright lights of the model, 15 a decade from 100 pA to 1 uA, and those compared with the transistors
+# beside a dark row
+BRIGHT = [10.0 ** (-10 + k / 15) for k in range(61)]
+COMPARED = {"1na": 1e-9, "10na": 10e-9, "1ua": 1e-6}
+
+# fit windows, orders and centres
+PAIR_ORDER = (11, 4)
+MEMORY_ORDER = (7, 4)
+OUTPUT_ORDER = 5
+SELECT_ORDER = 4
 VC0 = 0.9
 VG0 = 0.95
-PAIR_WINDOW = ((0.5, 1.15), (0.6, 1.2))
-MEMORY_WINDOW = ((0.8, 1.1), (0.55, 1.25))
+PAIR_WINDOW = ((-0.8, 1.2), (0.55, 1.25))
+MEMORY_WINDOW = ((0.5, 1.15), (0.55, 1.25))
+OUTPUT_WINDOW = (-1.0e-6, 28e-6)
+FLOOR_MARGIN = 0.02
 
 
 def progress(message):
@@ -115,18 +133,34 @@ def sense_node(folder, env):
     text = compose(DECKS / "sense_node.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     ngspice(folder, "sense_node", text, ["sense_node.txt"])
     record = measure.read(folder / "sense_node.txt")
-    row0 = TSTART
-    row1 = TSTART + 20 * TCLK
-    frame = 500 * TCLK
+
+    # each row is released at clock 12 of the slot after its own and read one frame after its first slot
+    # The dark row's span ends before row 0 is read, since row 0's select line couples into its neighbour.
+    release0 = TSTART + SLOT + 12 * TCLK + FALL
+    release1 = release0 + SLOT
     events = {
-        "light": (row0 + 10 * TCLK + 50e-9, row0 + frame + 8 * TCLK - 50e-9),
-        "dark": (row1 + 10 * TCLK + 250e-9, row1 + frame + 8 * TCLK - 50e-9),
-        "select": row1 + frame + EDGE / 2,
-        "release": row1 + 10 * TCLK + EDGE,
+        "light": (release0 + 250e-9, TSTART + FRAME - 50e-9),
+        "dark": (release1 + 250e-9, TSTART + FRAME - 50e-9),
+        "release": release1,
         "shape": (6e-6, 50e-6),
     }
     return model_fit.sense_node(record.scale, column(record, "v(pd0)", "pd0"), column(record, "v(pd1)", "pd1"),
                                 column(record, "v(vrst)", "vrst"), FULL, float(env["SIGNOFF_TEMP"]), events)
+
+
+def select_step(folder, env):
+    text = compose(DECKS / "select_step.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    rows = echoed(ngspice(folder, "select_step", text), "select", 3)
+    return model_fit.select_step(rows[:, 1], rows[:, 2], SELECT_ORDER)
+
+
+def sense_floor(folder, env):
+    """Floor of a lit sense node, and the node held in reset against the light."""
+    text = compose(DECKS / "floor.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    output = ngspice(folder, "floor", text)
+    floor = echoed(output, "floor", 2)
+    held = echoed(output, "reset", 2)
+    return floor[:, 0], floor[:, 1], model_fit.reset_resistance(held[:, 0], held[:, 1])
 
 
 def column_dc(folder, env):
@@ -145,11 +179,23 @@ def hold_error(folder, env):
     return rows[:, 1], rows[:, 2], rows[:, 3]
 
 
+def sample_ramp(folder, env):
+    """Lag of the held current behind a sense node that falls while it is sampled."""
+    text = compose(DECKS / "sample_ramp.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    rows = echoed(ngspice(folder, "sample_ramp", text), "ramp", 4)
+    if len(rows) != 2 or rows[0, 0] <= 0 or rows[1, 0] != 0:
+        raise MeasureError("sample_ramp: a ramp and a still run were expected, in that order")
+    (_, early, late, held_ramp), (_, _, _, held_still) = rows
+    return model_fit.sample_lag(early, late, 100e-9, held_ramp, held_still)
+
+
 def output_mirror(folder, env):
     text = compose(DECKS / "output.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     ngspice(folder, "output", text, ["output_mirror.txt"])
     record = measure.read(folder / "output_mirror.txt")
-    return model_fit.output_mirror(record.scale, column(record, "iped"), column(record, "v(col)"), column(record, "iout"))
+    keep = (record.scale >= OUTPUT_WINDOW[0] - 1e-12) & (record.scale <= OUTPUT_WINDOW[1] + 1e-12)
+    return model_fit.output_mirror(record.scale[keep], column(record, "iped")[keep], column(record, "v(col)")[keep],
+                                   column(record, "iout")[keep], OUTPUT_ORDER)
 
 
 def noise(folder, env):
@@ -177,23 +223,40 @@ def noise(folder, env):
         raise MeasureError(f"read_noise printed no {missing}") from None
 
 
-def transistor_reads(folder, env, pairs):
-    """IOUT of rows 0 and 1 in frame 1 for each pair of photocurrents."""
+def fixture_vref():
+    """VREF that the fixture's references give the column."""
+    text = (ROOT / "benches" / "include" / "fixture.spice").read_text()
+    match = re.search(r"^\.subckt references .*\bvref=(\S+)", text, re.MULTILINE)
+    if not match:
+        raise MeasureError("fixture.spice gives the references no vref")
+    return measure.number(match.group(1))
+
+
+def transistor_reads(folder, env, runs):
+    """IOUT of rows 0 and 1 in frame 1, and row 1's sense node as it is sampled, for each run.
+
+    A run is (row 0 light, row 1 light, row 1 setting). Row 0 integrates over the whole frame.
+    """
     lines = [".control"]
-    for ipa, ipb in pairs:
-        lines += [f"alterparam ipa = {ipa:.6e}", f"alterparam ipb = {ipb:.6e}", "reset", "tran 5n 55u 0 50n",
+    for ipa, ipb, setting in runs:
+        lines += [f"alterparam ipa = {ipa:.7e}", f"alterparam ipb = {ipb:.7e}", f"alterparam expose = {setting}",
+                  "reset", "tran 5n 57u 0 50n",
                   f"meas tran ia find i(Vns) at={READ_ROW0:.6e}", f"meas tran ib find i(Vns) at={READ_ROW1:.6e}",
-                  f'echo "transistor {ipa:.6e} $&ia"', f'echo "transistor {ipb:.6e} $&ib"']
+                  f"meas tran vb find v(PD1) at={SAMPLE_ROW1 - 50e-9:.6e}",
+                  f'echo "transistor {ipa:.7e} {ipb:.7e} {setting} $&ia $&ib $&vb"']
     lines += [".endc"]
     text = compose(DECKS / "reads.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
-    rows = echoed(ngspice(folder, "reads", text), "transistor", 2)
-    if len(rows) != 2 * len(pairs):
-        raise MeasureError(f"{len(rows)} transistor reads for {2 * len(pairs)} photocurrents")
-    return [(float(iph), -float(iout)) for iph, iout in rows]
+    rows = echoed(ngspice(folder, "reads", text), "transistor", 6)
+    if len(rows) != len(runs):
+        raise MeasureError(f"{len(rows)} transistor runs for {len(runs)}")
+    for row, run in zip(rows, runs):
+        if not np.allclose(row[:3], run, rtol=1e-6, atol=1e-18):
+            raise MeasureError(f"transistor run {row[:3]} does not match {run}")
+    return [(-float(ia), -float(ib), float(vb)) for *_, ia, ib, vb in rows]
 
 
 def read_at(reads, light):
-    """The read taken at a photocurrent, matched to within 1 fA."""
+    """The read taken at a photocurrent, from (photocurrent, read) pairs, matched to within 1 fA."""
     for iph, iout in reads:
         if abs(iph - light) < 1e-15:
             return iout
@@ -211,18 +274,25 @@ def compile_model(folder):
     return binary
 
 
-def run_model(folder, binary, parameters, name, lights, options=()):
-    (folder / f"{name}_lights.txt").write_text("".join(f"{light:.6e}\n" for light in lights))
-    command = ["vvp", "-n", str(binary), f"+model_params={parameters}", f"+lights={folder / (name + '_lights.txt')}", *options]
-    progress(f"model run {name}, {len(lights)} photocurrents")
+def run_model(folder, binary, parameters, name, lights, options=(), setting=WHOLE_FRAME):
+    """Frame-1 reads of the model at one exposure setting, as (photocurrent, read) pairs, and the
+    independent resets that each read held."""
+    (folder / f"{name}_lights.txt").write_text("".join(f"{light:.7e}\n" for light in lights))
+    command = ["vvp", "-n", str(binary), f"+model_params={parameters}", f"+lights={folder / (name + '_lights.txt')}",
+               f"+expose={setting}", *options]
+    progress(f"model run {name}, {len(lights)} photocurrents at EXPOSE {setting}")
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise MeasureError(f"model run {name} failed: {(result.stdout + result.stderr).strip()[-400:]}")
     reads = model_fit.model_reads(result.stdout)
-    if len(reads) != len(lights) + (-len(lights)) % 16:
-        raise MeasureError(f"model run {name}: {len(reads)} reads for {len(lights)} photocurrents")
-    return reads[:len(lights)]
+    resets = model_fit.reset_counts(result.stdout)
+    if len(reads) != len(lights) + (-len(lights)) % 16 or len(resets) != len(reads):
+        raise MeasureError(f"model run {name}: {len(reads)} reads and {len(resets)} reset counts "
+                           f"for {len(lights)} photocurrents")
+    if not all(np.isfinite(iout) for *_, iout in reads):
+        raise MeasureError(f"model run {name} gave a read that is not finite")
+    return [(light, iout) for _, _, light, iout in reads[:len(lights)]], resets
 
 
 # Bench
@@ -232,26 +302,45 @@ def fit(folder, env):
     parameters = {"temp_c": temp}
 
     pixel = sense_node(folder, env)
-    parameters.update({name: pixel[name] for name in ("vrst", "c0", "c1", "vq", "dv_reset", "dv_select", "i_leak")})
-    parameters["vref"] = 0.85
+    parameters.update({name: pixel[name] for name in ("vrst", "c0", "c1", "vq", "dv_reset", "i_leak")})
+    select = select_step(folder, env)
+    parameters.update({name: select[name] for name in ("select_v0", "select_step", "select_window")})
+
+    # floor of a lit sense node, which the column sweep must reach
+    lights, floors, parameters["reset_r"] = sense_floor(folder, env)
+    law = model_fit.floor_law(lights, floors)
+    parameters.update({name: law[name] for name in ("clamp_is", "clamp_slope", "clamp_rs")})
+    parameters["clamp_light"] = float(lights.max())
+    lowest = float(model_fit.floor_voltage(law, lights.max())) - FLOOR_MARGIN
+    if lowest < PAIR_WINDOW[0][0]:
+        raise MeasureError(f"the floor at {lights.max():g} A lies at {lowest + FLOOR_MARGIN:.3f} V, "
+                           f"below the column sweep's {PAIR_WINDOW[0][0]} V")
+    parameters["vref"] = fixture_vref()
 
     vpd, vcol, isource, vgate, vmem, imemory = column_dc(folder, env)
     x, y, z = model_fit.inside(vpd, vcol, isource, *PAIR_WINDOW)
     pair, pair_residual = model_fit.fit_surface(x, y, z, *PAIR_ORDER, parameters["vref"], VC0)
+    parameters["pair_window"] = [x.min(), x.max(), y.min(), y.max()]
     x, y, z = model_fit.inside(vgate, vmem, imemory, *MEMORY_WINDOW)
     memory, memory_residual = model_fit.fit_surface(x, y, z, *MEMORY_ORDER, VG0, VC0)
+    parameters["memory_window"] = [x.min(), x.max(), y.min(), y.max()]
     parameters.update({"vc0": VC0, "vg0": VG0, "pair": pair, "memory": memory})
 
     sampled_v, held, held_v = hold_error(folder, env)
     sampled = model_fit.surface(memory, sampled_v, sampled_v, VG0, VC0)
     predicted = model_fit.surface(memory, sampled_v, held_v, VG0, VC0)
     parameters.update(model_fit.held_error(sampled, held, predicted))
+    parameters["sample_tau"] = sample_ramp(folder, env)
 
     output = output_mirror(folder, env)
     parameters.update({name: output[name] for name in ("out_i0", "out_i_scale", "out_v", "out_i", "pedestal")})
+    parameters["output_window"] = [output["out_i0"] - output["out_i_scale"], output["out_i0"] + output["out_i_scale"]]
 
     terms = noise(folder, env)
     parameters.update({"sampled_e": terms["sample_e"], "live_e": terms["hold_e"], "dark_shot_e": terms["dark_shot_e"]})
+
+    def step_at(level):
+        return float(np.polynomial.polynomial.polyval(level - select["select_v0"], select["select_step"]))
 
     # conductance that COL sees while the memory holds: the column's sources less the memory's output
     conductance = pair[0, 1] - memory[0, 1]
@@ -259,14 +348,22 @@ def fit(folder, env):
         "csense_ff": pixel["c0"] * 1e15,
         "csense_slope_ff_per_v": pixel["c1"] * 1e15,
         "reset_feedthrough_mv": pixel["dv_reset"] * 1e3,
-        "select_step_mv": pixel["dv_select"] * 1e3,
+        "select_step_dark_mv": step_at(select["select_window"][1]) * 1e3,
+        "select_step_low_mv": step_at(select["select_window"][0]) * 1e3,
+        "select_step_fit_residual_mv": select["residual_v"] * 1e3,
         "pixel_leak_fa": pixel["i_leak"] * 1e15,
+        "floor_1ua_v": float(model_fit.floor_voltage(law, 1e-6)),
+        "floor_ideality": law["clamp_slope"] * model_fit.Q / (model_fit.K_BOLTZMANN * (temp + 273.15)),
+        "floor_rs_kohm": law["clamp_rs"] * 1e-3,
+        "floor_fit_residual_mv": law["residual_v"] * 1e3,
+        "reset_switch_kohm": parameters["reset_r"] * 1e-3,
         "pair_fit_residual_na": pair_residual * 1e9,
         "memory_fit_residual_na": memory_residual * 1e9,
         "col_resistance_mohm": 1e-6 / abs(pair[0, 1]) if pair[0, 1] else float("inf"),
         "col_conductance_us": conductance * 1e6,
         "held_offset_na": parameters["held_offset"] * 1e9,
         "held_gain_pct": parameters["held_gain"] * 100,
+        "sample_lag_ns": parameters["sample_tau"] * 1e9,
         "pedestal_ua": output["pedestal"] * 1e6,
         "mirror_ratio": output["mirror_ratio"],
         "output_fit_residual_na": output["residual_a"] * 1e9,
@@ -287,27 +384,52 @@ def main():
     header = f"# column model parameters at {env['SIGNOFF_CORNER']}, written by scripts/model.py from its block runs\n"
     parameter_file.write_text(header + "\n".join(model_fit.parameter_lines(parameters)) + "\n")
 
-    # transistor reads, the nine linearity points at typical
+    # transistor reads: the nine linearity points at typical, or dark and 50 pA, with row 1 at EXPOSE 2
+    # in the last run, and the bright lights beside a dark row
     if typical:
-        pairs = [(0.0, 12.5e-12), (25e-12, 37.5e-12), (50e-12, 62.5e-12), (75e-12, 87.5e-12), (100e-12, 0.0)]
+        linear = [(0.0, 12.5e-12), (25e-12, 37.5e-12), (50e-12, 62.5e-12), (75e-12, 87.5e-12), (FULL, EXPOSE2_LIGHT)]
     else:
-        pairs = [(0.0, FULL), (FIFTY, 0.0)]
-    transistor = transistor_reads(folder, env, pairs)
+        linear = [(0.0, FULL), (FIFTY, EXPOSE2_LIGHT)]
+    runs = [(ipa, ipb, WHOLE_FRAME) for ipa, ipb in linear[:-1]] + [(*linear[-1], 2)]
+    runs += [(0.0, light, WHOLE_FRAME) for light in COMPARED.values()]
+    measured = transistor_reads(folder, env, runs)
+    transistor = []
+    for (ipa, ipb, setting), (ia, ib, _) in zip(runs[:len(linear)], measured):
+        transistor.append((ipa, ia))
+        if setting == WHOLE_FRAME:
+            transistor.append((ipb, ib))
+    transistor_dark = read_at(transistor, 0.0)
+    transistor_swing = read_at(transistor, FULL) - transistor_dark
+    transistor_50 = read_at(transistor, FIFTY)
+    transistor_expose2 = measured[len(linear) - 1][1]
+    bright = {name: (ib, vb) for name, (_, ib, vb) in zip(COMPARED, measured[len(linear):])}
 
-    # model reads: the nine points, the 256-level sweep and repeated dark reads with noise
+    # model reads: the nine points, the 256-level sweep, repeated dark reads with noise, the bright
+    # lights, and lights about the full scale at each setting
     binary = compile_model(folder)
-    points = [(light, iout) for _, _, light, iout in run_model(folder, binary, parameter_file, "points", NINE_POINTS)]
+    points, resets = run_model(folder, binary, parameter_file, "points", NINE_POINTS)
     sweep_lights = [FULL * k / 255 for k in range(256)]
-    sweep = run_model(folder, binary, parameter_file, "sweep", sweep_lights)
-    dark = run_model(folder, binary, parameter_file, "noise", [0.0] * 256, ["+noise", "+seed=1"])
+    sweep, _ = run_model(folder, binary, parameter_file, "sweep", sweep_lights)
+    dark, _ = run_model(folder, binary, parameter_file, "noise", [0.0] * 256, ["+noise", "+seed=1"])
+    lit, _ = run_model(folder, binary, parameter_file, "bright", BRIGHT)
 
     model_dark = read_at(points, 0.0)
     model_50 = read_at(points, FIFTY)
-    model_swing = read_at(points, FULL) - model_dark
+    model_full = read_at(points, FULL)
+    model_swing = model_full - model_dark
     nonlinearity = measure.linearity(NINE_POINTS, [read_at(points, light) for light in NINE_POINTS])
-    transistor_dark = read_at(transistor, 0.0)
-    transistor_50 = read_at(transistor, FIFTY)
-    dynamic_range, sigma = model_fit.dynamic_range_db(model_swing, [iout for *_, iout in dark])
+    dynamic_range, sigma = model_fit.dynamic_range_db(model_swing, [iout for _, iout in dark])
+
+    # full scale at each setting: the light whose read meets the whole frame's 100 pA read
+    full_scale = {}
+    settings = {}
+    for setting in SETTINGS:
+        nominal = FULL * (20 * WHOLE_FRAME - 4) / (20 * setting - 4)
+        around = [nominal * (1 + 0.08 * (k - 7) / 7) for k in range(15)]
+        settings[setting], _ = run_model(folder, binary, parameter_file, f"expose{setting}", around, setting=setting)
+        full_scale[setting] = model_fit.light_at(around, [iout for _, iout in settings[setting]], model_full)
+    model_expose2 = read_at(settings[2], EXPOSE2_LIGHT)
+    margin, worst = model_fit.bright_margin([light for light, _ in lit], [iout for _, iout in lit], FULL)
 
     figures.update({
         "error_pct": model_fit.error_pct(model_50, transistor_50),
@@ -315,14 +437,38 @@ def main():
         "read50_ua": model_50 * 1e6,
         "transistor_read50_ua": transistor_50 * 1e6,
         "swing_ua": model_swing * 1e6,
-        "transistor_swing_ua": (read_at(transistor, FULL) - transistor_dark) * 1e6,
+        "transistor_swing_ua": transistor_swing * 1e6,
         "nonlinearity_pct": nonlinearity["inl_pct"],
         "dr_db": dynamic_range,
         "dark_noise_na": sigma * 1e9,
     })
+    for name, light in COMPARED.items():
+        iout, floor = bright[name]
+        figures[f"model_{name}_pct"] = model_fit.share_of_swing(read_at(lit, light), iout, transistor_swing)
+        figures[f"read_{name}_ua"] = read_at(lit, light) * 1e6
+        figures[f"transistor_read_{name}_ua"] = iout * 1e6
+        figures[f"transistor_sense_{name}_v"] = floor
+    figures.update({
+        "model_expose2_pct": model_fit.share_of_swing(model_expose2, transistor_expose2, transistor_swing),
+        "read_expose2_ua": model_expose2 * 1e6,
+        "transistor_read_expose2_ua": transistor_expose2 * 1e6,
+        "bright_margin_ua": margin * 1e6,
+        "bright_worst_pa": worst * 1e12,
+    })
+    for setting in SETTINGS:
+        figures[f"full_scale_e{setting}_pa"] = full_scale[setting] * 1e12
+    figures["dr_exposure_db"] = model_fit.exposure_range_db(full_scale[1], full_scale[WHOLE_FRAME], model_swing, sigma)
+
+    # reset kTC of a read, from the independent resets that the model found in it
+    if len(set(resets)) != 1:
+        raise MeasureError(f"the reads held different numbers of independent resets: {sorted(set(resets))}")
+    csense = parameters["c0"] + parameters["c1"] * (parameters["vrst"] - parameters["vq"])
+    figures["ktc_resets"] = resets[0]
+    figures["reset_ktc_e"] = model_fit.reset_ktc_e(csense, parameters["temp_c"], resets[0])
+
     if typical:
         transistor_points = [read_at(transistor, light) for light in NINE_POINTS]
-        worst, where = model_fit.sweep_error_pct(sweep_lights, [iout for *_, iout in sweep], NINE_POINTS, transistor_points)
+        worst, where = model_fit.sweep_error_pct(sweep_lights, [iout for _, iout in sweep], NINE_POINTS, transistor_points)
         transistor_nonlinearity = measure.linearity(NINE_POINTS, transistor_points)["inl_pct"]
         figures.update({
             "sweep_error_pct": worst,
@@ -336,7 +482,7 @@ def main():
                 handle.write(f"{light:.6e} {read_at(points, light):.9e} {read_at(transistor, light):.9e}\n")
         with open(folder / "sweep.txt", "w") as handle:
             handle.write("# photocurrent_a model_iout_a\n")
-            for _, _, light, iout in sweep:
+            for light, iout in sweep:
                 handle.write(f"{light:.6e} {iout:.9e}\n")
 
     for name, value in figures.items():

@@ -4,9 +4,12 @@
 import math
 
 import numpy as np
-from scipy import linalg
+from scipy import linalg, optimize
 
 from measure import MeasureError
+
+Q = 1.602176634e-19
+K_BOLTZMANN = 1.380649e-23
 
 
 def dark_current(temp_c):
@@ -42,14 +45,6 @@ def slope(time, values, start, stop):
     return float(np.polyfit(time[inside], values[inside], 1)[0])
 
 
-def step(time, values, t, before=20e-9, after=150e-9, span=500e-9):
-    """Jump of a waveform across an event at t, with the drift on either side taken out."""
-    drift = slope(time, values, t - span, t - before)
-    start = at(time, values, t - before)
-    end = at(time, values, t + after)
-    return end - start - drift * (before + after)
-
-
 # Sense node
 
 def capacitance(time, vsense, current, start, stop, window=2e-6):
@@ -77,14 +72,14 @@ def capacitance(time, vsense, current, start, stop, window=2e-6):
 
 
 def sense_node(time, v_light, v_dark, v_reset, iph, temp_c, events):
-    """Capacitance, reset feedthrough, select step and the pixel's own leakage.
+    """Capacitance, reset feedthrough and the pixel's own leakage.
 
-    Both rows are released from reset while selected and read one frame later, selected again. Off
-    the column, a pixel's sense node follows the other rows' selects and its own floating source
-    node, but these moves undo themselves when the row is selected again, so charge is taken only
-    from the two selected ends of the frame. events holds, for the lit and the dark row, the times
-    of those two ends ("light", "dark"), the dark row's select step ("select"), the reset release
-    ("release") and the span over which the lit row's slope gives the shape of C(v) ("shape").
+    Each row is released from reset while deselected and integrates until it is selected one frame
+    later. At both ends the column reads a pixel at VRST (a row in its held reset or the idle pixel),
+    so TAIL, to which a deselected input couples its sense node, stands at the same voltage and the
+    charge is taken between them. events holds, for the lit and the dark row, the times of those two
+    ends ("light", "dark"), the dark row's reset release ("release") and the span over which the lit
+    row's slope gives the shape of C(v) ("shape").
     """
     dark_start, dark_end = events["dark"]
     dark_drop = at(time, v_dark, dark_start) - at(time, v_dark, dark_end)
@@ -113,9 +108,98 @@ def sense_node(time, v_light, v_dark, v_reset, iph, temp_c, events):
         "vq": float(vq),
         "vrst": reset_level,
         "dv_reset": at(time, v_dark, release + 200e-9) - reset_level,
-        "dv_select": step(time, v_dark, events["select"]),
         "i_leak": leak_total - dark_current(temp_c),
     }
+
+
+def select_step(levels, selected, order=4):
+    """Step of the sense node as its row is selected, against the deselected level, as a polynomial.
+
+    While a row is selected its input conducts and TAIL follows its sense node, so the step grows as
+    the node falls. Returns the coefficients in (v - v0), lowest power first, v0 the middle of the
+    levels, the levels' range and the worst residual.
+    """
+    levels, selected = _finite("select level", levels), _finite("selected level", selected)
+    if len(levels) != len(selected) or len(levels) < order + 3:
+        raise MeasureError(f"the select step needs at least {order + 3} levels, each with its selected level")
+    if np.any(np.diff(levels) >= 0):
+        raise MeasureError("the select levels must fall one after the other")
+    steps = selected - levels
+    if np.any(steps >= 0):
+        raise MeasureError("the sense node does not step down as its row is selected")
+    v0 = 0.5 * (levels.max() + levels.min())
+    coefficients = np.polynomial.polynomial.polyfit(levels - v0, steps, order)
+    residual = np.max(np.abs(np.polynomial.polynomial.polyval(levels - v0, coefficients) - steps))
+    return {"select_step": [float(value) for value in coefficients], "select_v0": float(v0),
+            "select_window": [float(levels.min()), float(levels.max())], "residual_v": float(residual)}
+
+
+def floor_law(lights, voltages):
+    """Sense-node floor against light, as a diode with a series resistance: -v = slope ln(1 + I/is) + rs I.
+
+    The start comes from -v = a + slope ln I + rs I, which holds while the light is far above is, and
+    the law is then fitted whole, since at 85 C is comes within a decade of the dimmest light.
+    """
+    lights, voltages = _finite("floor light", lights), _finite("floor voltage", voltages)
+    if len(lights) != len(voltages) or len(lights) < 4:
+        raise MeasureError("the floor needs at least four lights, each with a voltage")
+    if np.any(lights <= 0) or np.any(np.diff(lights) <= 0):
+        raise MeasureError("the floor's lights must be positive and rising")
+    if np.any(voltages >= 0) or np.any(np.diff(voltages) >= 0):
+        raise MeasureError("the floor must lie below 0 V and fall as the light rises")
+
+    # start from the bright-light form
+    basis = np.column_stack([np.ones_like(lights), np.log(lights), lights])
+    (offset, slope, rs), *_ = np.linalg.lstsq(basis, -voltages, rcond=None)
+    slope = min(max(slope, 0.01), 0.2)
+    start = [min(max(-offset / slope, -70.0), math.log(lights.min())), slope, max(rs, 0.0)]
+
+    # fit the whole law, with the resistance kept from going negative
+    def error(values):
+        return floor_voltage({"clamp_is": math.exp(values[0]), "clamp_slope": values[1], "clamp_rs": values[2]},
+                             lights) - voltages
+    result = optimize.least_squares(error, start, bounds=([-80.0, 1e-3, 0.0], [0.0, 1.0, 1e9]),
+                                    x_scale=[1.0, 0.01, 1e4], xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not result.success:
+        raise MeasureError(f"the floor law did not fit: {result.message}")
+    law = {"clamp_is": float(math.exp(result.x[0])), "clamp_slope": float(result.x[1]), "clamp_rs": float(result.x[2])}
+    law["residual_v"] = float(np.max(np.abs(error(result.x))))
+    return law
+
+
+def reset_resistance(lights, voltages):
+    """Resistance through which a lit sense node is held in reset, from its drop below the dark level."""
+    lights, voltages = _finite("reset light", lights), _finite("reset voltage", voltages)
+    if len(lights) != len(voltages) or len(lights) < 3:
+        raise MeasureError("the reset drop needs at least three lights, each with a voltage")
+    if lights[0] != 0 or np.any(np.diff(lights) <= 0):
+        raise MeasureError("the reset lights must start dark and rise")
+    slope, _ = np.polyfit(lights, voltages, 1)
+    if slope >= 0:
+        raise MeasureError("the held sense node does not fall with the light")
+    return float(-slope)
+
+
+def floor_voltage(law, light):
+    """Sense node at which the floor law carries a light."""
+    light = np.asarray(light, float)
+    return -(law["clamp_slope"] * np.log1p(light / law["clamp_is"]) + law["clamp_rs"] * light)
+
+
+def clamp_current(law, v):
+    """Current that the floor law carries at a sense node below 0 V, solved for the series resistance."""
+    if not math.isfinite(v):
+        raise MeasureError("the sense node is not finite")
+    if v >= 0:
+        return 0.0
+    slope, saturation, rs = law["clamp_slope"], law["clamp_is"], law["clamp_rs"]
+    forward = -v / slope
+    for _ in range(100):
+        error = slope * forward + rs * saturation * math.expm1(forward) + v
+        if abs(error) < 1e-12:
+            return saturation * math.expm1(forward)
+        forward -= error / (slope + rs * saturation * math.exp(forward))
+    raise MeasureError(f"the floor law did not converge at {v:g} V")
 
 
 # Polynomial surfaces
@@ -165,6 +249,28 @@ def held_error(sampled, held, predicted):
         raise MeasureError("at least two sampled currents are needed, each with a held and a predicted current")
     gain, offset = np.polyfit(sampled, held - predicted, 1)
     return {"held_offset": float(offset), "held_gain": float(gain)}
+
+
+def sample_lag(early, late, span, held_ramp, held_still):
+    """Time by which the held current lags a falling sense node.
+
+    early and late are the memory's current a span apart while it tracks the ramp, held_ramp the
+    current it holds after the ramp and held_still the current it holds from a still node at the
+    ramp's last voltage. The held excess over the tracking slope is the lag.
+    """
+    for name, value in (("early", early), ("late", late), ("span", span), ("held_ramp", held_ramp),
+                        ("held_still", held_still)):
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    if span <= 0:
+        raise MeasureError("the span must be positive")
+    slope = (late - early) / span
+    if slope >= 0:
+        raise MeasureError("the memory current does not fall with the sense node")
+    lag = (held_ramp - held_still) / -slope
+    if not 0 < lag < span * 4:
+        raise MeasureError(f"a lag of {lag * 1e9:.3g} ns is not one the sampling can have")
+    return lag
 
 
 # Output mirror
@@ -238,6 +344,65 @@ def dynamic_range_db(swing, dark_reads):
     return 20.0 * math.log10(swing / sigma), sigma
 
 
+def share_of_swing(model, transistor, swing):
+    """Distance of the model from the transistors, in percent of the transistors' swing."""
+    if not all(math.isfinite(value) for value in (model, transistor, swing)):
+        raise MeasureError("a read or the swing is not finite")
+    if swing <= 0:
+        raise MeasureError("the transistors have no swing")
+    return 100.0 * abs(model - transistor) / swing
+
+
+def bright_margin(lights, reads, reference):
+    """Least read at a light above the reference, less the read at the reference, and that light."""
+    lights, reads = _finite("bright light", lights), _finite("bright read", reads)
+    if len(lights) != len(reads):
+        raise MeasureError("unequal bright lights and reads")
+    at_reference = np.flatnonzero(np.abs(lights - reference) <= 1e-6 * reference)
+    if len(at_reference) != 1:
+        raise MeasureError(f"no single read at {reference:g} A")
+    above = lights > reference * (1 + 1e-6)
+    if not np.any(above):
+        raise MeasureError(f"no light above {reference:g} A")
+    worst = int(np.argmin(np.where(above, reads, np.inf)))
+    return float(reads[worst] - reads[at_reference[0]]), float(lights[worst])
+
+
+def light_at(lights, reads, target):
+    """Light at which rising reads reach a target, interpolated between the two reads around it."""
+    lights, reads = _finite("light", lights), _finite("read", reads)
+    if len(lights) != len(reads) or len(lights) < 2:
+        raise MeasureError("at least two lights are needed, each with a read")
+    if np.any(np.diff(lights) <= 0) or np.any(np.diff(reads) <= 0):
+        raise MeasureError("the lights and their reads must both rise")
+    if not reads[0] <= target <= reads[-1]:
+        raise MeasureError(f"the target {target:g} lies outside the reads ({reads[0]:g} to {reads[-1]:g})")
+    return float(np.interp(target, reads, lights))
+
+
+def exposure_range_db(short_full_scale, long_full_scale, swing, sigma):
+    """Full-scale light at the shortest setting over the noise floor at the longest, in dB.
+
+    The noise floor is the dark reads' sigma referred to the light through the longest setting's gain,
+    its swing over its full-scale light.
+    """
+    for name, value in (("short full scale", short_full_scale), ("long full scale", long_full_scale),
+                        ("swing", swing), ("sigma", sigma)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"the {name} must be positive")
+    floor = sigma * long_full_scale / swing
+    return 20.0 * math.log10(short_full_scale / floor)
+
+
+def reset_ktc_e(capacitance, temp_c, resets):
+    """Reset kTC of a read in electrons, from the sense-node capacitance and the independent resets it holds."""
+    if not math.isfinite(capacitance) or capacitance <= 0:
+        raise MeasureError("the capacitance must be positive")
+    if int(resets) != resets or resets < 0:
+        raise MeasureError(f"{resets!r} is not a count of resets")
+    return math.sqrt(resets * K_BOLTZMANN * (temp_c + 273.15) * capacitance) / Q
+
+
 # Model parameter file
 
 def parameter_lines(parameters):
@@ -277,3 +442,16 @@ def model_reads(text):
         raise MeasureError("the model bench printed no reads")
     return reads
 
+
+def reset_counts(text):
+    """Independent resets that each read held, as the model bench printed them: one number a read."""
+    counts = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words and words[0] == "resets":
+            if len(words) != 4 or not all(word.isdigit() for word in words[1:]):
+                raise MeasureError(f"line {number}: {line.strip()!r} is not a reset count")
+            counts.append(int(words[3]))
+    if not counts:
+        raise MeasureError("the model bench printed no reset counts")
+    return counts

@@ -44,14 +44,16 @@ set wr_singlescale
 set wr_vecnames
 
 * current that the column sources into COL, against the sense node and COL
-* The sweeps start from a dark sense node and a high COL. From a bright node and a low COL the
-* operating point at ss_hot failed in gmin and source stepping.
-dc Vpd 1.2 0.45 -0.0125 Vcol 1.25 0.55 -0.05
+* The sense node reaches below the floor of a pixel at 1 uA. The sweeps start from a dark sense node
+* and a high COL. From a bright node and a low COL the operating point at ss_hot failed in gmin and
+* source stepping.
+dc Vpd 1.2 -0.8 -0.0125 Vcol 1.25 0.55 -0.05
 let isource = i(Vcol)
 wrdata column_source.txt v(PD0) v(COL) isource
 
 * current that the memory sinks, against its gate (COL) and its drain side (MEM)
-dc Vmem 0.5 1.3 0.05 Vcol 0.75 1.15 0.01
+* The gate reaches down to where the memory holds the little current that a pixel at its floor leaves.
+dc Vmem 0.5 1.3 0.05 Vcol 0.45 1.15 0.01
 let imemory = -i(Vmem)
 wrdata column_memory.txt v(COL) v(MEM) imemory
 .endc

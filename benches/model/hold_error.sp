@@ -40,7 +40,8 @@ Rxfer XFERA XFER {rout}
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .control
 * sampled COL voltage, then the held current and COL 1.1 us after the edge, as at STROBE
-foreach current 15u 19u 23u 27u
+* The currents run from what a pixel at its floor leaves to what a dark pixel gives.
+foreach current 4u 9u 14u 19u 24u 29u
 alterparam isample = $current
 reset
 tran 1n 2.95u 0 5n

@@ -21,7 +21,8 @@ Xns IOUTNS VNS next_stage
 
 .options method=gear reltol=1e-5 abstol=1e-13
 .control
-dc Iin -1.8u 16u 0.2u
+* input current up to what the column gives for a pixel at its floor
+dc Iin -1.8u 28u 0.2u
 let iped = i(Vped)
 let iout = -i(Vmeas)
 set wr_singlescale

@@ -15,10 +15,10 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
 + SAMPLE SAMPLEB XFER SELBD
 + column_core
 .nodeset v(COL)=1.05
-Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
+Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd} expose1={expose}
 
 * rows 0 and 1 take the photocurrents ipa and ipb
-.param ipa=0 ipb=0
+.param ipa=0 ipb=0 expose=25
 Xpd0 PD0 0 photodiode iph={ipa}
 Xpd1 PD1 0 photodiode iph={ipb}
 Xpd2 PD2 0 photodiode
@@ -42,5 +42,5 @@ Xns IOUT VNS next_stage
 
 * settings of the linearity bench, whose reads these repeat
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
-.save i(Vns)
+.save i(Vns) v(PD1)
 * The control section, one run for each pair of photocurrents, is added by scripts/model.py.
