@@ -233,23 +233,34 @@ amps)``, and you give the parameter file with ``+model_params=FILE``.
 ``+noise`` adds the noise terms and ``+ktc`` the reset kTC. The model reads as
 its equations:
 
-* Sense node: ``C(v) dv/dt = -(Iph + Idark + Ileak)`` with ``C(v) = c0 +
-  c1 (v - vq)``, and ``Idark = 1 fA x 2^((T - 25 C)/8 C)``. The node rises by
-  ``dv_select`` when its row is selected and falls back on deselect. While RST
-  is high it sits at VRST, and it steps by ``dv_reset`` when RST falls.
+* Sense node: ``C(v) dv/dt = -(Iph + Idark + Ileak) + Ifloor`` with ``C(v) =
+  c0 + c1 (v - vq)``, and ``Idark = 1 fA x 2^((T - 25 C)/8 C)``. Below 0 V the
+  reset device carries ``Ifloor``, a diode behind a series resistance (``-v =
+  s ln(1 + Ifloor/Is) + Rs Ifloor``), so a bright pixel settles at its floor.
+  While RST is high the node sits at VRST less the light's drop across the
+  closed switch, and it steps by ``dv_reset`` when RST falls. A selected row
+  shows its node moved by ``dv_select(v)``, a polynomial of order 4 in the
+  deselected node, because TAIL follows the node while the row conducts.
 * Column sources: the pair, load, reference and J source ``Isrc(v, Vcol)``
-  into COL, a polynomial of order 7 in ``v - VREF`` and 2 in COL.
-* Memory: it sinks ``Imem(Vg, Vcol)``, a polynomial of order 5 in its gate and
+  into COL, a polynomial of order 11 in ``v - VREF`` and 4 in COL, fitted from
+  -0.8 to 1.2 V so that it covers the floor.
+* Memory: it sinks ``Imem(Vg, Vcol)``, a polynomial of order 7 in its gate and
   4 in COL. When SAMPLE falls, the gate is where the memory, as a diode, sinks
-  what the column sources.
+  what the column sources for the sense node one sampling lag earlier. The lag
+  costs gain at short exposures.
 * Transfer: at the fall of STROBE the output mirror's diode takes ``Isrc(v,
   Vcol) - Imem(Vg, Vcol) - (e0 + e1 Isampled)`` plus the pedestal, and COL and
-  IOUT follow the mirror's fitted curves of that current.
+  IOUT follow the mirror's fitted curves of that current (order 5).
 * Noise: sampled, live and dark-shot terms in electrons at the sense node,
-  from the read-noise bench.
+  from the read-noise bench. With ``+ktc`` every release of RST starts a new
+  kTC sample, and the model counts the independent resets that each read holds.
 
-The light that falls between the reset and STROBE (0.9 us) is integrated like
-any other, which takes 1.8% of full scale off a 100 pA read.
+Every fitted curve is clipped to the range that its block run covered. An
+input beyond that range by more than 20 mV (2% of the range for the output
+mirror's current), or a solve that does not converge, stops the run with
+``$fatal`` and names the state. The model follows the held reset and the
+shutter resets through the sequencer's RST lines, so it reads every EXPOSE
+setting as the RTL does.
 
 The bench ``model`` fits every parameter at each corner from block runs of the
 corner's netlists and checks the model against transistor reads. You can

@@ -132,7 +132,9 @@ Fit the column model at typical and rewrite its committed parameters, which the 
 
     make model-params
 
-This runs the bench `model` through `signoff sim` at tt. The bench simulates the blocks on their own (the sense node over a frame, the column's source current and the memory's current on a grid of sense-node, gate and COL voltages, the held current after the transfer edge, the output mirror with its pedestal, and the read-noise bench at 85 C), fits the model's parameters with numpy and scipy, runs the model in Icarus with the sequencer, and compares its reads with transistor reads of the same netlist. `signoff run` runs the same bench at all four corners. It takes under a minute a corner.
+This runs the bench `model` through `signoff sim` at tt. The bench simulates the blocks on their own: the sense node over a frame, its step as its row is selected, its floor under light from 100 pA to 1 uA and its drop through the closed reset switch, the column's source current and the memory's current on a grid of sense-node (down to -0.8 V), gate and COL voltages, the held current after the transfer edge, the lag of the held current behind a falling sense node, the output mirror with its pedestal, and the read-noise bench at 85 C. It fits the model's parameters with numpy and scipy and runs the model in Icarus with the sequencer at EXPOSE 25, 10, 2 and 1. It then compares the model's reads with transistor reads of the same netlist: the nine linearity points at tt (dark, 50 pA and 100 pA at the other corners), 1 nA, 10 nA and 1 uA beside a dark row, and a row at EXPOSE 2 lit to gather the charge of a 100 pA frame. Each comparison is printed as a share of the transistors' full scale (`model_1na_pct`, `model_10na_pct`, `model_1ua_pct`, `model_expose2_pct`), with the full scale at each setting (`full_scale_e25_pa` and so on) and the dynamic range over the settings (`dr_exposure_db`). `signoff run` runs the same bench at all four corners. It takes about 1.2 to 1.7 minutes of one core a corner.
+
+Every fitted curve of the model is clipped to the range that its block run covered, and a state beyond that range (a light above the floor run's 1 uA, for example) stops the model with `$fatal` and a message that names it.
 
 Run the sequencer in Icarus with the column model around it:
 
