@@ -294,7 +294,7 @@ module column_model (
                        vsense[k]);
         end
         if (!(shown(k, vsense[k]) >= v_floor - MARGIN_V))
-            $fatal(1, "column_model: the sense node of row %0d at %g V lies below %g V, the floor run's at %g A (light %g A)",
+            $fatal(1, "column_model: row %0d's sense node at %g V lies below the floor run's %g V at %g A (light %g A)",
                    k, shown(k, vsense[k]), v_floor, clamp_light, light[k]);
     endtask
 
@@ -517,7 +517,8 @@ module column_model (
             next = slope < 0.0 ? vc - error / slope : 0.5 * (low + high);
             vc = (next > low && next < high) ? next : 0.5 * (low + high);
         end
-        $fatal(1, "column_model: the memory-diode solve did not converge for a sense node at %g V (row %0d)", v, active);
+        $fatal(1, "column_model: the memory-diode solve did not converge for a sense node at %g V (row %0d)",
+               v, active);
         return vc;
     endfunction
 

@@ -235,12 +235,13 @@ def fixture_vref():
 def transistor_reads(folder, env, runs):
     """IOUT of rows 0 and 1 in frame 1, and row 1's sense node as it is sampled, for each run.
 
-    A run is (row 0 light, row 1 light, row 1 setting). Row 0 integrates over the whole frame.
+    A run is (row 0 light, row 1 light, row 1 setting, largest time step as SPICE text). Row 0
+    integrates over the whole frame.
     """
     lines = [".control"]
-    for ipa, ipb, setting in runs:
+    for ipa, ipb, setting, largest in runs:
         lines += [f"alterparam ipa = {ipa:.7e}", f"alterparam ipb = {ipb:.7e}", f"alterparam expose = {setting}",
-                  "reset", "tran 5n 57u 0 50n",
+                  "reset", f"tran 5n 57u 0 {largest}",
                   f"meas tran ia find i(Vns) at={READ_ROW0:.6e}", f"meas tran ib find i(Vns) at={READ_ROW1:.6e}",
                   f"meas tran vb find v(PD1) at={SAMPLE_ROW1 - 50e-9:.6e}",
                   f'echo "transistor {ipa:.7e} {ipb:.7e} {setting} $&ia $&ib $&vb"']
@@ -250,8 +251,8 @@ def transistor_reads(folder, env, runs):
     if len(rows) != len(runs):
         raise MeasureError(f"{len(rows)} transistor runs for {len(runs)}")
     for row, run in zip(rows, runs):
-        if not np.allclose(row[:3], run, rtol=1e-6, atol=1e-18):
-            raise MeasureError(f"transistor run {row[:3]} does not match {run}")
+        if not np.allclose(row[:3], run[:3], rtol=1e-6, atol=1e-18):
+            raise MeasureError(f"transistor run {row[:3]} does not match {run[:3]}")
     return [(-float(ia), -float(ib), float(vb)) for *_, ia, ib, vb in rows]
 
 
@@ -390,11 +391,13 @@ def main():
         linear = [(0.0, 12.5e-12), (25e-12, 37.5e-12), (50e-12, 62.5e-12), (75e-12, 87.5e-12), (FULL, EXPOSE2_LIGHT)]
     else:
         linear = [(0.0, FULL), (FIFTY, EXPOSE2_LIGHT)]
-    runs = [(ipa, ipb, WHOLE_FRAME) for ipa, ipb in linear[:-1]] + [(*linear[-1], 2)]
-    runs += [(0.0, light, WHOLE_FRAME) for light in COMPARED.values()]
+    # The bright runs take steps of up to 250 ns, which read within 0.1 nA of the linearity bench's 50 ns
+    # at tt in half the time.
+    runs = [(ipa, ipb, WHOLE_FRAME, "50n") for ipa, ipb in linear[:-1]] + [(*linear[-1], 2, "50n")]
+    runs += [(0.0, light, WHOLE_FRAME, "250n") for light in COMPARED.values()]
     measured = transistor_reads(folder, env, runs)
     transistor = []
-    for (ipa, ipb, setting), (ia, ib, _) in zip(runs[:len(linear)], measured):
+    for (ipa, ipb, setting, _), (ia, ib, _) in zip(runs[:len(linear)], measured):
         transistor.append((ipa, ia))
         if setting == WHOLE_FRAME:
             transistor.append((ipb, ib))

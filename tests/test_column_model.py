@@ -54,7 +54,7 @@ def test_committed_model_loses_gain_to_the_sampling_lag_at_expose_1(binary, tmp_
 def test_model_stops_beyond_the_floor_run(binary, tmp_path):
     result = run(binary, tmp_path, [0.0, 5e-6])
     assert "FATAL" in result.stdout + result.stderr
-    assert "sense node of row 1" in result.stdout + result.stderr
+    assert "row 1's sense node" in result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("drop, line", [
