@@ -37,9 +37,9 @@ WHOLE_FRAME = 25
 SETTINGS = (25, 10, 2, 1)
 EXPOSE2_LIGHT = FULL * (20 * WHOLE_FRAME - 4) / (20 * 2 - 4)
 
-# bright lights of the model, 15 a decade from 100 pA to 1 uA, and those compared with the transistors
-# beside a dark row
-BRIGHT = [10.0 ** (-10 + k / 15) for k in range(61)]
+# lights of the model's log sweep, 12 a decade from 10 pA to 1 uA, and those compared with the
+# transistors beside a dark row
+BRIGHT = [10.0 ** (-11 + k / 12) for k in range(61)]
 COMPARED = {"1na": 1e-9, "10na": 10e-9, "1ua": 1e-6}
 
 # fit windows, orders and centres
@@ -486,6 +486,10 @@ def main():
         with open(folder / "sweep.txt", "w") as handle:
             handle.write("# photocurrent_a model_iout_a\n")
             for light, iout in sweep:
+                handle.write(f"{light:.6e} {iout:.9e}\n")
+        with open(folder / "bright_sweep.txt", "w") as handle:
+            handle.write("# photocurrent_a model_iout_a\n")
+            for light, iout in lit:
                 handle.write(f"{light:.6e} {iout:.9e}\n")
 
     for name, value in figures.items():
