@@ -28,13 +28,16 @@ Operating conditions
    * - IBIAS
      - 5 uA sunk from the column
    * - VRST, VREF
-     - 1.10 V and 0.85 V, verified through 1 kohm (VRST) and 10 kohm (VREF)
+     - 1.10 V and 0.81 V, verified through 1 kohm (VRST) and 10 kohm (VREF)
    * - IOUT
      - held by the next stage between 1.4 and 2.6 V
    * - CLK
      - 10 MHz
    * - Photocurrent
-     - 0 to 100 pA full scale for a 50 us frame, on a 10 fF photodiode
+     - 0 to 100 pA full scale at EXPOSE 25, on a 10 fF photodiode; any light up
+       to 1 uA reads at or above full scale
+   * - EXPOSE[4:0]
+     - 0 to 31, taken at START and at each frame start
 
 Every figure below is judged at four corners: tt (3.3 V, 27 C), ss_cold (3.0 V,
 -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the corner's
@@ -145,8 +148,9 @@ Ports
      - pixel reset level
    * - VREF
      - input
-     - 0.85 V
-     - pair reference, at the middle of the sense-node window
+     - 0.81 V
+     - pair reference, at the middle of the sense-node window between the
+       dark signal sample and its full-scale fall
    * - IOUT
      - output
      - 2 uA pedestal plus signal, held between 1.4 and 2.6 V by the next stage
@@ -155,10 +159,18 @@ Ports
      - input
      - VDDD logic
      - 10 MHz clock, asynchronous reset, frame start
+   * - EXPOSE[4:0]
+     - input
+     - VDDD logic
+     - integration time in row slots, 1 to 24; 0 and 25 to 31 the whole frame
    * - STROBE, ROW[3:0]
      - output
      - VDDD logic
      - the next stage samples IOUT on the falling edge of STROBE
+   * - VALID
+     - output
+     - VDDD logic
+     - high on a read whose row integrated for the setting in force
 
 Performance
 -----------
