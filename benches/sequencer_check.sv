@@ -247,6 +247,19 @@ module sequencer_check;
         end
     end
 
+    // Stop at the start of the clock after the first failure
+    // A sequence off the timing table can put the column model in a state that its block runs did not
+    // cover, where it stops with $fatal at the next read. The failures of the failing clock are all listed.
+    always @(posedge clk) begin
+        if (checking && failures > 0) begin
+            $display("sequencer_check: stopped at the clock after the first failure");
+            if (failures > REPORT_LIMIT)
+                $display("sequencer_check: %0d more failures not listed", failures - REPORT_LIMIT);
+            $display("failures = %0d", failures);
+            $finish;
+        end
+    end
+
     // Check that selection changes only where a slot starts or RST_N falls
     always @(negedge clk) begin
         if (checking && selection_change > $realtime - CLOCK_PERIOD && selection_change != last_reset

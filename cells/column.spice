@@ -8,7 +8,7 @@
 XR XFER XFERD VSS rhigh w=0.5u l=33.8u b=0 $ about 100 kohm in one strip
 XC XFERD VSS cap_cmim w=7.3u l=7.3u $ about 80 fF
 .ends xfer_delay
-* idle load: a pixel without light, selected whenever no row is
+* idle load: a pixel without light, selected in idle slots and in the reset state
 * Every reset is released while its row is deselected, at clock 12 of a slot. The row read in that
 * slot is then held at VRST, and in idle slots and in the reset state this pixel stands in for it, so
 * TAIL and COLD are the same at every release. It also keeps COLD off the floor that a column with

@@ -278,10 +278,14 @@ The specification sets the nonlinearity at tt. Over the corner crossings of
 Reset kTC noise
 ---------------
 
-The reset sample follows a new reset, so reset kTC noise is not cancelled and
-is not part of the read noise above. Computed as sqrt(kTC)/q from the 11.03 fF
-sense node, it is 42 e- rms at 27 C and 46 e- rms at 85 C. Add it to the read
-noise in quadrature for a single read.
+The reset sample holds VRST through the closed reset switch, so a read
+carries the kTC noise of one reset: the release at clock 12 that starts its
+integration. It is not cancelled and is not part of the read noise above.
+Computed as sqrt(kTC)/q from the fitted sense-node capacitance (11.71 to
+11.77 fF), it is 43.5 e- rms at tt and 27 C, 39.9 e- at ss_cold and -20 C,
+and 47.5 to 47.6 e- at 85 C (``model`` bench, ``make signoff`` on commit
+09c98c9). Add it to the read noise in quadrature for a single read. Before
+the reset was held, a read carried two independent resets, 59 e- at 27 C.
 
 Column model
 ------------
@@ -327,7 +331,7 @@ The bench ``model`` fits every parameter at each corner from block runs of the
 corner's netlists and checks the model against transistor reads. You can
 refit the typical parameters with ``make model-params``.
 
-.. list-table:: Parameters from the block runs (make signoff, commit 4817ed3)
+.. list-table:: Parameters from the block runs (make signoff, commit 09c98c9)
    :header-rows: 1
 
    * - Parameter
@@ -336,40 +340,55 @@ refit the typical parameters with ``make model-params``.
      - ss_hot
      - ff_hot
    * - Sense-node capacitance
-     - 11.03 fF
-     - 11.00 fF
-     - 11.03 fF
-     - 11.07 fF
-   * - Select step
-     - +17.9 mV
-     - +16.5 mV
-     - +22.0 mV
-     - +20.1 mV
+     - 11.74 fF
+     - 11.71 fF
+     - 11.71 fF
+     - 11.77 fF
+   * - Select step of a dark pixel
+     - -31.9 mV
+     - -29.6 mV
+     - -31.9 mV
+     - -34.6 mV
    * - Reset feedthrough
-     - -30.1 mV
-     - -30.5 mV
-     - -30.7 mV
-     - -29.8 mV
+     - -34.8 mV
+     - -34.1 mV
+     - -35.6 mV
+     - -35.6 mV
    * - Pixel leakage beyond the photodiode
-     - 3.7 fA
-     - 3.4 fA
-     - 2.4 fA
-     - 4.6 fA
+     - 0.05 fA
+     - -0.09 fA
+     - 1.85 fA
+     - 1.64 fA
+   * - Sense-node floor at 1 uA
+     - -0.534 V
+     - -0.617 V
+     - -0.586 V
+     - -0.459 V
+   * - Reset switch
+     - 8.3 kohm
+     - 9.1 kohm
+     - 13.1 kohm
+     - 8.1 kohm
+   * - Sampling lag
+     - 29.8 ns
+     - 31.5 ns
+     - 37.6 ns
+     - 29.0 ns
    * - Held-current gain error after the transfer edge
+     - -0.12%
      - -0.09%
      - -0.08%
-     - -0.06%
-     - -0.09%
+     - -0.12%
    * - Pedestal
      - 2.00 uA
      - 1.99 uA
      - 1.99 uA
      - 2.01 uA
    * - Output mirror ratio
-     - 0.999
      - 0.998
-     - 0.999
-     - 0.999
+     - 0.996
+     - 0.997
+     - 0.998
 
 When XFER closes, COL falls by about 0.2 V to the output mirror's voltage.
 XFER reaches its switch through about 8 ns of RC, so the sampling switch is

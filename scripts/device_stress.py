@@ -204,6 +204,12 @@ def instance_parts(line):
     return positional[:-1], positional[-1]
 
 
+def ideal_counts(ideal):
+    """The ideal elements left out, counted by kind."""
+    capacitors = sum(1 for name in ideal if name.rsplit(".", 1)[-1].startswith("c"))
+    return f"{capacitors} ideal capacitors and {len(ideal) - capacitors} ideal resistors"
+
+
 def flatten(deck, top):
     """Every kit device below the top-level instance, with its terminals' node names."""
     matches = [line for line in deck.top if line.words[0] == top.lower()]
@@ -246,7 +252,8 @@ def flatten(deck, top):
             kind = child.words[0][0]
             if kind == "x":
                 expand(child, inner, path + ".", model)
-            elif kind == "c":
+            elif kind in ("c", "r"):
+                # Ideal elements: wiring capacitors, and the extraction's resistors from floating nets to ground
                 ideal.append(path + "." + child.words[0])
             elif child.words[0] == ".param":
                 continue
@@ -256,7 +263,7 @@ def flatten(deck, top):
     expand(matches[0], {}, "", "top")
     if not devices:
         raise StressError(f"no kit devices below {top}")
-    progress(f"{len(devices)} kit devices below {top}, {len(ideal)} ideal capacitors left out")
+    progress(f"{len(devices)} kit devices below {top}, {ideal_counts(ideal)} left out")
     return devices, ideal
 
 
@@ -458,7 +465,7 @@ def report(results, ideal, limit, context):
         "For a MOS device every pair of drain (d), gate (g), source (s) and bulk (b) is taken,",
         "for a resistor both ends (1, 2) and the body terminal (bn), and for a MIM capacitor its two plates.",
         "The voltages are those of the simulator's time points, so a peak between two points is not seen.",
-        f"The {len(ideal)} ideal wiring capacitors of the estimated loads are not kit devices and are left out,",
+        f"The {ideal_counts(ideal)} of the wiring and its extraction are not kit devices and are left out,",
         "as are the testbench's own devices (photodiode models, references and next stage).",
         "",
     ]

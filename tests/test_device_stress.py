@@ -113,7 +113,7 @@ def test_command_writes_the_report(tmp_path):
     assert "2 devices exceed 3.3 V between some two terminals." in text
     assert "   * - top\n     - xr1\n     - 1-2\n     - 1\n     - 3.900 V" in text
     assert "   * - top\n     - xc1\n     - plus-minus\n     - 1\n     - 3.400 V" in text
-    assert "abc1234" in text and "1 ideal wiring capacitors" in text
+    assert "abc1234" in text and "1 ideal capacitors and 1 ideal resistors of the wiring" in text
     assert "Note that ngspice printed" not in text
     assert "Every one of these pairs" not in text
 

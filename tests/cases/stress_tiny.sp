@@ -9,6 +9,7 @@ Xa IN MID VDD VSS pair
 XR1 MID OUT VDD rppd w=0.5u l=2u
 XC1 OUT VSS cap_cmim w=5u l=5u
 Cw MID VSS 1f
+Rfloat0 MID 0 1e15
 .ends top
 
 Xdut IN OUT VDD 0 top

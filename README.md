@@ -1,8 +1,8 @@
 # navpix
 
-navpix is one column of a current-mode active pixel sensor, delivered as hard IP on IHP SG13G2 with the 3.3 V thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos). Sixteen pixels share the column. In each pixel the integrated photodiode voltage drives a PMOS that forms a differential pair with a reference PMOS in the column, so the pixel's output current does not depend on its own threshold. A switched-current sample-and-hold stores the signal current, the pixel is reset, and the reset current is subtracted from the stored one. The difference leaves through a cascode output mirror on top of a 2 uA pedestal. The reset's kTC noise is not cancelled and is reported apart.
+navpix is one column of a current-mode active pixel sensor, delivered as hard IP on IHP SG13G2 with the 3.3 V thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos). Sixteen pixels share the column. In each pixel the integrated photodiode voltage drives a PMOS that forms a differential pair with a reference PMOS in the column, so the pixel's output current does not depend on its own threshold. A switched-current sample-and-hold stores the signal current, the pixel is reset and held at VRST, and the reset current is subtracted from the stored one. The difference leaves through a cascode output mirror on top of a 2 uA pedestal. The reset sample sees no light, so a pixel lit far above full scale reads at or above full scale. The kTC noise of the one reset that a read holds is not cancelled and is reported apart.
 
-The column works from 3.0 to 3.6 V and from -20 to 85 C with a 50 us frame of 25 row slots of 2 us. The sequencer is synthesisable SystemVerilog on the 1.2 V logic supply, and 34 level shifters turn its outputs into gate drive.
+The column works from 3.0 to 3.6 V and from -20 to 85 C with a 52 us frame of 26 row slots of 2 us: sixteen read slots and ten idle ones. EXPOSE[4:0] sets the integration from one row slot (1.6 us) to the whole frame (49.6 us). The sequencer is synthesisable SystemVerilog on the 1.2 V logic supply, and 35 level shifters turn its outputs into gate drive.
 
 ## Block diagram
 
@@ -11,15 +11,18 @@ The column works from 3.0 to 3.6 V and from -20 to 85 C with a 50 us frame of 25
  -----------------------------          -------------------------------------------------
   VRST --[M_rst, RST[k]]--+-- PD[k]      bias: IBIAS -> long PMOS diode -> J 20 uA + cascode
                           |                    and pedestal 2 uA (filtered); NMOS mirror ->
-  TAIL --[M_sel, SELB[k]]--+                   TAIL 20 uA (filtered); cascode biases, VMID
-                           |
-              M_in (PMOS, gate PD[k])    column_amp: M_ref (M_in's unit, gate VREF), select
-                           |                         dummy, PMOS cascode -> COL;
-                         COLD ---------> M_l1 diode  M_l1 diode on COLD, M_l2 copy into COL
+              M_in (PMOS, gate PD[k],          TAIL 20 uA (filtered); cascode biases, VMID
+                    source and well TAIL)
+                          |              idle pixel: M_in's copy with its gate at VRST,
+               [M_sel, SELB[k]]                      selected by SELBD in idle slots
+                          |
+                        COLD ---------> column_amp: M_ref (M_in's unit, gate VREF), select
+                                                    dummy, PMOS cascode -> COL; load mirror
+                                                    M_l1 diode on COLD, M_l2 copy into COL
 
   sample_hold:    cascoded NMOS memory on COL, 3 pF MIM on its gate, switch + half dummy (SAMPLE)
-  output_mirror:  XFER switch from COL into M_o (+ 2 uA pedestal), cascoded copy -> IOUT
-  level_shifter:  x34, VDDD logic -> VDD drive of SELB, RST, SAMPLE, XFER, stacked on VMID
+  output_mirror:  XFER switch (8 ns RC) from COL into M_o (+ 2 uA pedestal), cascoded copy -> IOUT
+  level_shifter:  x35, VDDD logic -> VDD drive of SELB, RST, SAMPLE, XFER, SELBD, stacked on VMID
   sequencer:      SystemVerilog on VDDD, run in ngspice by d_cosim on Icarus
 ```
 
