@@ -5,10 +5,11 @@ navpix exposure settings and reset release
 
 * supplies and references
 Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * rows 0 and 1 read after the timing table, the rest held in reset
-Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
+Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
@@ -44,8 +45,8 @@ Xpd15 PD15 0 photodiode
 * die temperature, for the photodiode's dark current
 Btemp TEMPC 0 V=temper
 
-* next stage, as in the linearity bench
-Vns VNS 0 {vdd}
+* next stage on its own 3.7 V supply, as in the column bench, so IOUT stays inside its window
+Vns VNS 0 3.7
 Xns IOUT VNS next_stage
 
 * The held memory gate floats, so tolerances are those of the linearity bench.

@@ -5,10 +5,11 @@ navpix fixed-pattern read at 10 pA
 
 * supplies and references
 Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * rows 0 and 1 read after the timing table, the rest held in reset
-Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
+Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON

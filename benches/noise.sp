@@ -4,10 +4,11 @@ navpix read noise from .noise
 
 * supplies and references
 Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * column with its memory output joined to COL
-Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID
+Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SEL OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP
 + OFFN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN

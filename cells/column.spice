@@ -4,9 +4,12 @@
 * SAMPLE opens and XFER closes on one clock edge. Without the delay XFER closed first, COL fell
 * toward the output mirror's voltage while the sampling switch still conducted, and at ff_hot the
 * held gate followed, so the memory kept 6.2% less than it sampled.
-.subckt xfer_delay XFER XFERD VSS
+* The capacitor returns to the logic supply: XFERD swings from 0 to VDD, so a plate on VSS saw
+* 3.6 V, and on VDDD it sees at most VDD - VDDD (2.5 V). VDDD is a supply, as quiet an AC ground
+* for the delay as VSS.
+.subckt xfer_delay XFER XFERD VDDD VSS
 XR XFER XFERD VSS rhigh w=0.5u l=33.8u b=0 $ about 100 kohm in one strip
-XC XFERD VSS cap_cmim w=7.3u l=7.3u $ about 80 fF
+XC XFERD VDDD cap_cmim w=7.3u l=7.3u $ about 80 fF
 .ends xfer_delay
 * idle load: a pixel without light, selected in idle slots and in the reset state
 * Every reset is released while its row is deselected, at clock 12 of a slot. The row read in that
@@ -18,7 +21,7 @@ XMin D VRST TAIL TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1 $ as a pixel's input, its 
 XMsel COLD SELBD D TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1 $ as a pixel's select
 .ends idle_pixel
 
-.subckt column_core VDD VSS IBIAS VRST VREF IOUT COL MEM VMID
+.subckt column_core VDD VSS IBIAS VRST VREF IOUT COL MEM VMID VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15
@@ -35,7 +38,7 @@ Xidle SELBD VRST TAIL COLD idle_pixel
 Xbias IBIAS TAIL COL PED VCP VCN VCNO VMID VDD VSS bias
 Xamp TAIL COLD COL VREF VCP VSS column_amp
 Xhold COL MEM SAMPLE SAMPLEB VCN VSS sample_hold
-Xdelay XFER XFERD VSS xfer_delay
+Xdelay XFER XFERD VDDD VSS xfer_delay
 Xout COL XFERD PED IOUT VCNO VSS output_mirror
 
 * column wiring outside the drawn blocks, estimated
@@ -52,7 +55,7 @@ Ccol COL VSS 30f
 + SAMPLEL XFERL SELBDL
 
 * analog core, with the memory output joined to COL
-Xcore VDD VSS IBIAS VRST VREF IOUT COL COL VMID
+Xcore VDD VSS IBIAS VRST VREF IOUT COL COL VMID VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15

@@ -4,11 +4,12 @@ navpix model block run: column sources and memory at forced sense-node and COL v
 
 * supplies and references
 Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * row 0 selected with its sense node forced, the other rows held in reset
 * SAMPLE is closed, so the memory gate follows the forced COL, and its drain side MEM is forced apart.
-Xc VDD 0 IBIAS VRST VREF IOUT COL MEM VMID
+Xc VDD 0 IBIAS VRST VREF IOUT COL MEM VMID VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + 0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + 0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH

@@ -4,6 +4,7 @@ navpix model block run: held-current error of the sample-and-hold
 
 * supplies, and the cascode biases and pedestal from the bias block
 Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 Xbias IBIAS TAIL JOUT PED VCP VCN VCNO VMID VDD 0 bias
 Vtail TAIL 0 {vdd - 0.8}
@@ -15,7 +16,7 @@ Xdut COL MEM SAMPLE SAMPLEB VCN 0 sample_hold
 Vmem COL MEM 0
 
 * output mirror with its pedestal and next stage, which takes COL when XFER closes
-Xdelay XFER XFERD 0 xfer_delay
+Xdelay XFER XFERD VDDD 0 xfer_delay
 Xout COL XFERD PED IOUT VCNO 0 output_mirror
 Vns VNS 0 {vdd}
 Xns IOUT VNS next_stage
