@@ -427,6 +427,11 @@ def terminals(device, pair):
     return f"{pair[0]}-{pair[1]} (``{device.terminals[pair[0]]}``, ``{device.terminals[pair[1]]}``)"
 
 
+def shifters(results):
+    """Level-shifter instances among the devices."""
+    return len({result.device.name.rsplit(".", 1)[0] for result in results if result.device.block == "level_shifter"})
+
+
 def report(results, ideal, limit, context):
     worst = results[0]
     groups = over_limit(results, limit)
@@ -441,7 +446,9 @@ def report(results, ideal, limit, context):
         f"The kit limits every sg13_hv device to {limit} V across gate and channel (gate to source, gate to drain and drain",
         "to source), and the column runs from VDD up to 3.6 V. A junction or gate against the bulk may see the full VDD.",
         "This page gives the largest voltage that each device of the column sees between two of its terminals",
-        "during one whole-column transient, with the sequencer, the 34 level shifters and every analog block in place.",
+        f"during one whole-column transient, with the sequencer, the {shifters(results)} level shifters and every analog block in place.",
+        f"The same {limit} V is applied between a MIM capacitor's plates and between a resistor's ends, which have no rating of",
+        "their own in the kit's files on this machine.",
         "",
         "How it was run",
         "--------------",
