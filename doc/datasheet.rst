@@ -470,7 +470,8 @@ The reference architecture is the differential accumulation circuit of
 Chmielewski, "Analysis and design of an image sensor in 0.35 um CMOS for data
 compression at the focal plane of digital cameras", M.Sc. dissertation,
 COPPE/UFRJ, 2009, section 5.2.3, with device figures from its Table 5.1. The
-table compares it with navpix at tt.
+table compares it with navpix at tt, with the figures of ``make signoff``
+on commit 041ea3b.
 
 .. list-table::
    :header-rows: 1
@@ -492,22 +493,23 @@ table compares it with navpix at tt.
      - 1.10 V
    * - Sense-node capacitance
      - 13 fF (6.9 fF photodiode, 6.1 fF gate)
-     - 11.0 fF (10 fF photodiode, 1 fF of pixel and wiring)
+     - 11.7 fF (10 fF photodiode, 1.7 fF of pixel and wiring)
    * - Conversion gain
      - 12.3 uV/e-
-     - 14.5 uV/e-
+     - 13.6 uV/e-
    * - Sense-node swing at full scale
      - 0.6 V
-     - 0.45 V (1.07 to 0.62 V at 100 pA)
+     - 0.42 V (100 pA for 49.6 us)
    * - Output swing
      - 11 uA
-     - 9.5 uA on a 2 uA pedestal
-   * - Reset kTC
+     - 11.4 uA on a 2 uA pedestal
+   * - Reset kTC of a read
      - 46 e- at 300 K
-     - 42 e- at 27 C, 46 e- at 85 C
+     - 43.5 e- at 27 C, 47.5 e- at 85 C (one reset)
    * - Dynamic range
      - 64 dB, estimated
-     - 60 dB on the model, reset kTC excluded
+     - 62.0 dB on the model at the whole frame, reset kTC excluded; 92.0 dB
+       over the EXPOSE settings
 
 Supply
    navpix must work down to 3.0 V at ss and -20 C. The tail and J are simple
@@ -522,9 +524,10 @@ Threshold
    difference of the two samples.
 
 Junction capacitance and swing
-   The photodiode is a 10 fF bench model, and the small input device adds
-   about 1 fF, so the sense node is smaller than the reference design's and
-   the conversion gain higher. A 100 pA frame then swings the node by 0.45 V,
+   The photodiode is a 10 fF bench model, and the small input device, the
+   reset switch and the wiring add about 1.7 fF, so the sense node is smaller
+   than the reference design's and the conversion gain higher. A 100 pA frame
+   then swings the node by 0.42 V,
    which stays inside the pair's input window at 3.0 V, slow and cold.
 
 Plots
@@ -534,6 +537,7 @@ The plots are made by ``scripts/plot_datasheet.py`` from the run folders of
 ``make signoff``, and each names its run.
 
 .. image:: figures/transfer.png
+.. image:: figures/transfer_bright.png
 .. image:: figures/nonlinearity.png
 .. image:: figures/noise.png
 .. image:: figures/fpn.png

@@ -307,6 +307,42 @@ Column history at the first sample
    much. The lag bench reads row 0 and row 1 dark in one frame, and they
    differ by 1.9 to 6.0 nA at the four corners, 0.02 to 0.08% of full scale.
 
+Planted shutter fault ended in the model's stop
+   With the shutter decoded one slot late, the sequencer's self-checking
+   bench listed the failing RST bits at clock 12 of row 0's own read slot,
+   where the shutter released the held reset with the row selected. Six
+   clocks later the column model read that row, found the output mirror's
+   current at 0.37 uA, below its fitted 1 to 30 uA, and stopped with
+   ``$fatal``. The bench then printed no count, so ``signoff run`` saw an
+   error instead of a failed row and did not count the fault as caught
+   (``make signoff``, commit 09c98c9). The model is right to stop there. The
+   bench now ends at the clock after its first failure and prints the count,
+   since a sequence off the timing table can leave the model in a state its
+   block runs never covered.
+
+Extraction's resistors stopped the stress run
+   The extracted bias netlist ties three floating nets to ground through
+   1e15 ohm resistors (``Rfloat0`` to ``Rfloat2``). The device stress script
+   knew kit devices and ideal capacitors only, and stopped on the first of
+   them after the 13-minute transient (``make column_stress``, commit
+   09c98c9). It now leaves out ideal resistors with the capacitors and counts
+   both in its report.
+
+Delay capacitor across the full VDD
+   The 80 fF MIM that gives XFER its 8 ns of RC went from the transfer
+   switch's gate to VSS, so it carried the whole XFER swing: 3.604 V at
+   ff_hot, the only element of the column above 3.3 V without its bulk
+   (``make column_stress``, commit 041ea3b). It now returns to VDDD, a supply
+   and as good an AC ground for the delay, where it sees at most VDD - VDDD,
+   about 2.5 V. column_core gained a VDDD port for it.
+
+Bright reads with IOUT below its window
+   The bright and exposure benches put the next stage on VDD, where the
+   largest read at ss_cold, 26.9 uA, pulled IOUT to 0.72 V, far below the
+   1.4 to 2.6 V in which the datasheet has the next stage hold it (``make
+   signoff``, commit 041ea3b). Both benches now put the next stage on its own
+   3.7 V as the column bench does.
+
 Layout
 ------
 

@@ -143,7 +143,7 @@ Run the sequencer in Icarus with the column model around it:
 
     make sequencer
 
-This compiles and runs two testbenches in `build/sequencer`. `benches/sequencer_check.sv` follows the timing table from RST_N, START and EXPOSE alone and compares every output, SELBD included, with it at every clock. It runs two frames at EXPOSE 25 with a second START in mid-row and checks that the frame-1 reads of sixteen rows lit from 0 to 100 pA rise with the light. It then starts at every EXPOSE code from 0 to 31 for two frames, changes EXPOSE in mid-frame over nine frames, sends START in a shutter reset and asserts RST_N in another. Apart from the table, it checks that every RST falling edge comes at the start of clock 12 with its row deselected, and that VALID is high exactly when the read's integration time, from the row's last release to the fall of SAMPLE, is E x 20 - 4 clocks. It prints `failures = N`. `benches/sequencer_reset.sv` powers up with START and EXPOSE unknown and counts the unknown output bits while RST_N is low and after it rises, and prints `unknown_outputs = N`. The model's parameters are read from `model/column_model_tt.txt`, which `make model-params` writes. Set `MODEL_PARAMS` to use another file. The script exits with status 1 when a bench does not compile, stops early or prints no figure. It takes about 30 seconds, most of it in the model's reads, and `signoff` runs it as the bench `sequencer`.
+This compiles and runs two testbenches in `build/sequencer`. `benches/sequencer_check.sv` follows the timing table from RST_N, START and EXPOSE alone and compares every output, SELBD included, with it at every clock. It runs two frames at EXPOSE 25 with a second START in mid-row and checks that the frame-1 reads of sixteen rows lit from 0 to 100 pA rise with the light. It then starts at every EXPOSE code from 0 to 31 for two frames, changes EXPOSE in mid-frame over nine frames, sends START in a shutter reset and asserts RST_N in another. Apart from the table, it checks that every RST falling edge comes at the start of clock 12 with its row deselected, and that VALID is high exactly when the read's integration time, from the row's last release to the fall of SAMPLE, is E x 20 - 4 clocks. It prints `failures = N`, and ends at the clock after its first failure, because a sequence off the table can put the column model in a state that its block runs did not cover, where the model stops the run. `benches/sequencer_reset.sv` powers up with START and EXPOSE unknown and counts the unknown output bits while RST_N is low and after it rises, and prints `unknown_outputs = N`. The model's parameters are read from `model/column_model_tt.txt`, which `make model-params` writes. Set `MODEL_PARAMS` to use another file. The script exits with status 1 when a bench does not compile, stops early or prints no figure. It takes about 30 seconds, most of it in the model's reads, and `signoff` runs it as the bench `sequencer`.
 
 Place and route the sequencer with the stock OpenROAD flow, and print its routing violations and its worst slack at the slow and fast corners:
 
