@@ -108,17 +108,20 @@ earlier setting, are flagged.
      - 253 pA
    * - 2
      - 3.6 us
-     - 1.38 nA
+     - 1.39 nA
    * - 1
      - 1.6 us
-     - 3.10 nA
+     - 3.16 nA
 
-At EXPOSE 2 a read with the light scaled to the whole frame's charge agrees
-with the whole-frame read within 0.77% (tt) to 1.13% (ss_hot) of full scale
-(``exposure`` bench, ``signoff sim`` on commit 66e52af). At EXPOSE 1 the
-sense node falls at about 0.28 V/us at full scale while the sample-and-hold
-tracks it, and its time constant takes part of the gain, which the column
-model carries.
+The full scales are the model's at tt (``make signoff``, commit 3364436);
+the other corners differ by less than 1%. At EXPOSE 2 a read with the light
+scaled to the whole frame's charge agrees with the whole-frame read within
+0.78% (tt) to 1.11% (ss_hot) of full scale on the transistors (``exposure``
+bench, same run). At EXPOSE 1 the sense node falls at about 0.28 V/us at
+full scale while the sample-and-hold tracks it, and its sampling lag of about
+30 ns takes part of the signal: the model needs 3.16 nA for full scale where
+the integration time alone gives 3.10 nA, a gain 1.8% low at tt. The model
+carries the lag at every setting.
 
 Ports
 -----
@@ -175,105 +178,120 @@ Ports
 Performance
 -----------
 
-pixel4, sample_hold and bias are drawn, and the extracted figures simulate
+pixel4, sample_hold and bias are drawn, and the transistor figures simulate
 their extracted netlists (capacitance only) with the other blocks from their
-schematics. The extracted and model figures are from ``make signoff`` on
-commit 4817ed3, which ended in SIGNOFF PASS, and the schematic figures from
-``signoff sim signoff/navpix.toml --schematic`` on commit 5934d01, before XFER
-was given its 8 ns of RC, unless a commit is named. The model takes its parameters from block runs of the same
-extracted netlists at each corner. Open items are listed in
-``signoff/pending``.
+schematics. Every figure is from ``make signoff`` on commit 3364436, which
+ended in SIGNOFF PASS. The model takes its parameters from block runs of the
+same netlists at each corner. Open items are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Condition
-     - Extracted
-     - Schematic
+     - Transistors
      - Model
      - Specification
    * - Output swing, dark to 100 pA
      - tt; ss_cold; ss_hot; ff_hot
-     - 9.47; 9.79; 7.78; 8.75 uA
-     - 9.21; 9.51; 7.57; 8.51 uA (commit 186109f)
-     - 9.50; 9.78; 7.78; 8.83 uA
+     - 11.36; 11.94; 9.44; 10.49 uA
+     - 11.39; 11.94; 9.46; 10.56 uA
      - 6 uA at least
    * - Output at 50 pA, model against transistors
      - tt; ss_cold; ss_hot; ff_hot
-     - 7.010; 7.088; 6.145; 6.772 uA
      -
-     - -0.0001; -0.04; +0.04; -0.02%
+     - -0.14; -0.03; -0.05; -0.35%
      - within 3%
    * - Nonlinearity, endpoint fit, nine points
-     - tt; ff_hot
-     - 1.57%; 1.94%
-     - 1.46%; 1.95% (commit faf06b7)
-     - 1.57%; 2.00%
-     - 2% at most (tt)
+     - tt
+     - 1.78%
+     - 1.71%
+     - 2% at most
    * - 256-level model sweep against the nine transistor reads
      - tt
      -
-     -
-     - 0.24% of full scale at worst
+     - 0.22% of full scale at worst
      - 3% (0.5% project)
    * - Fixed-pattern sigma at 10 pA
      - tt, 30 samples
-     - 18.9 nA
-     - 18.4 nA
+     - 38.7 nA
      -
      - 60 nA at most
    * - Fixed-pattern sigma of the dark read
      - tt, 30 samples
-     - 12.2 nA
-     - 12.8 nA
+     - 38.4 nA
      -
-     -
+     - 60 nA at most (project)
    * - Read noise at the sense node, estimate from .noise
      - 85 C, tt; ss; ff
-     - 29.4; 29.6; 29.8 e-
-     - 29.3 to 29.7 e-
+     - 27.2; 27.0; 27.7 e-
      -
      - 60 e- at most
    * - Dynamic range, reset kTC excluded
+     - whole frame, tt; ss_cold; ss_hot; ff_hot
+     -
+     - 62.0; 62.1; 61.8; 61.7 dB
+     - 56 dB (stretch)
+   * - Dynamic range over the EXPOSE settings
      - tt; ss_cold; ss_hot; ff_hot
      -
+     - 92.0; 92.1; 91.8; 91.7 dB
      -
-     - 60.0; 60.0; 59.9; 59.8 dB
-     - 56 dB (stretch)
    * - Row settling, both samples
      - ss_cold
-     - 0.071%
-     - 0.052%
+     - 0.081%
      -
      - 0.5% at most
    * - Supply current averaged over a row
      - tt
-     - 70.6 uA
-     - 70.4 uA (commit 186109f)
+     - 70.5 uA
      -
      - 120 uA at most
    * - Sample-and-hold phase margin, dark pixel
      - four corners
-     - 88.9 to 89.0 deg
      - 88.8 to 89.0 deg
      -
      - 60 deg at least
-   * - Image lag, pixel reset after a full-scale frame
+   * - Image lag, pixel given a full-scale charge before its shortest reset
      - four corners
-     - 0.012 to 0.060%
-     - 0.020 to 0.058%
+     - 0.011 to 0.024%
      -
      - 0.5% at most (project)
+   * - Least read from 300 pA to 1 uA less the 100 pA read, beside a dark row
+     - tt; ss_cold; ss_hot; ff_hot
+     - 10.40; 10.59; 8.79; 9.26 uA
+     - 2.05; 2.14; 1.67; 1.89 uA (12 lights a decade from 100 pA)
+     - 0 at least (project)
+   * - Largest IOUT, any light up to 1 uA, next stage on 3.7 V
+     - tt; ss_cold; ss_hot; ff_hot
+     - 26.3; 27.1; 22.7; 24.9 uA
+     -
+     -
+   * - Model at 1 nA; 10 nA; 1 uA beside a dark row, against the transistors
+     - worst corner (ss_cold)
+     -
+     - 0.85; 0.88; 0.95% of full scale
+     - 3% (project)
+   * - Dark read spread over EXPOSE 25, 24, 10 and 1
+     - tt; ss_cold; ss_hot; ff_hot
+     - 0.5; 6.1; 3.1; 3.6 nA
+     -
+     - 20 nA at most (project)
+   * - Read at EXPOSE 2 lit to the whole frame's 100 pA charge, against the whole-frame read
+     - tt; ss_cold; ss_hot; ff_hot
+     - 0.78; 0.81; 1.11; 0.90%
+     - 0.15; 0.16; 0.13; 0.33% against the transistors
+     - 2% (project; 3% for the model)
    * - Sense-node capacitance
      - tt
-     - 11.0 fF
-     - 10.9 fF
-     - 11.03 fF (fitted)
+     - 11.1 fF (noise bench)
+     - 11.74 fF (fitted)
      -
 
-The specification sets the nonlinearity at tt. Over the corner crossings of
-``make crossings`` (commit 4817ed3) it stays at or below 1.96%.
+The specification sets the nonlinearity at tt. The bright reads come from the
+``bright`` bench, where the next stage sits on 3.7 V and IOUT stays at or
+above 1.42 V. The model bench's own transistor reads put the next stage on VDD,
+as its block runs do, and read within 0.2% of the bright bench.
 
 Reset kTC noise
 ---------------
@@ -284,7 +302,7 @@ integration. It is not cancelled and is not part of the read noise above.
 Computed as sqrt(kTC)/q from the fitted sense-node capacitance (11.71 to
 11.77 fF), it is 43.5 e- rms at tt and 27 C, 39.9 e- at ss_cold and -20 C,
 and 47.5 to 47.6 e- at 85 C (``model`` bench, ``make signoff`` on commit
-09c98c9). Add it to the read noise in quadrature for a single read. Before
+3364436). Add it to the read noise in quadrature for a single read. Before
 the reset was held, a read carried two independent resets, 59 e- at 27 C.
 
 Column model
@@ -331,7 +349,7 @@ The bench ``model`` fits every parameter at each corner from block runs of the
 corner's netlists and checks the model against transistor reads. You can
 refit the typical parameters with ``make model-params``.
 
-.. list-table:: Parameters from the block runs (make signoff, commit 09c98c9)
+.. list-table:: Parameters from the block runs (make signoff, commit 3364436)
    :header-rows: 1
 
    * - Parameter
@@ -351,7 +369,7 @@ refit the typical parameters with ``make model-params``.
      - -34.6 mV
    * - Reset feedthrough
      - -34.8 mV
-     - -34.1 mV
+     - -34.2 mV
      - -35.6 mV
      - -35.6 mV
    * - Pixel leakage beyond the photodiode
@@ -403,23 +421,30 @@ The sequencer is synthesisable SystemVerilog (``rtl/sequencer.sv``). The same
 RTL runs inside ngspice by d_cosim in the whole-column bench and goes through
 the stock OpenROAD flow of ihp-sg13g2.
 
-.. list-table:: Logic checks (make signoff, commit 4817ed3)
+.. list-table:: Logic checks (make signoff, commit 3364436)
    :header-rows: 1
 
    * - Check
      - Result
    * - Self-checking bench around the model: every output at every clock of
-       two frames, frame 0 flagged invalid, a second START ignored, RST_N
-       stopping the frames, reads rising with light
-     - 0 failures
+       two frames at EXPOSE 25 with a second START, two frames at each EXPOSE
+       code from 0 to 31, nine frames with EXPOSE changed in mid-frame, START
+       in a shutter reset and RST_N in another; every release at clock 12
+       with its row deselected; VALID against each read's integration time;
+       reads rising with light
+     - 0 failures over 39,973 clocks, 2,108 releases and 740 valid
+       integration times
+   * - The same bench with the shutter reset decoded one slot late (a planted
+       fault applied to a copy)
+     - caught: it fails at the first shutter of EXPOSE 1
    * - Unknown outputs after reset in Icarus
      - 0
    * - Routing and antenna violations after the stock flow
      - 0
    * - Worst slack with a 5% derate, slow corner
-     - 0.377 ns (hold), 68.8 ns setup
+     - 0.375 ns (hold), 68.7 ns setup
    * - Worst slack with a 5% derate, fast corner
-     - 0.131 ns (hold), 69.4 ns setup
+     - 0.128 ns (hold), 69.3 ns setup
 
 The flow uses the platform's default square floorplan (151 um a side) with
 the power ring, so the block must be reshaped before it is placed beside a
@@ -514,8 +539,8 @@ on commit 041ea3b.
 Supply
    navpix must work down to 3.0 V at ss and -20 C. The tail and J are simple
    and cascoded PMOS sources, and the pixel's well sits on TAIL. The
-   whole-column bench leaves at least 0.56 V across the tail at ss_cold and
-   0.52 V at ss_hot during a 100 pA read (extracted, commit 5934d01).
+   whole-column bench leaves at least 0.67 V across the tail at ss_cold and
+   0.64 V at ss_hot during a 100 pA read (``make signoff``, commit 3364436).
 
 Threshold
    The HV devices' thresholds and body effect leave no room for an NMOS pair

@@ -482,12 +482,14 @@ Reset released at EXPOSE 1
    sim``, commit 66e52af).
 
 Cost of the held reset
-   The table compares ``make signoff`` on commit 4817ed3 (before, extracted
-   pixel4, sample_hold and bias) with ``signoff sim`` on commit deff338
-   (after, same netlists, the column bench on commit 596fe5c). The reset
-   feedthrough no longer cancels, since the reset sample holds VRST, so it
-   lands on the dark read as an offset of each pixel and its spread joins the
-   fixed pattern.
+   The table compares ``make signoff`` on commit 4817ed3 (before) with
+   ``make signoff`` on commit 3364436 (after), both with pixel4, sample_hold
+   and bias extracted. The after column carries every change of this
+   section: the held reset, the 26-slot frame, the releases at clock 12 with
+   the idle pixel, the select on the drain side, the wider load mirror, the
+   TAIL plate and VREF at 0.81 V. The reset feedthrough no longer cancels,
+   since the reset sample holds VRST, so it lands on the dark read as an
+   offset of each pixel and its spread joins the fixed pattern.
 
    .. list-table::
       :header-rows: 1
@@ -495,36 +497,39 @@ Cost of the held reset
       * - Figure
         - Before
         - After
-      * - Swing, dark to 100 pA, linearity bench at tt
-        - 9.69 uA (old timing, commit 47ce820 without the new pixel)
-        - 11.39 uA
-      * - Dark read, tt
+      * - Swing, dark to 100 pA, column bench at tt
+        - 9.47 uA
+        - 11.36 uA
+      * - Dark read, linearity bench at tt
         - 2.11 uA
         - 3.85 uA
       * - Nonlinearity, tt
         - 1.57%
-        - 1.82%
+        - 1.78%
       * - Fixed pattern at 10 pA and dark, 30 samples
         - 18.9 and 12.2 nA
-        - 38.6 and 38.2 nA
+        - 38.7 and 38.4 nA
       * - Read noise at 85 C
         - 29.4 to 29.8 e-
         - 27.0 to 27.7 e-
       * - Settling at ss_cold
         - 0.071%
         - 0.081%
-      * - Image lag (after: a shutter, the shortest reset)
+      * - Image lag (after: before a shutter, the shortest reset)
         - 0.012 to 0.060%
-        - 0.0002 to 0.051%
+        - 0.011 to 0.024%
+      * - Supply current over a row, tt
+        - 70.6 uA
+        - 70.5 uA
       * - Reset kTC of a read at 27 C
         - 59 e- (two resets)
-        - 42 e- (one reset)
+        - 43.5 e- (one reset)
       * - Reset feedthrough and select step on the dark signal sample, tt
         - cancelled between the samples
-        - 67 mV below VRST
+        - -34.8 and -31.9 mV (model bench fits)
       * - Largest IOUT measured, 300 pA to 1 uA
         - 20.6 uA at ss_cold, reads falling above 1 nA
-        - 27.0 uA at ss_cold, every read rising with light
+        - 27.1 uA at ss_cold, every read at or above the 100 pA read
 
 Column model
 ------------

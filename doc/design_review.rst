@@ -325,7 +325,8 @@ Review of the finished column
      - The reset is held from clock 9 of the read slot to clock 12 of the
        next, so the reset sample sees VRST through the reset switch. Every
        read from 300 pA to 1 uA is now 8.8 to 10.6 uA above the 100 pA read
-       at the four corners; ``bright`` row.
+       at the four corners; ``bright`` row (``make signoff``, commit
+       3364436).
    * - 30
      - The model gave NaN from about 350 pA, with no sense-node floor and fits
        used outside their range.
@@ -354,7 +355,8 @@ Review of the finished column
        pixel's select now sits on the drain side, so a deselected input keeps
        a channel tied to TAIL instead of a floating source, and a TAIL plate
        shields each sense node from the next row's SELB. ``reset_release``
-       row: 0.4 to 5.0 nA at the four corners, the dark current taken out.
+       row: 0.5 to 6.1 nA at the four corners, the dark current taken out
+       (``make signoff``, commit 3364436).
    * - 35
      - Shared gate lines couple columns in an array.
      - Open: the hard macro's crosstalk bench; ``signoff/pending``.
@@ -369,7 +371,9 @@ Review of the finished column
        device in idle slots, where COLD fell to about 0.27 V.
      - The idle pixel keeps COLD at its read level in idle slots and in the
        reset state. The column bench now carries a 1 uA pixel (row 3), and
-       ``make column_stress`` reports the largest voltage on each device.
+       ``make column_stress`` reports the largest voltage on each device: no
+       device above 3.3 V across gate and channel at ff_hot, VDD 3.6 V, once
+       the XFER delay's capacitor went from VSS to VDDD.
    * - 39
      - A read carried the kTC of two independent resets, 59 e- at 27 C, while
        42 e- was reported.

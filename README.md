@@ -28,55 +28,65 @@ The column works from 3.0 to 3.6 V and from -20 to 85 C with a 52 us frame of 26
 
 ## Results
 
-pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name. The extracted, model, sequencer and flow figures below are from `make signoff` on commit 4817ed3, which ended in SIGNOFF PASS for all four configurations, and CI's `.ci/run` on a clean clone of the final commit gave the same verdicts. The schematic figures beside them are from `signoff sim ... --schematic` on commit 5934d01, before output_mirror's diode and copy were split into two fingers each for its layout and before XFER was given its 8 ns of RC, unless the row names another commit. `signoff/pending` is empty.
+pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they, the idle pixel, the XFER delay and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name, so `signoff` writes "met on the schematic" beside those rows. Every figure below is from `make signoff` on commit 3364436, which ended in SIGNOFF PASS for all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`), with its five planted faults caught, unless the row names another run. Rows marked (own) are the project's, beside the specification's. `signoff/pending` lists the hard macro's items, which are not built yet: the drawn column and level shifter, the integrator's plain deck, the crosstalk bench and the periphery's start-up.
 
-| Figure | Specification | Extracted | Schematic | Bench |
-|---|---|---|---|---|
-| Whole column with its sequencer reads dark, 50 pA and 100 pA in order | rising reads at every corner | met at all four corners | met at all four corners (commit 186109f) | column |
-| Output swing, dark to 100 pA | at least 6 uA | 9.47 (tt), 9.79 (ss_cold), 7.78 (ss_hot), 8.75 uA (ff_hot) | 9.21, 9.51, 7.57, 8.51 uA (commit 186109f) | column |
-| Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.57% (1.94% at ff_hot, `signoff sim`, and at most 1.96% over the crossings, `make crossings`) | 1.46% | linearity |
-| Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 18.9 nA | 18.4 nA | fpn |
-| Fixed-pattern sigma of the dark read, 30 samples | within 60 nA | 12.2 nA | 12.8 nA | fpn |
-| Read noise at the sense node, 85 C, from .noise | within 60 e- | 29.4 (tt), 29.6 (ss), 29.8 e- (ff) | 29.3 to 29.7 e- | noise |
-| Row settling, both samples, ss_cold | within 0.5% | 0.071% | 0.052% | settling |
-| Column supply current over a row, tt | within 120 uA | 70.6 uA | 70.4 uA (commit 186109f) | column |
-| Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.9 to 89.0 deg | 88.8 to 89.0 deg | stability |
-| Image lag, a pixel reset after a full-scale frame against its dark neighbour (own row) | within 0.5% | 0.012 to 0.060% | 0.020 to 0.058% | lag |
-| Layout rules of the project (own row) | no violation | 0 on all five drawn blocks | | layout_rules |
-| Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | | switches | level_shifter |
-| Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | | 2.84 to 2.95 V | level_shifter, four corners |
-| Swing through the signal path with the drawn blocks extracted (pixel4 and bias configurations) | at least 6 uA | 9.57 (tt), 9.84 (ss_cold), 8.39 uA (ff_hot), with all five core blocks extracted (commit 317d860) | 9.67 uA at tt (pixel4 configuration with `--schematic`, commit de9d21d) | path |
-| Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | below 1e-4% at tt | hold |
-| Model output at 50 pA against the transistors (model bench, parameters fitted at the corner) | within 3% | model fitted on the extracted blocks, against the extracted transistors: -0.0001 (tt), -0.04 (ss_cold), +0.04 (ss_hot), -0.02% (ff_hot) | | model |
-| Model's 256-level sweep against the transistors at the nine points, worst share of full scale | within 3%, and 0.5% (own row) | model against extracted transistors: 0.24% at tt | | model |
-| Model's own swing, dark to 100 pA (own row) | at least 6 uA | model: 9.50 (tt), 9.78 (ss_cold), 7.78 (ss_hot), 8.83 uA (ff_hot) | | model |
-| Model's endpoint nonlinearity against the transistors' (own row) | within 0.3 points | model 1.570% against extracted transistors' 1.566% at tt (0.005 points) | | model |
-| Dynamic range on the model, reset kTC excluded (stretch) | at least 56 dB | model: 60.0 (tt), 60.0 (ss_cold), 59.9 (ss_hot), 59.8 dB (ff_hot) | | model |
-| Sequencer self-checking bench around the model | no failure | RTL with the model in Icarus: 0 failures | | sequencer |
-| Unknown sequencer outputs after reset, Icarus | none | RTL in Icarus: 0 | | sequencer |
-| Sequencer after the stock OpenROAD flow: routing and antenna violations | none | routed layout: 0 | | flow |
-| Worst setup or hold slack with a 5% derate, slow and fast corners | at least 0 ns | routed layout with its SPEF: 0.377 ns (slow), 0.131 ns (fast), both hold | | flow |
+| Figure | Specification | Result | Bench |
+|---|---|---|---|
+| Whole column with its sequencer reads dark, 50 pA and 100 pA in order | rising reads at every corner | met at all four corners | column |
+| Output swing, dark to 100 pA | at least 6 uA | 11.36 (tt), 11.94 (ss_cold), 9.44 (ss_hot), 10.49 uA (ff_hot) | column |
+| Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.78% | linearity |
+| Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 38.7 nA | fpn |
+| Fixed-pattern sigma of the dark read, 30 samples (own) | within 60 nA | 38.4 nA | fpn |
+| Read noise at the sense node, 85 C, from .noise | within 60 e- | 27.2 (tt), 27.0 (ss), 27.7 e- (ff) | noise |
+| Row settling, both samples, ss_cold | within 0.5% | 0.081% | settling |
+| Column supply current over a row, tt | within 120 uA | 70.5 uA | column |
+| Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.8 to 89.0 deg | stability |
+| Image lag, a pixel given a full-scale charge before its shortest reset against its clean read (own) | within 0.5% | 0.011 to 0.024% | lag |
+| Least read from 300 pA to 1 uA less the 100 pA read, beside a dark row (own) | at least 0 | 10.40 (tt), 10.59 (ss_cold), 8.79 (ss_hot), 9.26 uA (ff_hot) | bright |
+| Spread of one dark pixel's read over EXPOSE 25, 24, 10 and 1, shutter in idle and read slots (own) | within 20 nA | 0.5 (tt), 6.1 (ss_cold), 3.1 (ss_hot), 3.6 nA (ff_hot) | exposure |
+| Read at EXPOSE 2 lit to the whole frame's 100 pA charge, against the whole-frame read (own) | within 2% of full scale | 0.78 (tt), 0.81 (ss_cold), 1.11 (ss_hot), 0.90% (ff_hot) | exposure |
+| Layout rules of the project (own) | no violation | 0 on all five drawn blocks | layout_rules |
+| Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | switches | level_shifter |
+| Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | 2.84 to 2.95 V | level_shifter, four corners |
+| Sequencer run by d_cosim follows the timing table, a second START changes nothing (own) | yes | yes | sequencer_drive |
+| Swing through the signal path with all five core blocks extracted (pixel4 and bias configurations) | at least 6 uA | 11.41 (tt), 11.97 (ss_cold), 10.57 uA (ff_hot) | path |
+| Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | hold |
+| Model output at 50 pA against the transistors, parameters fitted at the corner | within 3% | -0.14 (tt), -0.03 (ss_cold), -0.05 (ss_hot), -0.35% (ff_hot) | model |
+| Model's 256-level sweep against the transistors at the nine points, worst share of full scale | within 3%, and 0.5% (own) | 0.22% at tt | model |
+| Model's own swing, dark to 100 pA (own) | at least 6 uA | 11.39 (tt), 11.94 (ss_cold), 9.46 (ss_hot), 10.56 uA (ff_hot) | model |
+| Model's endpoint nonlinearity against the transistors' (own) | within 0.3 points | 1.714% against 1.792% at tt (0.078 points) | model |
+| Model at 1 nA, 10 nA and 1 uA beside a dark row against the transistors, share of full scale (own) | within 3% | at most 0.71, 0.73, 0.83 (tt), 0.85, 0.88, 0.95 (ss_cold), 0.43, 0.44, 0.56 (ss_hot), 0.56, 0.59, 0.71% (ff_hot) | model |
+| Model at EXPOSE 2 lit to the whole frame's 100 pA charge against the transistors (own) | within 3% | 0.15 (tt), 0.16 (ss_cold), 0.13 (ss_hot), 0.33% (ff_hot) | model |
+| Least model read above 100 pA up to 1 uA, 12 lights a decade, less its 100 pA read (own) | at least 0 | 2.05 (tt), 2.14 (ss_cold), 1.67 (ss_hot), 1.89 uA (ff_hot) | model |
+| Dynamic range on the model at the whole frame, reset kTC excluded (stretch) | at least 56 dB | 62.0 (tt), 62.1 (ss_cold), 61.8 (ss_hot), 61.7 dB (ff_hot) | model |
+| Sequencer self-checking bench around the model, every EXPOSE code, changes in mid-frame, START and RST_N in a shutter | no failure | RTL with the model in Icarus: 0 failures | sequencer |
+| Unknown sequencer outputs after reset, Icarus | none | RTL in Icarus: 0 | sequencer |
+| Sequencer after the stock OpenROAD flow: routing and antenna violations | none | routed layout: 0 | flow |
+| Worst setup or hold slack with a 5% derate, slow and fast corners | at least 0 ns | routed layout with its SPEF: 0.375 ns (slow), 0.128 ns (fast), both hold | flow |
 
-Other figures of the extracted run (commit 5934d01 with `signoff sim`, unless a row names another run):
+Other figures of the same run, unless a row names another:
 
 | Figure | Value |
 |---|---|
-| Sense-node capacitance | 11.0 fF |
-| Reset kTC noise, computed as sqrt(kTC)/q from that capacitance | 42 e- at 27 C, 46 e- at 85 C |
-| Read noise split at tt, 85 C | sampled 24.8 e-, live 13.9 e-, dark shot 7.6 e- |
-| Largest share of the read noise at tt, 85 C | sample_hold 33%, then column_amp 26%, bias 16%, pixel4 12% |
-| Pair balance point against VREF | +2.1 mV at tt |
-| Least voltage across M_ref's cascode (XMrc) above saturation at the two samples | 0.20 V at tt (0.10 V at ff_hot in the linearity bench on commit 0a60fe2) |
-| Least voltage across the tail during the 100 pA row slot | 0.94 V (tt), 0.56 V (ss_cold), 0.52 V (ss_hot), 1.32 V (ff_hot) |
-| Least voltage across M_ref's cascode in the 100 pA row slot | 0.39 V (tt), 0.46 V (ss_cold), 0.43 V (ss_hot), 0.31 V (ff_hot) |
-| Least voltage across the memory cascode while IOUT is read | 0.32 V (tt), 0.32 V (ss_cold), 0.36 V (ss_hot), 0.33 V (ff_hot) |
+| Sense-node capacitance, fitted by the model bench | 11.74 fF (tt), 11.71 to 11.77 fF over the corners |
+| Reset kTC noise of a read, one reset, sqrt(kTC)/q from that capacitance | 43.5 e- (tt, 27 C), 39.9 e- (ss_cold, -20 C), 47.5 to 47.6 e- (85 C) |
+| Read noise split at tt, 85 C | sampled 22.8 e-, live 12.8 e-, dark shot 7.6 e- |
+| Largest share of the read noise at tt, 85 C | column_amp 31%, then sample_hold 29%, bias 14%, pixel4 13% |
+| Pair balance point against VREF (0.81 V) | +7.1 mV at tt |
+| Least voltage across M_ref's cascode (XMrc) above saturation in the linearity bench | 0.17 V at tt |
+| Largest IOUT read, any light up to 1 uA, next stage on 3.7 V | 26.3 (tt), 27.1 (ss_cold), 22.7 (ss_hot), 24.9 uA (ff_hot), with IOUT at 1.42 V or more |
+| Full-scale photocurrent against EXPOSE, from the model at tt | 100 pA (25), 253 pA (10), 1.39 nA (2), 3.16 nA (1) |
+| Dynamic range over the EXPOSE settings, model | 92.0 (tt), 92.1 (ss_cold), 91.8 (ss_hot), 91.7 dB (ff_hot) |
+| Least voltage across the tail during the 100 pA row slot | 1.04 V (tt), 0.67 V (ss_cold), 0.64 V (ss_hot), 1.42 V (ff_hot) |
+| Least voltage across M_ref's cascode in the 100 pA row slot | 0.36 V (tt), 0.42 V (ss_cold), 0.41 V (ss_hot), 0.29 V (ff_hot) |
+| Least voltage across the memory cascode while IOUT is read | 0.38 V (tt), 0.37 V (ss_cold), 0.42 V (ss_hot), 0.40 V (ff_hot) |
 | Least voltage across the memory cascode over the whole 100 pA slot | 0.10 to 0.13 V, in the 100 ns between XFER closing and the reset pulse |
-| IOUT at the dark and 100 pA reads, next stage on 3.7 V | 2.25 and 1.88 V (tt), 2.05 and 1.70 V (ss_cold), 2.26 and 1.90 V (ss_hot), 2.48 and 2.10 V (ff_hot) |
-| Memory gate and COL at t = 0, the reset state | 1.058 V (tt), 1.115 V (ss_cold), 1.072 V (ss_hot), 0.999 V (ff_hot), equal because SAMPLE is closed |
-| IOUT 50 ns after STROBE falls, against the strobed value | -0.11% of full scale |
-| Largest voltage across gate and channel of any device in one whole-column transient at ff_hot | 3.14 V, XMb2 drain to source (make column_stress, commit 4e312cc) |
-| Drawn area | pixel4 10 x 40 um (400 um2), sample_hold 2,566 um2, bias 6,957 um2, output_mirror 90.3 x 18.1 um (1,633 um2) |
-| Extracted wiring capacitance | pixel4 27.1 fF, sample_hold 21.5 fF, bias 397.6 fF, output_mirror 89.1 fF |
+| IOUT at the dark and 100 pA reads, next stage on 3.7 V | 2.13 and 1.79 V (tt), 1.95 and 1.61 V (ss_cold), 2.16 and 1.80 V (ss_hot), 2.34 and 1.99 V (ff_hot) |
+| Memory gate and COL at t = 0, the reset state | 0.976 V (tt), 1.042 V (ss_cold), 1.006 V (ss_hot), 0.904 V (ff_hot), equal because SAMPLE is closed |
+| IOUT 50 ns after STROBE falls, against the strobed value | within 0.002% of full scale at every corner |
+| Largest voltage across gate and channel of any device, 1 uA pixel in the column, ff_hot, VDD 3.6 V | 3.15 V, a bias device from drain to source (`make column_stress`, see its page in `doc/`) |
+| Drawn area | pixel4 10 x 40 um (400 um2), column_amp 203 um2, sample_hold 2,566 um2, bias 6,957 um2, output_mirror 90.3 x 18.1 um (1,633 um2) |
+| Extracted wiring capacitance | pixel4 30.1 fF, column_amp 11.2 fF, sample_hold 21.5 fF, bias 397.6 fF, output_mirror 89.1 fF |
 
 ### Sequencer place and route
 
@@ -91,11 +101,11 @@ The sequencer (`rtl/sequencer.sv`, the same RTL that d_cosim runs) is placed and
 
 ### Run time
 
-The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. On one core it took 6.3 min at tt, 7.3 min at ss_cold, 6.1 min at ss_hot and 5.9 min at ff_hot with schematic blocks (commit 186109f, four runs side by side), and 9.6, 11.0, 9.3 and 8.8 min with the drawn blocks extracted inside `make signoff` on commit 4817ed3, while `make crossings` ran beside it and up to eleven runs shared the eight cores. A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale.
+The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. In `make signoff` on commit 3364436, with up to nine runs sharing the eight cores, it took 7.5 min at tt, 9.1 min at ss_cold, 7.0 min at ss_hot and 6.7 min at ff_hot, each on one core, within the 10 minutes a corner that the column aims at. A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale (commit 186109f).
 
-The model bench took 0.6 to 1.3 min a corner in the same run, the sequencer bench under a second, and the sequencer's flow (`make flow`, also the bench `flow`), which runs every tool on one thread, 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
+In the same run the model bench took 1.0 to 1.4 min a corner, the bright bench 0.8 to 1.2 min, the exposure bench 0.5 to 0.7 min, and the sequencer bench about 30 s. `signoff sim signoff/navpix.toml bright --corner ss_cold` alone took 1.2 min on commit 9391b60. The sequencer's flow (`make flow`, also the bench `flow`), which runs every tool on one thread, took 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
 
-`.ci/run` on a clean clone of commit b2a8ffb, with an empty HOME, took 13.5 minutes on this 8-core machine and 52.5 core-minutes (51.5 user and 1.0 system), for the unit tests and the whole `signoff run` of all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`) with their fault reruns, DRC, LVS, extraction, the model bench at four corners and the flow. The whole-column bench takes about 35 of those core-minutes. On a two-core machine the same work needs about 27 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
+The whole `make signoff` of the four configurations, with the fault reruns, DRC, LVS, extraction and the flow, took 14.3 minutes of wall time on this 8-core machine and 55.1 core-minutes (54.3 user and 0.8 system) on commit 3364436, while `make column_stress` ran on a ninth thread for part of it. The whole-column bench takes about 30 of those core-minutes. On a two-core machine the same work needs about 28 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
 ## Tools
 
@@ -129,13 +139,13 @@ Measure the largest voltage between two terminals of every device of the column 
 
     make column_stress
 
-This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit. On commit 4e312cc it took about 13 minutes on one core. No device exceeds 3.3 V across gate and channel (the largest is 3.14 V), and 87 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate.
+This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), with row 3 lit at 1 uA, reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit, which it also applies between a MIM capacitor's plates and a resistor's ends. It takes about 13 minutes on one core. No device exceeds 3.3 V across gate and channel (the largest is 3.15 V, a bias device from drain to source), and about 90 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate. The page in `doc/` names the commit of its run.
 
 Fit the column model at typical and rewrite its committed parameters, which the sequencer bench reads:
 
     make model-params
 
-This runs the bench `model` through `signoff sim` at tt. The bench simulates the blocks on their own: the sense node over a frame, its step as its row is selected, its floor under light from 100 pA to 1 uA and its drop through the closed reset switch, the column's source current and the memory's current on a grid of sense-node (down to -0.8 V), gate and COL voltages, the held current after the transfer edge, the lag of the held current behind a falling sense node, the output mirror with its pedestal, and the read-noise bench at 85 C. It fits the model's parameters with numpy and scipy and runs the model in Icarus with the sequencer at EXPOSE 25, 10, 2 and 1. It then compares the model's reads with transistor reads of the same netlist: the nine linearity points at tt (dark, 50 pA and 100 pA at the other corners), 1 nA, 10 nA and 1 uA beside a dark row, and a row at EXPOSE 2 lit to gather the charge of a 100 pA frame. Each comparison is printed as a share of the transistors' full scale (`model_1na_pct`, `model_10na_pct`, `model_1ua_pct`, `model_expose2_pct`), with the full scale at each setting (`full_scale_e25_pa` and so on) and the dynamic range over the settings (`dr_exposure_db`). `signoff run` runs the same bench at all four corners. It takes about 1.2 to 1.7 minutes of one core a corner.
+This runs the bench `model` through `signoff sim` at tt. The bench simulates the blocks on their own: the sense node over a frame, its step as its row is selected, its floor under light from 100 pA to 1 uA and its drop through the closed reset switch, the column's source current and the memory's current on a grid of sense-node (down to -0.8 V), gate and COL voltages, the held current after the transfer edge, the lag of the held current behind a falling sense node, the output mirror with its pedestal, and the read-noise bench at 85 C. It fits the model's parameters with numpy and scipy and runs the model in Icarus with the sequencer at EXPOSE 25, 10, 2 and 1. It then compares the model's reads with transistor reads of the same netlist: the nine linearity points at tt (dark, 50 pA and 100 pA at the other corners), 1 nA, 10 nA and 1 uA beside a dark row, and a row at EXPOSE 2 lit to gather the charge of a 100 pA frame. Each comparison is printed as a share of the transistors' full scale (`model_1na_pct`, `model_10na_pct`, `model_1ua_pct`, `model_expose2_pct`), with the full scale at each setting (`full_scale_e25_pa` and so on) and the dynamic range over the settings (`dr_exposure_db`). `signoff run` runs the same bench at all four corners. It takes about 1.0 to 1.4 minutes of one core a corner (`make signoff`, commit 3364436).
 
 Every fitted curve of the model is clipped to the range that its block run covered, and a state beyond that range (a light above the floor run's 1 uA, for example) stops the model with `$fatal` and a message that names it.
 
