@@ -113,8 +113,8 @@ earlier setting, are flagged.
      - 1.6 us
      - 3.16 nA
 
-The full scales are the model's at tt (``make signoff``, commit 3364436);
-the other corners differ by less than 1%. At EXPOSE 2 a read with the light
+The full scales are the model's at tt (``make signoff``, commit 3364436),
+and the other corners differ by less than 1%. At EXPOSE 2 a read with the light
 scaled to the whole frame's charge agrees with the whole-frame read within
 0.78% (tt) to 1.11% (ss_hot) of full scale on the transistors (``exposure``
 bench, same run). At EXPOSE 1 the sense node falls at about 0.28 V/us at
