@@ -6,12 +6,14 @@ Column device stress
 The kit limits every sg13_hv device to 3.3 V across gate and channel (gate to source, gate to drain and drain
 to source), and the column runs from VDD up to 3.6 V. A junction or gate against the bulk may see the full VDD.
 This page gives the largest voltage that each device of the column sees between two of its terminals
-during one whole-column transient, with the sequencer, the 34 level shifters and every analog block in place.
+during one whole-column transient, with the sequencer, the 35 level shifters and every analog block in place.
+The same 3.3 V is applied between a MIM capacitor's plates and between a resistor's ends, which have no rating of
+their own in the kit's files on this machine.
 
 How it was run
 --------------
 
-The column bench ran at ff_hot through ``signoff sim`` on commit 4e312cc.
+The column bench ran at ff_hot through ``signoff sim`` on commit 149078b.
 Its deck was then run again with ngspice in the same folder and with the same settings,
 with ``.save all`` in place of the bench's ``.save`` line and a binary raw file written after ``run``.
 The rerun printed the same figures as the bench's own run.
@@ -19,23 +21,23 @@ You can repeat both runs and this page with the following command, which exits w
 
     make column_stress
 
-The bench's run took 7 minutes and the rerun 6 minutes.
+The bench's run took 8 minutes and the rerun 8 minutes.
 
-The transient runs to 56.6 us over 31274 time points.
-Every kit device below ``xcol`` is included (503 devices),
+The transient runs to 58.6 us over 29556 time points.
+Every kit device below ``xcol`` is included (536 devices),
 with its terminals taken from the deck's subcircuits down to the kit's own subcircuits.
 For a MOS device every pair of drain (d), gate (g), source (s) and bulk (b) is taken,
 for a resistor both ends (1, 2) and the body terminal (bn), and for a MIM capacitor its two plates.
 The voltages are those of the simulator's time points, so a peak between two points is not seen.
-The 19 ideal wiring capacitors of the estimated loads are not kit devices and are left out,
+The 542 ideal capacitors and 3 ideal resistors of the wiring and its extraction are not kit devices and are left out,
 as are the testbench's own devices (photodiode models, references and next stage).
 
 Result
 ------
 
-The largest voltage is 3.613 V, between the g and b terminals of
-``xcol.xcore.xpix0.xmrst0`` (pixel4) at 0.5535 us.
-87 devices exceed 3.3 V between some two terminals. They are listed below by their name in their cell and the terminals above 3.3 V.
+The largest voltage is 3.618 V, between the g and b terminals of
+``xcol.xcore.xhold.x4`` (sample_hold) at 3.3527 us.
+90 devices exceed 3.3 V between some two terminals. They are listed below by their name in their cell and the terminals above 3.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -47,75 +49,82 @@ The largest voltage is 3.613 V, between the g and b terminals of
      - Largest
      - Worst instance
      - Time
-   * - pixel4
-     - xmrst0
+   * - sample_hold
+     - x4
      - g-b
-     - 4
-     - 3.613 V
-     - ``xcol.xcore.xpix0.xmrst0``
-     - 0.5535 us
+     - 1
+     - 3.618 V
+     - ``xcol.xcore.xhold.x4``
+     - 3.3527 us
    * - level_shifter
      - xncr
      - d-b
-     - 34
-     - 3.613 V
-     - ``xcol.xls_rst0.xncr``
-     - 0.5535 us
+     - 35
+     - 3.618 V
+     - ``xcol.xls_sample.xncr``
+     - 3.3527 us
    * - pixel4
-     - xmrst2
+     - x0
      - g-b
      - 4
-     - 3.613 V
-     - ``xcol.xcore.xpix0.xmrst2``
-     - 0.5535 us
+     - 3.611 V
+     - ``xcol.xcore.xpix0.x0``
+     - 4.5581 us
    * - pixel4
-     - xmrst1
+     - x10
      - g-b
      - 4
-     - 3.613 V
-     - ``xcol.xcore.xpix0.xmrst1``
-     - 0.5535 us
+     - 3.611 V
+     - ``xcol.xcore.xpix1.x10``
+     - 14.5544 us
    * - pixel4
-     - xmrst3
+     - x3
      - g-b
      - 4
-     - 3.613 V
-     - ``xcol.xcore.xpix1.xmrst3``
-     - 0.5535 us
-   * - sample_hold
-     - xms
+     - 3.611 V
+     - ``xcol.xcore.xpix0.x3``
+     - 2.5550 us
+   * - pixel4
+     - x9
      - g-b
+     - 4
+     - 3.610 V
+     - ``xcol.xcore.xpix3.x9``
+     - 32.5605 us
+   * - xfer_delay
+     - xr
+     - 1-bn, 2-bn
      - 1
-     - 3.609 V
-     - ``xcol.xcore.xhold.xms``
-     - 7.3555 us
+     - 3.607 V
+     - ``xcol.xcore.xdelay.xr``
+     - 54.5532 us
    * - output_mirror
      - xmx
      - g-b
      - 1
-     - 3.607 V
+     - 3.604 V
      - ``xcol.xcore.xout.xmx``
-     - 8.5555 us
+     - 57.4798 us
    * - level_shifter
      - xncl
      - d-b
-     - 34
-     - 3.603 V
-     - ``xcol.xls_xfer.xncl``
-     - 0.5535 us
+     - 35
+     - 3.600 V
+     - ``xcol.xls_rst3.xncl``
+     - 33.7578 us
    * - sample_hold
-     - xmd
+     - x1
      - g-b
      - 1
      - 3.600 V
-     - ``xcol.xcore.xhold.xmd``
-     - 15.5594 us
+     - ``xcol.xcore.xhold.x1``
+     - 7.7550 us
 
 Every one of these pairs is a terminal against the device's bulk or body, and none is across gate and channel.
 
-Without the bulk and body terminals, the largest voltage is 3.143 V, between the
-d and s terminals of ``xcol.xcore.xbias.xmb2`` (bias)
-at 7.3568 us.
+Without the bulk and body terminals, the largest voltage is 3.149 V, between the
+d and s terminals of ``xcol.xcore.xbias.x12`` (bias)
+at 58.5580 us.
 No device exceeds 3.3 V across gate and channel alone.
 
 Largest voltage in each block
@@ -131,48 +140,62 @@ Largest voltage in each block
      - Terminals
      - Time
      - Largest without bulk
+   * - sample_hold
+     - 7
+     - 3.618 V
+     - ``xcol.xcore.xhold.x4``
+     - g-b (``xcol.sample``, ``0``)
+     - 3.3527 us
+     - 2.905 V, ``xcol.xcore.xhold.x4`` g-s
+   * - level_shifter
+     - 420
+     - 3.618 V
+     - ``xcol.xls_sample.xncr``
+     - d-b (``xcol.sample``, ``0``)
+     - 3.3527 us
+     - 2.632 V, ``xcol.xls_sample.xncr`` d-s
    * - pixel4
      - 48
-     - 3.613 V
-     - ``xcol.xcore.xpix0.xmrst0``
-     - g-b (``xcol.rst0``, ``0``)
-     - 0.5535 us
-     - 2.607 V, ``xcol.xcore.xpix0.xmsel2`` d-g
-   * - level_shifter
-     - 408
-     - 3.613 V
-     - ``xcol.xls_rst0.xncr``
-     - d-b (``xcol.rst0``, ``0``)
-     - 0.5535 us
-     - 2.642 V, ``xcol.xls_xfer.xncr`` d-s
-   * - sample_hold
-     - 5
-     - 3.609 V
-     - ``xcol.xcore.xhold.xms``
-     - g-b (``xcol.sample``, ``0``)
-     - 7.3555 us
-     - 2.809 V, ``xcol.xcore.xhold.xms`` g-s
-   * - output_mirror
-     - 4
+     - 3.611 V
+     - ``xcol.xcore.xpix0.x0``
+     - g-b (``xcol.rst1``, ``0``)
+     - 4.5581 us
+     - 2.790 V, ``xcol.xcore.xpix0.x5`` d-g
+   * - xfer_delay
+     - 2
      - 3.607 V
+     - ``xcol.xcore.xdelay.xr``
+     - 1-bn (``xcol.xfer``, ``0``)
+     - 54.5532 us
+     - 2.929 V, ``xcol.xcore.xdelay.xr`` 1-2
+   * - output_mirror
+     - 6
+     - 3.604 V
      - ``xcol.xcore.xout.xmx``
-     - g-b (``xcol.xfer``, ``0``)
-     - 8.5555 us
-     - 3.017 V, ``xcol.xcore.xout.xmx`` d-g
+     - g-b (``xcol.xcore.xferd``, ``0``)
+     - 57.4798 us
+     - 2.990 V, ``xcol.xcore.xout.xmx`` d-g
    * - bias
-     - 33
-     - 3.143 V
-     - ``xcol.xcore.xbias.xmb2``
+     - 46
+     - 3.149 V
+     - ``xcol.xcore.xbias.x12``
      - d-s (``xcol.xcore.vcp``, ``vdd``)
-     - 7.3568 us
-     - 3.143 V, ``xcol.xcore.xbias.xmb2`` d-s
+     - 58.5580 us
+     - 3.149 V, ``xcol.xcore.xbias.x12`` d-s
+   * - idle_pixel
+     - 2
+     - 2.790 V
+     - ``xcol.xcore.xidle.xmsel``
+     - d-g (``xcol.xcore.cold``, ``xcol.selbd``)
+     - 32.5592 us
+     - 2.790 V, ``xcol.xcore.xidle.xmsel`` d-g
    * - column_amp
      - 5
-     - 2.554 V
+     - 2.185 V
      - ``xcol.xcore.xamp.xmrsel``
-     - g-s (``0``, ``xcol.xcore.tail``)
-     - 0.5535 us
-     - 2.554 V, ``xcol.xcore.xamp.xmrsel`` g-s
+     - g-b (``0``, ``xcol.xcore.tail``)
+     - 0.5536 us
+     - 1.468 V, ``xcol.xcore.xamp.xmrsel`` g-s
 
 Devices with the largest voltage
 --------------------------------
@@ -185,66 +208,66 @@ Devices with the largest voltage
      - Terminals
      - Voltage
      - Time
-   * - ``xcol.xcore.xpix0.xmrst0``
+   * - ``xcol.xcore.xhold.x4``
      - sg13_hv_nmos
-     - g-b (``xcol.rst0``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xls_rst0.xncr``
+     - g-b (``xcol.sample``, ``0``)
+     - 3.618 V
+     - 3.3527 us
+   * - ``xcol.xls_sample.xncr``
      - sg13_hv_nmos
-     - d-b (``xcol.rst0``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xcore.xpix0.xmrst2``
-     - sg13_hv_nmos
-     - g-b (``xcol.rst2``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xls_rst2.xncr``
-     - sg13_hv_nmos
-     - d-b (``xcol.rst2``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xcore.xpix0.xmrst1``
+     - d-b (``xcol.sample``, ``0``)
+     - 3.618 V
+     - 3.3527 us
+   * - ``xcol.xcore.xpix0.x0``
      - sg13_hv_nmos
      - g-b (``xcol.rst1``, ``0``)
-     - 3.613 V
-     - 0.5535 us
+     - 3.611 V
+     - 4.5581 us
    * - ``xcol.xls_rst1.xncr``
      - sg13_hv_nmos
      - d-b (``xcol.rst1``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xcore.xpix2.xmrst2``
+     - 3.611 V
+     - 4.5581 us
+   * - ``xcol.xcore.xpix1.x0``
      - sg13_hv_nmos
-     - g-b (``xcol.rst10``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xls_rst10.xncr``
+     - g-b (``xcol.rst5``, ``0``)
+     - 3.611 V
+     - 12.5566 us
+   * - ``xcol.xls_rst5.xncr``
      - sg13_hv_nmos
-     - d-b (``xcol.rst10``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xcore.xpix1.xmrst3``
+     - d-b (``xcol.rst5``, ``0``)
+     - 3.611 V
+     - 12.5566 us
+   * - ``xcol.xcore.xpix1.x10``
      - sg13_hv_nmos
-     - g-b (``xcol.rst7``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xls_rst7.xncr``
+     - g-b (``xcol.rst6``, ``0``)
+     - 3.611 V
+     - 14.5544 us
+   * - ``xcol.xls_rst6.xncr``
      - sg13_hv_nmos
-     - d-b (``xcol.rst7``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xcore.xpix3.xmrst1``
+     - d-b (``xcol.rst6``, ``0``)
+     - 3.611 V
+     - 14.5544 us
+   * - ``xcol.xcore.xpix0.x10``
      - sg13_hv_nmos
-     - g-b (``xcol.rst13``, ``0``)
-     - 3.613 V
-     - 0.5535 us
-   * - ``xcol.xls_rst13.xncr``
+     - g-b (``xcol.rst2``, ``0``)
+     - 3.611 V
+     - 6.5605 us
+   * - ``xcol.xls_rst2.xncr``
      - sg13_hv_nmos
-     - d-b (``xcol.rst13``, ``0``)
-     - 3.613 V
-     - 0.5535 us
+     - d-b (``xcol.rst2``, ``0``)
+     - 3.611 V
+     - 6.5605 us
+   * - ``xcol.xcore.xpix2.x0``
+     - sg13_hv_nmos
+     - g-b (``xcol.rst9``, ``0``)
+     - 3.611 V
+     - 20.5548 us
+   * - ``xcol.xls_rst9.xncr``
+     - sg13_hv_nmos
+     - d-b (``xcol.rst9``, ``0``)
+     - 3.611 V
+     - 20.5548 us
 
 Devices with the largest voltage without bulk
 ---------------------------------------------
@@ -257,63 +280,63 @@ Devices with the largest voltage without bulk
      - Terminals
      - Voltage
      - Time
-   * - ``xcol.xcore.xbias.xmb2``
+   * - ``xcol.xcore.xbias.x12``
      - sg13_hv_pmos
      - d-s (``xcol.xcore.vcp``, ``vdd``)
-     - 3.143 V
-     - 7.3568 us
-   * - ``xcol.xcore.xout.xmx``
-     - sg13_hv_nmos
-     - d-g (``xcol.col``, ``xcol.xfer``)
-     - 3.017 V
-     - 2.5531 us
-   * - ``xcol.xcore.xbias.xmp``
+     - 3.149 V
+     - 58.5580 us
+   * - ``xcol.xcore.xbias.x30``
+     - sg13_hv_pmos
+     - d-s (``vdd``, ``xcol.xcore.vcp``)
+     - 3.149 V
+     - 58.5580 us
+   * - ``xcol.xcore.xbias.x15``
      - sg13_hv_pmos
      - d-s (``xcol.xcore.ped``, ``vdd``)
-     - 3.017 V
-     - 2.5539 us
-   * - ``xcol.xcore.xbias.xmn1``
+     - 2.996 V
+     - 52.5623 us
+   * - ``xcol.xcore.xout.xmx``
+     - sg13_hv_nmos
+     - d-g (``xcol.col``, ``xcol.xcore.xferd``)
+     - 2.990 V
+     - 8.5574 us
+   * - ``xcol.xcore.xdelay.xr``
+     - rhigh
+     - 1-2 (``xcol.xfer``, ``xcol.xcore.xferd``)
+     - 2.929 V
+     - 14.5542 us
+   * - ``xcol.xcore.xhold.x4``
+     - sg13_hv_nmos
+     - g-s (``xcol.sample``, ``xcol.col``)
+     - 2.905 V
+     - 58.6000 us
+   * - ``xcol.xcore.xbias.x43``
      - sg13_hv_nmos
      - d-s (``xcol.xcore.xbias.vbd``, ``0``)
-     - 2.838 V
-     - 32.5759 us
-   * - ``xcol.xcore.xhold.xms``
-     - sg13_hv_nmos
-     - g-s (``xcol.sample``, ``xcol.xcore.xhold.g``)
-     - 2.809 V
-     - 55.3528 us
-   * - ``xcol.xcore.xhold.xmd``
+     - 2.840 V
+     - 57.4610 us
+   * - ``xcol.xcore.xhold.x1``
      - sg13_hv_nmos
      - d-g (``xcol.xcore.xhold.g``, ``xcol.sampleb``)
-     - 2.800 V
-     - 55.5610 us
-   * - ``xcol.xls_xfer.xncr``
-     - sg13_hv_nmos
-     - d-s (``xcol.xfer``, ``xcol.xls_xfer.inbb``)
-     - 2.642 V
-     - 32.5556 us
-   * - ``xcol.xls_sample.xncr``
-     - sg13_hv_nmos
-     - d-s (``xcol.sample``, ``xcol.xls_sample.inbb``)
-     - 2.623 V
-     - 3.3564 us
-   * - ``xcol.xls_selb15.xncr``
-     - sg13_hv_nmos
-     - d-s (``xcol.selb15``, ``xcol.xls_selb15.inbb``)
-     - 2.623 V
-     - 30.5554 us
-   * - ``xcol.xls_selb3.xncr``
-     - sg13_hv_nmos
-     - d-s (``xcol.selb3``, ``xcol.xls_selb3.inbb``)
-     - 2.623 V
-     - 56.5583 us
-   * - ``xcol.xls_selb2.xncr``
-     - sg13_hv_nmos
-     - d-s (``xcol.selb2``, ``xcol.xls_selb2.inbb``)
-     - 2.623 V
-     - 4.5572 us
-   * - ``xcol.xls_selb1.xncr``
-     - sg13_hv_nmos
-     - d-s (``xcol.selb1``, ``xcol.xls_selb1.inbb``)
-     - 2.623 V
-     - 52.5598 us
+     - 2.815 V
+     - 57.7559 us
+   * - ``xcol.xcore.xidle.xmsel``
+     - sg13_hv_pmos
+     - d-g (``xcol.xcore.cold``, ``xcol.selbd``)
+     - 2.790 V
+     - 32.5592 us
+   * - ``xcol.xcore.xpix0.x5``
+     - sg13_hv_pmos
+     - d-g (``xcol.xcore.cold``, ``xcol.selb3``)
+     - 2.790 V
+     - 58.5550 us
+   * - ``xcol.xcore.xpix0.x6``
+     - sg13_hv_pmos
+     - d-g (``xcol.xcore.cold``, ``xcol.selb2``)
+     - 2.789 V
+     - 56.5565 us
+   * - ``xcol.xcore.xpix0.x7``
+     - sg13_hv_pmos
+     - d-g (``xcol.xcore.cold``, ``xcol.selb1``)
+     - 2.789 V
+     - 54.5533 us

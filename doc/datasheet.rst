@@ -291,7 +291,10 @@ same netlists at each corner. Open items are listed in ``signoff/pending``.
 The specification sets the nonlinearity at tt. The bright reads come from the
 ``bright`` bench, where the next stage sits on 3.7 V and IOUT stays at or
 above 1.42 V. The model bench's own transistor reads put the next stage on VDD,
-as its block runs do, and read within 0.2% of the bright bench.
+as its block runs do, and read within 0.2% of the bright bench. The reset
+held through the reset sample changed several figures. The design notes
+compare each one before and after it (section Bright scenes, Cost of the held
+reset).
 
 Reset kTC noise
 ---------------

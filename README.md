@@ -88,6 +88,23 @@ Other figures of the same run, unless a row names another:
 | Drawn area | pixel4 10 x 40 um (400 um2), column_amp 203 um2, sample_hold 2,566 um2, bias 6,957 um2, output_mirror 90.3 x 18.1 um (1,633 um2) |
 | Extracted wiring capacitance | pixel4 30.1 fF, column_amp 11.2 fF, sample_hold 21.5 fF, bias 397.6 fF, output_mirror 89.1 fF |
 
+### Bright scenes, before and after
+
+Before, the reset sample integrated the light of the 0.9 us between the reset pulse and STROBE, so a pixel lit far above full scale read dark. The pixel is now held in reset through the reset sample, every reset is released at clock 12 with its row deselected, and the frame has 26 slots. The table compares `make signoff` on commit 4817ed3 (before) with `make signoff` on commit 3364436 (after). The design notes give the causes and the other changes that the after column carries.
+
+| Figure | Before | After |
+|---|---|---|
+| Swing, dark to 100 pA, column bench at tt | 9.47 uA | 11.36 uA |
+| Nonlinearity, tt | 1.57% | 1.78% |
+| Fixed pattern at 10 pA and dark | 18.9 and 12.2 nA | 38.7 and 38.4 nA |
+| Read noise at 85 C | 29.4 to 29.8 e- | 27.0 to 27.7 e- |
+| Settling at ss_cold | 0.071% | 0.081% |
+| Image lag | 0.012 to 0.060% | 0.011 to 0.024% |
+| Supply current, tt | 70.6 uA | 70.5 uA |
+| Reset kTC of a read at 27 C | 59 e- (two resets) | 43.5 e- (one reset) |
+| Reset feedthrough on the dark read, tt | cancelled between the samples | -34.8 mV, an offset of each pixel |
+| Largest IOUT, 300 pA to 1 uA | 20.6 uA at ss_cold, reads falling above 1 nA | 27.1 uA at ss_cold, every read at or above the 100 pA read |
+
 ### Sequencer place and route
 
 The sequencer (`rtl/sequencer.sv`, the same RTL that d_cosim runs) is placed and routed by the stock OpenROAD flow on the ihp-sg13g2 platform. The final layout is then timed with one corner loaded at a time, on the flow's extracted SPEF, with 5% early and late derates. The constraints in `flow/constraint.sdc` put 10 fF on every output (a level shifter's input and its wire, estimated) and keep 30 ns of each 100 ns period for the shifter. The figures are from `make flow` on commit 2994b07.
@@ -139,7 +156,7 @@ Measure the largest voltage between two terminals of every device of the column 
 
     make column_stress
 
-This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), with row 3 lit at 1 uA, reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit, which it also applies between a MIM capacitor's plates and a resistor's ends. It takes about 13 minutes on one core. No device exceeds 3.3 V across gate and channel (the largest is 3.15 V, a bias device from drain to source), and about 90 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate. The page in `doc/` names the commit of its run.
+This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), with row 3 lit at 1 uA, reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit, which it also applies between a MIM capacitor's plates and a resistor's ends. It took 15 minutes on one core on commit 149078b, beside CI. No device exceeds 3.3 V across gate and channel (the largest is 3.15 V, a bias device from drain to source), and about 90 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate. The page in `doc/` names the commit of its run.
 
 Fit the column model at typical and rewrite its committed parameters, which the sequencer bench reads:
 
