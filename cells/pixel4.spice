@@ -2,14 +2,14 @@
 .subckt pixel4 PD0 PD1 PD2 PD3 RST0 RST1 RST2 RST3 SELB0 SELB1 SELB2 SELB3 VRST TAIL COLD VSS
 
 * pixel 0
-* reset at minimum size keeps the sense node near 12.5 fF and the feedthrough near 50 mV
+* reset at minimum size keeps the sense node near 11.7 fF and the feedthrough near 35 mV
 XMrst0 VRST RST0 PD0 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 * input: 0.3 um2 of gate for the sense-node budget, source and well on TAIL
 * With the select on the drain side a deselected input keeps its channel, tied to TAIL, so its gate
 * couples to the column through a fixed capacitance. A select on the source side left that node to
 * leakage, and every step of TAIL pumped charge off the floating sense nodes.
 XMin0 D0 PD0 TAIL TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1
-* select drops under 0.1 V at 20 uA; its well is the pixel's well on TAIL
+* select: short for its drop, about 0.19 V at full scale with its body on the pixel's well at TAIL
 XMsel0 COLD SELB0 D0 TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1
 
 * pixel 1

@@ -320,6 +320,14 @@ Planted shutter fault ended in the model's stop
    since a sequence off the timing table can leave the model in a state its
    block runs never covered.
 
+Task with $finish ran Icarus out of memory
+   The first version of that stop called a task that printed the count and
+   ended with ``$finish`` from an ``always`` block. With the planted fault,
+   vvp printed the stop line and then grew to 24 GB until the kernel killed
+   it. With the same lines written out in the ``always`` block, the run ends
+   at once. The bench keeps them there, and every test run of vvp by hand
+   now has a memory limit.
+
 Extraction's resistors stopped the stress run
    The extracted bias netlist ties three floating nets to ground through
    1e15 ohm resistors (``Rfloat0`` to ``Rfloat2``). The device stress script
