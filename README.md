@@ -124,7 +124,7 @@ In the same run the model bench took 1.0 to 1.4 min a corner, the bright bench 0
 
 The whole `make signoff` of the four configurations, with the fault reruns, DRC, LVS, extraction and the flow, took 14.3 minutes of wall time on this 8-core machine and 55.1 core-minutes (54.3 user and 0.8 system) on commit 3364436, while `make column_stress` ran on a ninth thread for part of it. The whole-column bench takes about 30 of those core-minutes. On a two-core machine the same work needs about 28 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
-`.ci/run` on a clean clone of commit d496677, with an empty HOME, took 16.8 minutes on this 8-core machine and 66.1 core-minutes (65.1 user and 1.0 system), while `make column_stress` shared the machine for its first 13 minutes. It ran the unit tests and the whole `signoff run` of the four configurations, and each ended in SIGNOFF PASS. On a two-core machine the same work needs about 33 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
+`.ci/run` on a clean clone of commit 6ef3068, in an empty folder with an empty HOME, took 14.2 minutes on this 8-core machine and 58.9 core-minutes (57.9 user and 0.9 system). It ran the unit tests and the whole `signoff run` of the four configurations, and each ended in SIGNOFF PASS. An earlier run on commit d496677 took 16.8 minutes and 66.1 core-minutes while `make column_stress` shared the machine. On a two-core machine the same work needs about 30 to 33 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
 ## Tools
 
