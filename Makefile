@@ -6,7 +6,7 @@ CONFIG   := signoff/navpix.toml
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python3
 
-.PHONY: all cosim sequencer gds flow column column_stress model-params venv unit signoff test crossings clean
+.PHONY: all cosim sequencer gds flow column column_stress source_nodes model-params venv unit signoff test crossings clean
 
 all: cosim
 
@@ -57,6 +57,11 @@ column: cosim
 
 column_stress: cosim venv gds
 	PATH=$(abspath $(VENV))/bin:$$PATH scripts/column_stress.sh $(BUILD)/column_stress doc/column_stress.rst
+
+# reads with the deselected pixels' source nodes started far from TAIL, outside CI
+
+source_nodes: cosim venv gds
+	PATH=$(abspath $(VENV))/bin:$$PATH scripts/source_nodes.sh $(BUILD)/source_nodes
 
 # model parameters at typical, committed for the sequencer bench
 

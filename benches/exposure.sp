@@ -16,11 +16,6 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + SAMPLE SAMPLEB XFER SELBD
 + column_core
 
-* start COL near its reset-state level
-* From a flat start Newton overshoots this node, where five currents meet, and at ss_hot gmin and
-* source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
-.nodeset v(COL)=1.05
-
 * row 1 integrates for expose slots: its shutter lies in an idle slot at 24 and 10, and in row 0's
 * read slot at 1, while row 0 is lit
 .param expose=25 ipa=100p ipb=0

@@ -16,10 +16,6 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + SAMPLE SAMPLEB XFER SELBD
 + column_core
 
-* start COL near its reset-state level
-* From a flat start Newton overshoots this node, where five currents meet, and at ss_hot gmin and
-* source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
-.nodeset v(COL)=1.05
 Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
 
 * rows 0 and 1 take two photocurrents a run: the nine points from 0 to 100 pA
@@ -53,9 +49,6 @@ Vhvref HVREF 0 0.81
 Vhcol HCOL 0 1.0
 Vhj HJ 0 1.0
 Vhpd HPD 0 0.81
-* start the harness's J gate line near its level, one PMOS diode below VDD
-* It sits behind 800 kohm with no DC current, and at ss_hot gmin and source stepping failed without it.
-.nodeset v(xhbias.vj)={vdd - 1.6}
 * pixel current less half the tail, 1 V per uA
 Bunbalance HUNBALANCE 0 V={(i(Vhcold) - i(Vhtail)/2)*1e6}
 

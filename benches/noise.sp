@@ -15,11 +15,6 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + SAMPLE SAMPLEB XFER OFFP
 + column_core
 
-* start COL near its reset-state level
-* From a flat start Newton overshoots this node, where five currents meet, and at ss_hot gmin and
-* source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
-.nodeset v(COL)=1.05
-
 * row 0 selected, the other rows held in reset
 Vsel SELSRC 0 0
 Rsel SELSRC SEL 1k

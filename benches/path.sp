@@ -16,10 +16,6 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + SAMPLE SAMPLEB XFER SELBD
 + column_core
 
-* start COL near its reset-state level
-* From a flat start Newton overshoots this node, where five currents meet, and at ss_hot gmin and
-* source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
-.nodeset v(COL)=1.05
 Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
 
 * row 0 dark and row 1 at 100 pA, both read in frame 1

@@ -21,11 +21,6 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + SAMPLE SAMPLEB XFER SELBD
 + column_core
 
-* start COL near its reset-state level
-* From a flat start Newton overshoots this node, where five currents meet, and at ss_hot gmin and
-* source stepping both failed. COL sits between 1.00 and 1.12 V at the four corners.
-.nodeset v(COL)=1.05
-
 * row 0 after the timing table, starting in the reset state, its reset held from clock 9 to the end
 * Each line is a VDD-level source with the level shifter's 12 ns edge behind its 6 kohm pull-down
 * resistance, both from the level_shifter bench at typical.

@@ -96,7 +96,13 @@ Xls_rst13 RSTL13 RST13 RSTN13 VDD VDDD VMID VSS level_shifter
 Xls_rst14 RSTL14 RST14 RSTN14 VDD VDDD VMID VSS level_shifter
 Xls_rst15 RSTL15 RST15 RSTN15 VDD VDDD VMID VSS level_shifter
 Xls_sample SAMPLEL SAMPLE SAMPLEB VDD VDDD VMID VSS level_shifter
-Xls_xfer XFERL XFER XFERN VDD VDDD VMID VSS level_shifter
-Xls_selbd SELBDL SELBD SELBDN VDD VDDD VMID VSS level_shifter
+
+* transfer and idle-pixel shifters, driven inverted
+* Each shifter prefers its output high, and these two lines are low in the reset state, so each takes
+* its line from OUTB behind a kit inverter. Every shifter then rests in its preferred state in reset.
+Xinv_xfer XFERI XFERL VDDD VSS sg13g2_inv_1
+Xls_xfer XFERI XFERN XFER VDD VDDD VMID VSS level_shifter
+Xinv_selbd SELBDI SELBDL VDDD VSS sg13g2_inv_1
+Xls_selbd SELBDI SELBDN SELBD VDD VDDD VMID VSS level_shifter
 
 .ends column

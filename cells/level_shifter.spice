@@ -22,12 +22,15 @@ XPCL OUTB VDDD LATCHL LATCHL sg13_hv_pmos w=2u l=0.45u $ wide, so OUTB rises wit
 XPCR OUT VDDD LATCHR LATCHR sg13_hv_pmos w=2u l=0.45u  $ as XPCL
 
 * cross-coupled latch
-XLPL LATCHL LATCHR VDD VDD sg13_hv_pmos w=0.3u l=1u $ narrow and long to lose to the pull-down; sets the 12 to 20 ns rising edge
-XLPR LATCHR LATCHL VDD VDD sg13_hv_pmos w=0.3u l=1u $ as XLPL
+* The left half is weaker, so the latch prefers OUT high. A symmetric latch let the operating point of
+* a column fail through gmin and source stepping whenever its shifters held both states, and the
+* preference also brings the column up in the sequencer's reset state.
+XLPL LATCHL LATCHR VDD VDD sg13_hv_pmos w=0.3u l=2u $ longer than XLPR, for the preference; OUTB rises in up to 26 ns
+XLPR LATCHR LATCHL VDD VDD sg13_hv_pmos w=0.3u l=1u $ narrow and long to lose to the pull-down; OUT rises in 12 to 20 ns
 
 * latch floors
 * Each ties its low latch node to VDDD while its output is low, so no node is left to leakage.
 XKPL LATCHL OUTB VDDD LATCHL sg13_hv_pmos w=0.3u l=1u $ minimum, loses to XLPL at every corner when the latch flips
-XKPR LATCHR OUT VDDD LATCHR sg13_hv_pmos w=0.3u l=1u  $ as XKPL
+XKPR LATCHR OUT VDDD LATCHR sg13_hv_pmos w=0.3u l=2u  $ longer than XKPL, for the preference
 
 .ends level_shifter

@@ -134,6 +134,29 @@ NMOS cascodes gated from VDDD
    ss, 85 C, 3.6 V, VDDD 1.08 V an NMOS cascode sits in weak inversion and
    the idle shifter draws up to 93 nA, against a few nA elsewhere.
 
+Operating point from a flat start
+   With no node set, a deck that drove the column from kit buffers in the
+   reset state failed its operating point at tt, ss_cold and ff_hot: dynamic
+   gmin, true gmin and source stepping all failed, and the transient fallback
+   took over. The analog core alone, with its switch gates on ideal sources,
+   solved at every corner, and so did 35 shifters that all held one state.
+   Shifters holding both states failed, and the floors were the cause: with
+   them removed, 35 shifters in mixed states solved at every corner. Each
+   floor closes a second loop through its PMOS cascode, and a symmetric latch
+   gives the stepping no side to settle toward until the inputs take hold. The
+   latch now prefers OUT high, with XLPL and XKPR 2 um long against 1 um on
+   the other side, and the XFER and idle-pixel shifters take their lines from
+   OUTB behind a kit inverter, so every shifter rests in its preferred state
+   in the sequencer's reset state. With XLPL at 1.5 um, 35 shifters in mixed
+   states solved, but the whole-column bench still failed at tt, ss_cold or
+   ss_hot, depending on whether its lines came straight from the sequencer's
+   XSPICE bridges or through kit buffers. At 3 um the floor beat the weakened
+   pull-up and the non-preferred state failed at ss_cold. The cost is OUTB's
+   rising edge, 35 ns from 10 to 90% at tt against 9 ns for OUT, which the
+   core benches now carry on SAMPLEB, XFER and SELBD. The .ic lines on the 35
+   shifters and every .nodeset on COL and on the linearity harness's J line
+   are gone from the benches.
+
 Sequencer and co-simulation
 ---------------------------
 

@@ -299,6 +299,32 @@ class Parser(argparse.ArgumentParser):
         raise MeasureError(message)
 
 
+OP_METHODS = ("direct", "gmin stepping", "source stepping", "transient")
+
+
+def op_method(lines):
+    """How ngspice reached the one operating point in a log: 0 direct, 1 gmin, 2 source stepping, 3 transient."""
+    analyses = [line for line in lines if line.lstrip().startswith("Doing analysis at TEMP")]
+    if len(analyses) != 1:
+        raise MeasureError(f"{len(analyses)} analyses in the log where one operating point is needed")
+    errors = [line.strip() for line in lines if re.match(r"\s*Error\b", line)]
+    if errors:
+        raise MeasureError(f"ngspice reported {errors[0]!r}")
+    text = "\n".join(lines).lower()
+    started = text.count("transient op started")
+    if started:
+        if "transient op finished successfully" not in text:
+            raise MeasureError("the transient operating point started and never finished")
+        return {"op_method": 3}
+    if "source stepping completed" in text:
+        return {"op_method": 2}
+    if "gmin stepping completed" in text:
+        return {"op_method": 1}
+    if "starting" in text and "stepping" in text:
+        raise MeasureError("a stepping method started and neither completed nor fell back")
+    return {"op_method": 0}
+
+
 def _number_argument(text):
     try:
         return number(text)
@@ -367,6 +393,22 @@ def _run_sigma(arguments):
     return {"mean": mean, "sigma": deviation}
 
 
+def _run_op_method(arguments):
+    path = locate(arguments.file)
+    try:
+        with open(path) as log:
+            lines = log.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    progress(f"read {path} ({len(lines)} lines)")
+    try:
+        results = op_method(lines)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    progress(f"operating point by {OP_METHODS[results['op_method']]}")
+    return results
+
+
 def parser():
     top = Parser(prog="measure.py", description="Figures from ngspice wrdata files, printed as 'name = number' lines.")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -395,6 +437,10 @@ def parser():
     command.add_argument("file")
     command.add_argument("--column", help="loop gain column (default: the only one)")
     command.set_defaults(run=_run_phase_margin)
+
+    command = commands.add_parser("op_method", help="how ngspice reached the operating point of a log (0 direct, 1 gmin stepping, 2 source stepping, 3 transient)")
+    command.add_argument("file")
+    command.set_defaults(run=_run_op_method)
 
     command = commands.add_parser("sigma", help="mean and sample standard deviation")
     command.add_argument("values", nargs="*", type=_number_argument)

@@ -346,3 +346,40 @@ def test_sigma_command():
 @pytest.mark.parametrize("values, words", [(["1.5"], ["sigma", "at least 2"]), ([], ["at least 2"]), (["1", "two"], ["'two' is not a number"])])
 def test_sigma_rejects(values, words):
     fails("sigma", *values, words=words)
+
+
+# Operating point method
+
+@pytest.mark.parametrize("name, method", [
+    ("op_log_direct.txt", 0),
+    ("op_log_gmin.txt", 1),
+    ("op_log_source.txt", 2),
+    ("op_log_transient.txt", 3),
+])
+def test_op_method(name, method):
+    status, values, _ = run("op_method", CASES / name)
+    assert status == 0
+    assert values == {"op_method": method}
+
+
+def test_op_method_in_signoff_dir(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "op_log_transient.txt").read_text())
+    status, values, _ = run("op_method", "run.log", folder=tmp_path)
+    assert status == 0 and values == {"op_method": 3}
+
+
+@pytest.mark.parametrize("name, words", [
+    ("op_log_unfinished.txt", ["never finished"]),
+    ("op_log_stalled.txt", ["neither completed"]),
+    ("op_log_no_analysis.txt", ["0 analyses"]),
+    ("op_log_error.txt", ["no such vector"]),
+    ("missing_op_log.txt", ["No such file"]),
+])
+def test_op_method_refuses(name, words):
+    fails("op_method", CASES / name, words=[name, *words])
+
+
+def test_op_method_two_analyses():
+    lines = (CASES / "op_log_gmin.txt").read_text().splitlines()
+    with pytest.raises(MeasureError, match="2 analyses"):
+        measure.op_method(lines + lines)

@@ -3,11 +3,12 @@
 * Rows 0 and 1 are read in frames 0 and 1 as the sequencer reads them, and the other rows stay in reset.
 * Each line is a VDD-level source behind the level shifter's 6 kohm output resistance, with its edges
 * from the level_shifter bench at typical: a falling output 3 ns from 10 to 90%, a rising one 9 ns and
-* starting 3.5 ns later, since the latch's pull-up is the weak side. A row is therefore selected before
-* the other line is released, as with the shifters. Every line starts in the sequencer's reset state.
+* starting 3.5 ns later, since the latch's pull-up is the weak side. SAMPLEB, XFER and SELBD come from
+* a shifter's OUTB, whose pull-up is weaker still, so they rise in 35 ns. A row is therefore selected
+* before the other line is released, as with the shifters. Every line starts in the sequencer's reset state.
 * Row 1 takes a shutter reset expose1 slots ahead of its frame 1 read when expose1 is below 25.
 .subckt core_rows SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON VSS
-+ params: tstart=0.55u tclk=100n vhigh=3.3 fall=3n rise=9n lag=3.5n rout=6k expose1=25
++ params: tstart=0.55u tclk=100n vhigh=3.3 fall=3n rise=9n rise_outb=35n lag=3.5n rout=6k expose1=25
 .param slot={20*tclk}
 .param a0={tstart}
 .param a1={tstart + slot}
@@ -17,6 +18,7 @@
 .param b2={tstart + 28*slot}
 .param ef={fall/0.8}
 .param er={rise/0.8}
+.param erb={rise_outb/0.8}
 .param dr={lag}
 .param h={vhigh}
 
@@ -31,8 +33,8 @@ Vselb1 SELBA1 VSS PWL(0 {h} {a1} {h} {a1+ef} 0 {a2+dr} 0 {a2+dr+er} {h}
 + {b1} {h} {b1+ef} 0 {b2+dr} 0 {b2+dr+er} {h})
 
 * idle pixel, selected while neither row is
-Vselbd SELBDA VSS PWL(0 0 {a0+dr} 0 {a0+dr+er} {h} {a2} {h} {a2+ef} 0
-+ {b0+dr} 0 {b0+dr+er} {h} {b2} {h} {b2+ef} 0)
+Vselbd SELBDA VSS PWL(0 0 {a0+dr} 0 {a0+dr+erb} {h} {a2} {h} {a2+ef} 0
++ {b0+dr} 0 {b0+dr+erb} {h} {b2} {h} {b2+ef} 0)
 
 * reset, held from START and from clock 9 of the row's slot to clock 12 of the next
 Vrst0 RSTA0 VSS PWL(0 {h} {a1+12*tclk} {h} {a1+12*tclk+ef} 0
@@ -46,14 +48,14 @@ Vsample SAMPLEA VSS PWL(0 {h} {a0+8*tclk} {h} {a0+8*tclk+ef} 0 {a1+dr} 0 {a1+dr+
 + {a1+8*tclk} {h} {a1+8*tclk+ef} 0 {a2+dr} 0 {a2+dr+er} {h}
 + {b0+8*tclk} {h} {b0+8*tclk+ef} 0 {b1+dr} 0 {b1+dr+er} {h}
 + {b1+8*tclk} {h} {b1+8*tclk+ef} 0 {b2+dr} 0 {b2+dr+er} {h})
-Vsampleb SAMPLEBA VSS PWL(0 0 {a0+8*tclk+dr} 0 {a0+8*tclk+dr+er} {h} {a1} {h} {a1+ef} 0
-+ {a1+8*tclk+dr} 0 {a1+8*tclk+dr+er} {h} {a2} {h} {a2+ef} 0
-+ {b0+8*tclk+dr} 0 {b0+8*tclk+dr+er} {h} {b1} {h} {b1+ef} 0
-+ {b1+8*tclk+dr} 0 {b1+8*tclk+dr+er} {h} {b2} {h} {b2+ef} 0)
-Vxfer XFERA VSS PWL(0 0 {a0+8*tclk+dr} 0 {a0+8*tclk+dr+er} {h} {a1} {h} {a1+ef} 0
-+ {a1+8*tclk+dr} 0 {a1+8*tclk+dr+er} {h} {a2} {h} {a2+ef} 0
-+ {b0+8*tclk+dr} 0 {b0+8*tclk+dr+er} {h} {b1} {h} {b1+ef} 0
-+ {b1+8*tclk+dr} 0 {b1+8*tclk+dr+er} {h} {b2} {h} {b2+ef} 0)
+Vsampleb SAMPLEBA VSS PWL(0 0 {a0+8*tclk+dr} 0 {a0+8*tclk+dr+erb} {h} {a1} {h} {a1+ef} 0
++ {a1+8*tclk+dr} 0 {a1+8*tclk+dr+erb} {h} {a2} {h} {a2+ef} 0
++ {b0+8*tclk+dr} 0 {b0+8*tclk+dr+erb} {h} {b1} {h} {b1+ef} 0
++ {b1+8*tclk+dr} 0 {b1+8*tclk+dr+erb} {h} {b2} {h} {b2+ef} 0)
+Vxfer XFERA VSS PWL(0 0 {a0+8*tclk+dr} 0 {a0+8*tclk+dr+erb} {h} {a1} {h} {a1+ef} 0
++ {a1+8*tclk+dr} 0 {a1+8*tclk+dr+erb} {h} {a2} {h} {a2+ef} 0
++ {b0+8*tclk+dr} 0 {b0+8*tclk+dr+erb} {h} {b1} {h} {b1+ef} 0
++ {b1+8*tclk+dr} 0 {b1+8*tclk+dr+erb} {h} {b2} {h} {b2+ef} 0)
 
 * levels of the rows that are not read
 Voff OFFA VSS {h}

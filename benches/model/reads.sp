@@ -15,7 +15,6 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
 + SAMPLE SAMPLEB XFER SELBD
 + column_core
-.nodeset v(COL)=1.05
 Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd} expose1={expose}
 
 * rows 0 and 1 take the photocurrents ipa and ipb

@@ -15,7 +15,6 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL MEM VMID VDDD
 + 0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + SAMPLE SAMPLEB XFER HIGH
 + column_core
-.nodeset v(COL)=0.95
 Vhigh HIGH 0 {vdd}
 Vmem COL MEM 0
 Xpd1 PD1 0 photodiode
@@ -40,10 +39,10 @@ Xpd15 PD15 0 photodiode
 Vpd PD0 0 PWL(0 {vend + rate*tfall} {tfall} {vend} {tfall + 2u} {vend})
 
 * SAMPLE opens and XFER closes on one edge, with the level shifter's edges and 6 kohm as in core_rows
-.param h={vdd} ef={3n/0.8} er={9n/0.8} dr=3.5n rout=6k
+.param h={vdd} ef={3n/0.8} er={9n/0.8} erb={35n/0.8} dr=3.5n rout=6k
 Vsample SAMPLEA 0 PWL(0 {h} {tfall} {h} {tfall + ef} 0)
-Vsampleb SAMPLEBA 0 PWL(0 0 {tfall + dr} 0 {tfall + dr + er} {h})
-Vxfer XFERA 0 PWL(0 0 {tfall + dr} 0 {tfall + dr + er} {h})
+Vsampleb SAMPLEBA 0 PWL(0 0 {tfall + dr} 0 {tfall + dr + erb} {h})
+Vxfer XFERA 0 PWL(0 0 {tfall + dr} 0 {tfall + dr + erb} {h})
 Rsample SAMPLEA SAMPLE {rout}
 Rsampleb SAMPLEBA SAMPLEB {rout}
 Rxfer XFERA XFER {rout}

@@ -14,7 +14,6 @@ Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
 + RST0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + HIGH 0 0 SELBD
 + column_core
-.nodeset v(COL)=1.05
 Vhigh HIGH 0 {vdd}
 Xpd0 PD0 0 photodiode
 Xpd1 PD1 0 photodiode
@@ -39,10 +38,10 @@ Xpd15 PD15 0 photodiode
 Ilight PD0 0 PWL(0 0 0.3u 0 {0.3u + 1n} {light} 1.3u {light} {1.3u + 1n} 0)
 
 * lines with the level shifter's edges and 6 kohm, as in core_rows
-.param h={vdd} ef={3n/0.8} er={9n/0.8} dr=3.5n rout=6k
+.param h={vdd} ef={3n/0.8} er={9n/0.8} erb={35n/0.8} dr=3.5n rout=6k
 Vrst0 RSTA0 0 PWL(0 {h} 0.2u {h} {0.2u + ef} 0)
 Vselb0 SELBA0 0 PWL(0 {h} 1.5u {h} {1.5u + ef} 0)
-Vselbd SELBDA 0 PWL(0 0 {1.5u + dr} 0 {1.5u + dr + er} {h})
+Vselbd SELBDA 0 PWL(0 0 {1.5u + dr} 0 {1.5u + dr + erb} {h})
 Rrst0 RSTA0 RST0 {rout}
 Rselb0 SELBA0 SELB0 {rout}
 Rselbd SELBDA SELBD {rout}
