@@ -1,27 +1,16 @@
-* navpix bias
-.subckt bias IBIAS TAIL JOUT PED VCP VCN VCNO VMID VDD VSS
+* navpix bias generator
+.subckt bias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD VSS
 
 * J and pedestal reference
-* IBIAS runs through this diode itself, so the pedestal is a single mirror stage from the pin.
+* IBIAS runs through this diode itself, so each pedestal is a single mirror stage from the pin.
 * The pedestal is not double-sampled, so every stage of mismatch before it is fixed-pattern noise.
 XMjd IBIAS IBIAS VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ W/L 0.5 gives 0.8 V of overdrive at 5 uA; 32 um2 for the pedestal's match
 XRj IBIAS VJ VDD rhigh w=0.5u l=33.155u b=7 $ eight strips, 270 um in all with the bends; body on an NWell at VDD, the rail that J's gate line follows
 XCj VJ VDD cap_cmim w=36.5u l=36.5u
 
-* J, four units of 5 uA behind a cascode
-XMj1 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ unit of the reference diode
-XMj2 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ unit of the reference diode
-XMj3 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ unit of the reference diode
-XMj4 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1 $ unit of the reference diode
-XMjc JOUT VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ Vov near 0.4 V at 20 uA; COL stays below VJC plus its threshold
-
-* pedestal, 2 uA from the J line
-XMp PED VJ VDD VDD sg13_hv_pmos w=4u l=20u ng=1 $ W/L 0.4 of the reference; 80 um2 at 0.8 V overdrive keeps its offset small
-
-* layout dummies at the ends of the J and pedestal rows, held off on VDD
+* layout dummies beside the J reference, held off on VDD
 XMdj1 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
 XMdj2 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
-XMdj3 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
 
 * tail reference, copied from the J diode through an NMOS mirror
 * Kicks on the tail's gate line cannot reach J this way round.
@@ -30,22 +19,16 @@ XMn0 VBN VBN VSS VSS sg13_hv_nmos w=4u l=8u ng=1 $ long for matching to XMn1 and
 XMn1 VBD VBN VSS VSS sg13_hv_nmos w=4u l=8u ng=1 $ copies 5 uA into the tail diode
 XMb0 VBD VBD VDD VDD sg13_hv_pmos w=14u l=2u ng=2 $ unit of the tail mirror: Vov near 0.2 V at 5 uA leaves the tail 0.25 V of headroom at ss_cold
 
+* layout dummies beside the tail reference, held off on VDD
+XMdt1 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMdt2 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+
 * filter the tail's gate line
 * 800 kohm and 2 pF put the pole at 100 kHz, so the reference's noise stays out of the tail
 * Both filter resistors lie on an NWell at VDD. With their body on the substrate the operating point
 * failed at ss_hot through gmin and source stepping, and the transient fallback left VJ 50 mV off.
 XRbp VBD VBP VDD rhigh w=0.5u l=33.155u b=7 $ as XRj
 XCbp VBP VDD cap_cmim w=36.5u l=36.5u
-
-* tail, four units of 5 uA
-XMt1 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
-XMt2 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
-XMt3 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
-XMt4 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
-
-* layout dummies at the ends of the tail row, held off on VDD
-XMdt1 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
-XMdt2 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 
 * J cascode bias, VDD less two diodes
 XMn2 VJC VBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1 $ W/L 0.2 against XMn0's 0.5, about 2 uA through the cascode bias stack

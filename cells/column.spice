@@ -35,15 +35,17 @@ Xpix3 PD12 PD13 PD14 PD15 RST12 RST13 RST14 RST15 SELB12 SELB13 SELB14 SELB15 VR
 Xidle SELBD VRST TAIL COLD idle_pixel
 
 * column circuits
-Xbias IBIAS TAIL COL PED VCP VCN VCNO VMID VDD VSS bias
-Xamp TAIL COLD COL VREF VCP VSS column_amp
+* the shared bias generator, and the slice's own circuits on its gate lines
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD VSS bias
+Xamp TAIL COLD COL VREF VCP VBP VJ VJC VDD VSS column_amp
 Xhold COL MEM SAMPLE SAMPLEB VCN VSS sample_hold
 Xdelay XFER XFERD VDDD VSS xfer_delay
-Xout COL XFERD PED IOUT VCNO VSS output_mirror
+Xout COL XFERD IOUT VCNO VJ VDD VSS output_mirror
 
 * column wiring outside the drawn blocks, estimated
 * TAIL and COLD run inside the four stacked pixel4 cells, whose extraction carries them.
-* COL joins the amplifier, bias, sample-and-hold and output mirror: about 150 um of Metal2
+* COL runs down the slice from the amplifier through the sample-and-hold to the output mirror:
+* about 150 um of Metal2
 Ccol COL VSS 30f
 
 .ends column_core

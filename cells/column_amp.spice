@@ -1,5 +1,5 @@
 * navpix column amplifier
-.subckt column_amp TAIL COLD COL VREF VCP VSS
+.subckt column_amp TAIL COLD COL VREF VCP VBP VJ VJC VDD VSS
 
 * reference half of the pair
 * unit device of the pixel input, so the pair balances at VREF
@@ -14,5 +14,28 @@ XMrc COL VCP DR DR sg13_hv_pmos w=8u l=0.5u ng=2
 * leaves the input its drain room at full scale behind the select's drop
 XMl1 COLD COLD VSS VSS sg13_hv_nmos w=6u l=4u ng=1
 XMl2 COL COLD VSS VSS sg13_hv_nmos w=6u l=4u ng=1
+
+* tail, four units of 5 uA on the shared tail gate line
+* Each column keeps its own units, because their spread against the shared reference is column FPN.
+XMt1 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMt2 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMt3 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMt4 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMdt1 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+XMdt2 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+
+* J, four units of 5 uA on the shared J gate line, behind a cascode into COL
+XMj1 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMj2 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMj3 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMj4 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMjc COL VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ Vov near 0.4 V at 20 uA; COL stays below VJC plus its threshold
+XMdj1 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+XMdj2 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
+
+* local decoupling of the tail's gate line, over the devices
+* TAIL pulls the line through the units' drain-gate capacitance, and in an array every column's kick
+* would reach its neighbours through the shared filter.
+XCt VBP VDD cap_cmim w=18u l=52u $ about 1.4 pF
 
 .ends column_amp
