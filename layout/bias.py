@@ -152,32 +152,28 @@ pmos_row([("XMb3", 5.6, 2, 1, CENTRE - 2.53 - GAP - 2.68, "VCN", "VBP", "VDD"),
           ("XMb2", 14, 2, 2, CENTRE - 2.53, "VCP", "VBP", "VDD"),
           ("XMb4", 5.6, 2, 1, CENTRE + 2.53 + GAP, "VCNO", "VBP", "VDD")], y, up, rail_y)
 
-# place the tail mirror: four tail units around the reference, dummies at the ends
+# place the tail reference between dummies
+# The tail units are each column's own and lie in the slice's column amplifier.
 rail_y = ntap_rail(-0.5, ROW_END, up["VCNO"] + 1.2)
 y = rail_y + 1.5
-up = channel(y + 7.9, ["VBP", "TAIL", "VBD"])
-pattern_row("DTTRTTD", {"D": DUMMY_2, "T": (14, 2, 2, "TAIL", "VBP", "VDD"),
-                        "R": (14, 2, 2, "VBD", "VBD", "VDD")},
-            CENTRE - 3 * UNIT_2 - 2.53, y, UNIT_2, up, rail_y)
+up = channel(y + 7.9, ["VBD"])
+pattern_row("DRD", {"D": DUMMY_2, "R": (14, 2, 2, "VBD", "VBD", "VDD")},
+            CENTRE - UNIT_2 - 2.53, y, UNIT_2, up, rail_y)
 
-# place the J mirror: four J units around the reference diode, dummies at the ends
+# place the J reference diode between dummies
+# The J units and the pedestal are each column's own and lie in the slice.
 rail_y = ntap_rail(-0.5, ROW_END, up["VBD"] + 1.2)
 y = rail_y + 1.5
-up = channel(y + 4.9, ["VJ", "JD", "IBIAS"])
-pattern_row("DJJRJJD", {"D": DUMMY_8, "J": (4, 8, 1, "JD", "VJ", "VDD"),
-                        "R": (4, 8, 1, "IBIAS", "IBIAS", "VDD")},
-            0.0, y, UNIT_8, up, rail_y)
+up = channel(y + 4.9, ["IBIAS"])
+pattern_row("DRD", {"D": DUMMY_8, "R": (4, 8, 1, "IBIAS", "IBIAS", "VDD")},
+            2 * UNIT_8, y, UNIT_8, up, rail_y)
 
-# The pedestal sits right above the reference diode, centred on it, since their match
-# sets the pedestal's share of fixed-pattern noise.
+# place the VJC stack's upper diode and the copy of the J diode into the NMOS mirror
 rail_y = ntap_rail(-0.5, ROW_END, up["IBIAS"] + 1.2)
 y = rail_y + 1.5
-up = channel(y + 4.9, ["IBIAS", "VJ", "VBN", "PED", "JD", "JOUT", "VJC", "K1"])
+up = channel(y + 4.9, ["IBIAS", "VBN", "K1"])
 pmos_row([("XMk1", 1, 4, 1, 1.0, "K1", "K1", "VDD"),
-          ("XMjc", 4, 0.5, 1, 7.0, "JOUT", "VJC", "JD"),
-          ("XMb1", 4, 8, 1, CENTRE - 10.34 - GAP - 8.68, "VBN", "IBIAS", "VDD"),
-          ("XMp", 4, 20, 1, CENTRE - 10.34, "PED", "VJ", "VDD"),
-          ("dummy", 4, 8, 1, CENTRE + 10.34 + GAP, "VDD", "VDD", "VDD")], y, up, rail_y)
+          ("XMb1", 4, 8, 1, CENTRE - 10.34 - GAP - 8.68, "VBN", "IBIAS", "VDD")], y, up, rail_y)
 box("NWell", -1.2, Y_WELL, 95.5, y + 4.62)
 box("ThickGateOx", -1.2, 1.4, ROW_END + 0.5, y + 4.8)
 
@@ -204,7 +200,7 @@ box("Metal1", rppd_end[0], rppd_end[1], X_VSS + 1.0, rppd_end[3])
 
 # set the spines on Metal3 beside the rows
 SPINE_X = {}
-for i, net in enumerate(["VBN", "VBD", "VJC", "VCN", "VCNO", "K1", "JD", "IBIAS", "VCP"]):
+for i, net in enumerate(["VBN", "VBD", "VJC", "VCN", "VCNO", "K1", "IBIAS", "VCP"]):
     SPINE_X[net] = ROW_END + 1.3 + 0.8 * i
 for i, net in enumerate(["VMID", "VJ", "VBP"]):
     SPINE_X[net] = ROW_END + 8.8 + 1.2 * i
@@ -262,8 +258,9 @@ box("Metal1", X_VSS, 0.08, X_VSS + 1.0, rppd_end[3])
 # draw the spines and label the ports
 for net, ys in spines.items():
     x = SPINE_X[net]
-    box("Metal3", x - HALF, min(ys) - HALF, x + HALF, max(ys) + HALF)
-    if net in ("IBIAS", "VCP", "VCN", "VCNO", "VMID"):
+    # keep a spine with one via, VJC now, above Metal3's least area (M3.d)
+    box("Metal3", x - HALF, min(ys) - HALF, x + HALF, max(max(ys) + HALF, min(ys) + 0.6))
+    if net in ("IBIAS", "VCP", "VCN", "VCNO", "VMID", "VJ", "VBP", "VJC"):
         label("Metal3", net, x, min(ys))
 label("Metal1", "VDD", X_VDD + 0.5, RAILS[0])
 
