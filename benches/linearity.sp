@@ -38,19 +38,19 @@ Xpd14 PD14 0 photodiode
 Xpd15 PD15 0 photodiode
 
 * pair harness: a second pixel, amplifier and bias, with ammeters on the tail and the pixel's drain
-Xhbias HIBIAS HTAILB HJ HPED HVCP HVCN HVCNO HVMID VDD 0 bias
+* The amplifier's J is held off with its gate line on VDD, so its own supply carries the tail alone.
+Xhbias HIBIAS HVJ HVJC HVBP HVCP HVCN HVCNO HVMID VDD 0 bias
 Ihbias HIBIAS 0 5u
-Vhtail HTAILB HTAIL 0
 Xhpix HPD HVRST HVRST HVRST 0 VDD VDD VDD 0 VDD VDD VDD HVRST HTAIL HCOLDP 0 pixel4
 Vhcold HCOLDP HCOLD 0
-Xhamp HTAIL HCOLD HCOL HVREF HVCP 0 column_amp
+Xhamp HTAIL HCOLD HCOL HVREF HVCP HVBP HVDD HVJC HVDD 0 column_amp
+Vhvdd HVDD 0 {vdd}
 Vhvrst HVRST 0 1.1
 Vhvref HVREF 0 0.81
 Vhcol HCOL 0 1.0
-Vhj HJ 0 1.0
 Vhpd HPD 0 0.81
 * pixel current less half the tail, 1 V per uA
-Bunbalance HUNBALANCE 0 V={(i(Vhcold) - i(Vhtail)/2)*1e6}
+Bunbalance HUNBALANCE 0 V={(i(Vhcold) + i(Vhvdd)/2)*1e6}
 
 * next stage: IOUT near 1.5 V at full scale, inside the low end of its window
 Vns VNS 0 {vdd}

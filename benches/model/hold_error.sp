@@ -2,13 +2,11 @@ navpix model block run: held-current error of the sample-and-hold
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/include/fixture.spice
 
-* supplies, and the cascode biases and pedestal from the bias block
+* supplies, and the cascode biases and J gate line from the bias block
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
-Xbias IBIAS TAIL JOUT PED VCP VCN VCNO VMID VDD 0 bias
-Vtail TAIL 0 {vdd - 0.8}
-Vj JOUT 0 1.05
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
 
 * block, with its output joined to COL through an ammeter as in the column
 .param isample=22u topen=1.8u e=15n rout=6k
@@ -17,7 +15,7 @@ Vmem COL MEM 0
 
 * output mirror with its pedestal and next stage, which takes COL when XFER closes
 Xdelay XFER XFERD VDDD 0 xfer_delay
-Xout COL XFERD PED IOUT VCNO 0 output_mirror
+Xout COL XFERD IOUT VCNO VJ VDD 0 output_mirror
 Vns VNS 0 {vdd}
 Xns IOUT VNS next_stage
 

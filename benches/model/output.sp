@@ -1,17 +1,16 @@
 navpix model block run: output mirror and pedestal
 .include $ROOT/benches/include/fixture.spice
 
-* supplies and the pedestal and cascode bias from the bias block
+* supplies and the J gate line and cascode bias from the bias block
 Vdd VDD 0 {vdd}
 Xref IBIAS VRST VREF 0 references
-Xbias IBIAS TAIL JOUT PED VCP VCN VCNO VMID VDD 0 bias
-Vtail TAIL 0 {vdd - 0.8}
-Vj JOUT 0 1.05
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
 
-* mirror with XFER closed, fed from COL, the pedestal joining its diode through an ammeter
-Xout COL HIGH MO IOUT VCNO 0 output_mirror
+* mirror with XFER closed, fed from COL
+* The mirror's own supply feeds its pedestal alone, so its current is the pedestal's.
+Xout COL HIGH IOUT VCNO VJ VPED 0 output_mirror
 Vhigh HIGH 0 {vdd}
-Vped PED MO 0
+Vped VPED 0 {vdd}
 Iin 0 COL 0
 
 * next stage, as in the transistor reads
@@ -23,7 +22,7 @@ Xns IOUTNS VNS next_stage
 .control
 * input current up to what the column gives for a pixel at its floor
 dc Iin -1.8u 28u 0.2u
-let iped = i(Vped)
+let iped = -i(Vped)
 let iout = -i(Vmeas)
 set wr_singlescale
 set wr_vecnames
