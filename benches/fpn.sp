@@ -9,12 +9,14 @@ Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * rows 0 and 1 read after the timing table, the rest held in reset
-Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
+Xc VDD 0 VRST VREF IOUT COL COL VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
 + SAMPLE SAMPLEB XFER SELBD
++ VJ VJC VBP VCP VCN VCNO
 + column_core
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
 
 Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
 

@@ -14,12 +14,14 @@ Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * row 0 read, the other rows deselected and in reset
-Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
+Xc VDD 0 VRST VREF IOUT COL COL VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + RST0 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
 + SAMPLE SAMPLEB XFER SELBD
++ VJ VJC VBP VCP VCN VCNO
 + column_core
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
 
 * row 0 after the timing table, starting in the reset state, its reset held from clock 9 to the end
 * Each line is a VDD-level source with the level shifter's 12 ns edge behind its 6 kohm pull-down

@@ -8,12 +8,14 @@ Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * column with the loop opened between the memory output and COL
-Xc VDD 0 IBIAS VRST VREF IOUT COL MEM VMID VDDD
+Xc VDD 0 VRST VREF IOUT COL MEM VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SEL OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP OFFP
 + OFFN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN ONN
 + SAMPLE SAMPLEB XFER OFFP
++ VJ VJC VBP VCP VCN VCNO
 + column_core
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
 
 * row 0 selected and sampling, the other rows held in reset
 Vsel SELSRC 0 0

@@ -21,11 +21,12 @@ XMin D VRST TAIL TAIL sg13_hv_pmos w=0.6u l=0.5u ng=1 $ as a pixel's input, its 
 XMsel COLD SELBD D TAIL sg13_hv_pmos w=1.0u l=0.4u ng=1 $ as a pixel's select
 .ends idle_pixel
 
-.subckt column_core VDD VSS IBIAS VRST VREF IOUT COL MEM VMID VDDD
+.subckt column_core VDD VSS VRST VREF IOUT COL MEM VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15
 + SAMPLE SAMPLEB XFER SELBD
++ VJ VJC VBP VCP VCN VCNO
 
 * pixels
 Xpix0 PD0 PD1 PD2 PD3 RST0 RST1 RST2 RST3 SELB0 SELB1 SELB2 SELB3 VRST TAIL COLD VSS pixel4
@@ -34,9 +35,7 @@ Xpix2 PD8 PD9 PD10 PD11 RST8 RST9 RST10 RST11 SELB8 SELB9 SELB10 SELB11 VRST TAI
 Xpix3 PD12 PD13 PD14 PD15 RST12 RST13 RST14 RST15 SELB12 SELB13 SELB14 SELB15 VRST TAIL COLD VSS pixel4
 Xidle SELBD VRST TAIL COLD idle_pixel
 
-* column circuits
-* the shared bias generator, and the slice's own circuits on its gate lines
-Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD VSS bias
+* column circuits on the shared gate lines
 Xamp TAIL COLD COL VREF VCP VBP VJ VJC VDD VSS column_amp
 Xhold COL MEM SAMPLE SAMPLEB VCN VSS sample_hold
 Xdelay XFER XFERD VDDD VSS xfer_delay
@@ -56,13 +55,17 @@ Ccol COL VSS 30f
 + RSTL0 RSTL1 RSTL2 RSTL3 RSTL4 RSTL5 RSTL6 RSTL7 RSTL8 RSTL9 RSTL10 RSTL11 RSTL12 RSTL13 RSTL14 RSTL15
 + SAMPLEL XFERL SELBDL
 
-* analog core, with the memory output joined to COL
-Xcore VDD VSS IBIAS VRST VREF IOUT COL COL VMID VDDD
+* the slice's analog core, with the memory output joined to COL
+Xcore VDD VSS VRST VREF IOUT COL COL VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15
 + RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15
 + SAMPLE SAMPLEB XFER SELBD
++ VJ VJC VBP VCP VCN VCNO
 + column_core
+
+* the periphery's bias generator
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD VSS bias
 
 * level shifters
 Xls_selb0 SELBL0 SELB0 SELBN0 VDD VDDD VMID VSS level_shifter

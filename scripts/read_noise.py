@@ -20,15 +20,16 @@ FINE_GROUPS = {
     "load": ("xc.xamp.xml1.", "xc.xamp.xml2."),
     "memory": ("xc.xhold.xmm.", "xc.xhold.xmmc."),
     "switch": ("xc.xhold.xms.", "xc.xhold.xmd."),
-    "j": tuple(f"xc.xbias.{name}." for name in ("xmj1", "xmj2", "xmj3", "xmj4", "xmjc", "xmjd")),
-    "tail": tuple(f"xc.xbias.{name}." for name in ("xmt1", "xmt2", "xmt3", "xmt4", "xmb0", "xmn1", "xmn0", "xmb1")),
-    "output": ("xc.xout.xmx.", "xc.xout.xmo.", "xc.xout.xmc.", "xc.xout.xmcc.", "xc.xbias.xmp."),
+    "j": tuple(f"xc.xamp.{name}." for name in ("xmj1", "xmj2", "xmj3", "xmj4", "xmjc")) + ("xbias.xmjd.",),
+    "tail": tuple(f"xc.xamp.{name}." for name in ("xmt1", "xmt2", "xmt3", "xmt4"))
+    + tuple(f"xbias.{name}." for name in ("xmb0", "xmn1", "xmn0", "xmb1")),
+    "output": ("xc.xout.xmx.", "xc.xout.xmo.", "xc.xout.xmc.", "xc.xout.xmcc.", "xc.xout.xmp."),
 }
 BLOCKS = {
     "pixel4": "xc.xpix0.",
     "column_amp": "xc.xamp.",
     "sample_hold": "xc.xhold.",
-    "bias": "xc.xbias.",
+    "bias": "xbias.",
     "output_mirror": "xc.xout.",
 }
 GROUPS = list(FINE_GROUPS)

@@ -61,7 +61,7 @@ def test_devices_group_by_path_and_parts_are_left_out(tmp_path):
         "xc.xpix0.x0.nsg13_hv_nmos": 1e-16,
         "xc.xhold.xms.nsg13_hv_nmos": 2e-16,
         "xc.xhold.x3.nsg13_hv_nmos": 3e-16,
-        "xc.xbias.xrj.nr1": 4e-16,
+        "xbias.xrj.nr1": 4e-16,
     })
     record = read_noise.group_devices(path)
     assert record.real("pixel")[0] == pytest.approx(1e-16)

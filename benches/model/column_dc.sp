@@ -9,12 +9,14 @@ Xref IBIAS VRST VREF 0 references
 
 * row 0 selected with its sense node forced, the other rows held in reset
 * SAMPLE is closed, so the memory gate follows the forced COL, and its drain side MEM is forced apart.
-Xc VDD 0 IBIAS VRST VREF IOUT COL MEM VMID VDDD
+Xc VDD 0 VRST VREF IOUT COL MEM VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + 0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + 0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + HIGH 0 0 HIGH
++ VJ VJC VBP VCP VCN VCNO
 + column_core
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
 Vhigh HIGH 0 {vdd}
 Vpd PD0 0 0.85
 Vcol COL 0 1.05

@@ -9,12 +9,14 @@ Xref IBIAS VRST VREF 0 references
 
 * row 0 selected with its sense node driven, the other rows held in reset
 * The memory joins COL through an ammeter, so its current is read while it samples and while it holds.
-Xc VDD 0 IBIAS VRST VREF IOUT COL MEM VMID VDDD
+Xc VDD 0 VRST VREF IOUT COL MEM VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + 0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + 0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + SAMPLE SAMPLEB XFER HIGH
++ VJ VJC VBP VCP VCN VCNO
 + column_core
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
 Vhigh HIGH 0 {vdd}
 Vmem COL MEM 0
 Xpd1 PD1 0 photodiode

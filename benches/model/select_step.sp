@@ -8,12 +8,14 @@ Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * row 0 released, lit to a level and selected in its sampling phase; the other rows held in reset
-Xc VDD 0 IBIAS VRST VREF IOUT COL COL VMID VDDD
+Xc VDD 0 VRST VREF IOUT COL COL VDDD
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
 + SELB0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + RST0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + HIGH 0 0 SELBD
++ VJ VJC VBP VCP VCN VCNO
 + column_core
+Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
 Vhigh HIGH 0 {vdd}
 Xpd0 PD0 0 photodiode
 Xpd1 PD1 0 photodiode
