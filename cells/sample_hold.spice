@@ -11,6 +11,6 @@ XMs COL SAMPLE G VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * half-size dummy, shorted, driven in antiphase to take back the switch's channel charge
 XMd G SAMPLEB G VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * hold capacitor: 3 pF sets the sampling time constant near 23 ns, which bounds the sampled noise
-XCh G VSS cap_cmim w=44.7u l=44.7u
+XCh G VSS cap_cmim w=18u l=111u
 
 .ends sample_hold
