@@ -20,6 +20,6 @@ XMcc IOUT VCNO OD VSS sg13_hv_nmos w=10u l=0.5u ng=2
 XMp MO VJ VDD VDD sg13_hv_pmos w=4u l=20u ng=1 $ W/L 0.4 of the reference; 80 um2 at 0.8 V overdrive keeps its offset small
 
 * local decoupling of the J gate line, over the devices
-XCj VJ VDD cap_cmim w=18u l=40u $ about 1.1 pF
+XCj VJ VDD cap_cmim w=18u l=80u $ about 2.2 pF
 
 .ends output_mirror
