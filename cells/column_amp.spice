@@ -36,6 +36,6 @@ XMdj2 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
 * local decoupling of the tail's gate line, over the devices
 * TAIL pulls the line through the units' drain-gate capacitance, and in an array every column's kick
 * would reach its neighbours through the shared filter.
-XCt VBP VDD cap_cmim w=18u l=52u $ about 1.4 pF
+XCt VBP VDD cap_cmim w=18u l=104u $ about 2.8 pF
 
 .ends column_amp

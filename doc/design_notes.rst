@@ -390,12 +390,20 @@ Body terminal of rhigh in LVS
    netlist carries the drawn body, so the bias runs on it are what shows it.
 
 Wells on different nets
-   column_amp has two PMOS wells, one on TAIL and the cascode's own on DR.
-   Each ntap1 draws nBuLay, and the kit wants 2.2 um from nBuLay to a well of
-   another net (NBL.d) and 3.2 um between nBuLay of different nets (NBL.c),
-   more than the 1.8 um of NW.b1. The cascode's tap is placed below its well
-   and the TAIL tap above the select device, so the two nBuLay regions stay
-   about 4 um apart.
+   column_amp has three PMOS wells: VDD under the tail and J units, TAIL under
+   M_ref and its select, and the cascode's own on DR. Each ntap1 draws
+   nBuLay, and the kit wants 2.2 um from nBuLay to a well of another net
+   (NBL.d) and 3.2 um between nBuLay of different nets (NBL.c), more than the
+   1.8 um of NW.b1. The TAIL tap sits beside M_ref and the DR tap below the
+   cascode, so their nBuLay regions stay about 3.8 um apart.
+   Note that the deck also derives nBuLay inside every well wider than 3 um,
+   1 um in from its edge. Where that region and a tap's nBuLay only partly
+   overlap, their union can fail the 1 um width of NBL.a at its inner
+   corners, so the TAIL well and the VDD well above the J row are drawn to
+   make the two coincide.
+   Because the slices abut, any well not on VDD must stay 1.42 um inside the
+   cell's right edge, since the next slice's VDD well starts 0.38 um inside
+   its left edge.
 
 Swing rows of pixel4 and bias
    The path bench that the pixel4 and bias rows name reads through the whole
