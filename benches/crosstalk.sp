@@ -85,8 +85,8 @@ XLp MOC VJ VDD VDD sg13_hv_pmos w={nrest*4u} l=20u ng={nrest}
 XLrc COLC VCP DRC DRC sg13_hv_pmos w={nrest*8u} l=0.5u ng={nrest*2}
 XLmc COLC VCN MDC 0 sg13_hv_nmos w={nrest*12u} l=0.5u ng={nrest*2}
 XLcc IOUTC VCNO ODC 0 sg13_hv_nmos w={nrest*10u} l=0.5u ng={nrest*2}
-XLct VBP VDD cap_cmim w=18u l={nrest*52u}
-XLcj VJ VDD cap_cmim w=18u l={nrest*40u}
+XLct VBP VDD cap_cmim w=18u l={nrest*104u}
+XLcj VJ VDD cap_cmim w=18u l={nrest*80u}
 
 * row lines, shared by every column
 Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
