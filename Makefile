@@ -6,7 +6,7 @@ CONFIG   := signoff/navpix.toml
 VENV     := $(BUILD)/venv
 PYTHON   := $(VENV)/bin/python3
 
-.PHONY: all cosim sequencer gds flow column column_stress source_nodes model-params venv unit signoff test crossings clean
+.PHONY: all cosim sequencer gds slice flow column column_stress source_nodes model-params venv unit signoff test crossings clean
 
 all: cosim
 
@@ -41,6 +41,14 @@ gds: $(DRAWN_GDS)
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p $(dir $@)
 	@echo "Drawing $@"
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$(abspath $@)
+
+# the slice's cells stacked as on the chip, and its picture in doc/
+
+slice: $(BUILD)/gds/slice.gds
+	$(PYTHON_EXE) scripts/layout_png.py slice $< doc/layout_slice.png
+
+$(BUILD)/gds/slice.gds: layout/slice.py $(DRAWN_GDS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$(abspath $@)
 
 # sequencer through the stock OpenROAD flow, timed at the slow and fast corners
