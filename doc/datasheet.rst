@@ -175,6 +175,89 @@ Ports
      - VDDD logic
      - high on a read whose row integrated for the setting in force
 
+Simulating the column
+---------------------
+
+The column is the subcircuit ``column`` in ``cells/column.spice``, which
+includes the leaf blocks from the other files in ``cells/`` and the kit's
+``sg13g2_inv_1``. Its ports come in this order: VDD, VSS, VDDD, IBIAS, VRST,
+VREF, IOUT, PD0 to PD15, the sequencer's VDDD-level lines SELB0 to SELB15 and
+RST0 to RST15, then SAMPLE, XFER and SELBD (the idle pixel's select, active
+low). Drive the lines from logic cells, as the sequencer's outputs do on a
+chip. In the sequencer's reset state every SELB, RST and SAMPLE line is high
+and XFER and SELBD are low.
+
+No node inside the column needs an ``.ic`` or ``.nodeset``. Every level
+shifter prefers the level that its line takes in the reset state, so a plain
+operating point from a flat start lands in that state. The bench
+``benches/integrator.sp`` is such a deck and can serve as an example. It ties
+each line to its reset level through an ``sg13g2_buf_1``, sinks IBIAS through
+an NMOS mirror, feeds VRST and VREF through 1 kohm and 10 kohm, loads IOUT
+with a cascoded PMOS on 3.7 V, lights one photodiode at 1 uA and runs ``op``
+with ngspice's default options::
+
+    Xcol VDD 0 VDDD IBIAS VRST VREF IOUT
+    + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
+    + SELBL0 SELBL1 SELBL2 SELBL3 SELBL4 SELBL5 SELBL6 SELBL7
+    + SELBL8 SELBL9 SELBL10 SELBL11 SELBL12 SELBL13 SELBL14 SELBL15
+    + RSTL0 RSTL1 RSTL2 RSTL3 RSTL4 RSTL5 RSTL6 RSTL7
+    + RSTL8 RSTL9 RSTL10 RSTL11 RSTL12 RSTL13 RSTL14 RSTL15
+    + SAMPLEL XFERL SELBDL
+    + column
+
+ngspice reaches the point by dynamic gmin stepping at all four corners, with
+no transient fallback (rows ``integrator_op`` and ``integrator_state``,
+``make signoff``, commit d2e984e):
+
+.. list-table:: Operating point of the integrator's deck
+   :header-rows: 1
+
+   * - Corner
+     - Memory gate and COL
+     - TAIL
+     - SELB0
+     - XFER
+     - IOUT
+     - VDD current
+   * - tt
+     - 0.976 V
+     - 2.260 V
+     - 3.300 V
+     - 0.0 V
+     - 2.253 V
+     - 75.1 uA
+   * - ss_cold
+     - 1.042 V
+     - 2.336 V
+     - 3.000 V
+     - 0.0 V
+     - 2.053 V
+     - 74.3 uA
+   * - ss_hot
+     - 1.006 V
+     - 2.361 V
+     - 3.000 V
+     - 0.0 V
+     - 2.278 V
+     - 74.0 uA
+   * - ff_hot
+     - 0.904 V
+     - 2.183 V
+     - 3.600 V
+     - 0.0 V
+     - 2.489 V
+     - 76.0 uA
+
+The VDD current includes the 5 uA of the deck's own IBIAS reference, which it
+takes from VDD.
+
+The source nodes of deselected pixels, between each input device and its
+select, are held near TAIL by the input device's channel. With all sixteen started at
+0.9 V, no read of the whole-column bench at tt moved by more than 2.6 nA, and with all started at
+3.3 V, where their junctions to the pixel's well conduct while the operating
+point is solved, the dark read moved by 14.5 nA (0.13% of full scale)
+(``make source_nodes``, commit d2e984e).
+
 Performance
 -----------
 
@@ -456,9 +539,24 @@ the power ring, so the block must be reshaped before it is placed beside a
 Layout
 ------
 
-Every block of the column core is drawn. Each is one KLayout script in ``layout/``, built by ``make gds``
-from the kit's PCells. The pictures are made by ``scripts/layout_png.py``
-from the built GDS.
+Every block of the column core is drawn. Each is one KLayout script in
+``layout/``, built by ``make gds`` from the kit's PCells. The pictures are made
+by ``scripts/layout_png.py`` from the built GDS, and ``make slice`` stacks the
+slice's cells as they sit on the chip (``layout/slice.py``) and draws its
+picture.
+
+The column is delivered as a slice and a periphery. The slice is 20 um wide,
+twice the pixel pitch, and alternate columns are read at opposite ends of the
+array, so a slice lies under its own column of pixels and its neighbour's.
+Below the pixels it carries the column amplifier with the column's own tail
+units, J and its cascode, the sample-and-hold, and the output mirror with the
+column's own pedestal, 336.6 um from the pixels to IOUT (6,732 um2). Lines
+shared by every column (VDD, VSS, VREF, the gate lines VBP, VJ, VJC, VCP, VCN
+and VCNO, and SAMPLE, SAMPLEB and XFER) cross each cell as straight Metal3 or
+Metal4 straps from edge to edge, so abutted slices join them. TAIL, COLD, COL
+and IOUT run down the slice on Metal2. Each MIM lies over its own cell's
+devices. The bias generator is drawn once for the periphery, with the IBIAS
+diode, the filters, the cascode biases and VMID.
 
 .. list-table::
    :header-rows: 1
@@ -470,26 +568,37 @@ from the built GDS.
      - 10 x 40 um, four pixels at a 10 um pitch
      - TAIL, COLD, VRST and VSS run the full height on Metal2, so four cells
        stacked make the column
-   * - sample_hold
-     - 2,566 um2
-     - the dummy shares the switch's memory-gate diffusion; the 3 pF MIM is
-       one plate over the devices
-   * - bias
-     - 112 x 62 um
-     - tail and J rows common-centroid about the reference diodes, with
-       dummies at the row ends; the filter resistors lie on an NWell at VDD
    * - column_amp
-     - 21.1 x 9.6 um
-     - M_ref and its select dummy drawn as the pixel's input and select
+     - 20 x 109 um
+     - tail and J units each in one row with a dummy at both ends; M_ref and
+       its select dummy drawn as the pixel's input and select; the 2.8 pF MIM
+       of the tail's gate line covers the cell
+   * - sample_hold
+     - 20 x 115.4 um
+     - the dummy shares the switch's memory-gate diffusion; the 3 pF MIM is
+       one 18 x 111 um plate over the devices
    * - output_mirror
-     - 90.3 x 18.1 um
-     - M_o and its copy interdigitated ABBA in 12/12 um fingers, with dummies
+     - 20 x 112.2 um
+     - M_o and its copy stacked D A B B A D in turned 12/12 um fingers, with
+       a common centroid; the 2.2 pF MIM of J's gate line over the stack
+   * - bias (periphery)
+     - 112.1 x 58.1 um
+     - the tail and J reference diodes between dummies; the filter resistors
+       lie on an NWell at VDD
+   * - slice with four pixel4
+     - 20 x 496.6 um
+     - the cells above, stacked under the pixels
 
-.. image:: layout_pixel4.png
-.. image:: layout_sample_hold.png
-.. image:: layout_bias.png
+.. image:: layout_slice.png
 .. image:: layout_column_amp.png
+.. image:: layout_sample_hold.png
 .. image:: layout_output_mirror.png
+.. image:: layout_pixel4.png
+.. image:: layout_bias.png
+
+Each cell is checked for DRC and LVS on its own, and its layout rules by the
+project's script. The abutment of two slices, the whole column as one layout
+and the periphery's drivers are not drawn yet.
 
 Changes from the 0.35 um design
 -------------------------------

@@ -180,6 +180,14 @@ Floating sense nodes at the operating point
 Testbenches
 -----------
 
+Pivot order after a flat start
+   Without the .ic lines the whole-column bench took over 35 minutes at
+   ss_cold, against 9 before. It took the same 1189 time points and 4482
+   iterations in its first 1.5 us as a run with the .ic lines, but SPARSE
+   spent 94 s factoring against 3.5 s, with the pivot order left behind by
+   the gmin stepping of the operating point. The bench now uses KLU, which
+   took 14 s for the same 1.5 us, and the whole bench 7.0 minutes at ss_cold.
+
 Ideal current source on IBIAS
    During gmin stepping the ideal 5 uA sink pulled IBIAS far below ground and
    the poly resistor's model returned NaN. The testbench now sinks IBIAS through
@@ -427,6 +435,32 @@ Noise bench hold phase at ss_hot with bcs passives
    sample_hold drawn. The cause was the 1 Gohm tie of the held gate, which left
    more than one operating point (see Held memory gate on a leaky tie). With
    the 10 Mohm tie the crossings read 2.17 to 2.21 uA there (commit c3841a6).
+
+The slice
+---------
+
+Twice the pixel pitch
+   The output mirror's diode and copy are 12 by 12 um fingers, sized for
+   their offset, and a turned finger with its contacts needs about 13 um of
+   width. At the 10 um pitch they would have to be cut into narrower
+   fingers, and the three MIMs of the slice (3 pF of hold capacitor, 2.8 pF
+   on the tail's gate line and 2.2 pF on J's) would stand about 0.7 mm at
+   under 10 um of width. The slice is therefore 20 um wide, twice the
+   pitch, and alternate columns are read at opposite ends of the array. The
+   matched quad then stacks in one column of turned fingers, D A B B A D,
+   and each MIM lies over its own cell's devices.
+
+Decoupling of the shared gate lines
+   With the 1.4 pF on the tail's gate line that the plan proposed, and
+   1.1 pF on J's, 63 columns reading full scale moved a dark column's read by
+   25.8 nA at tt on a 64-column generator (the crosstalk bench through
+   ``signoff sim``, before the MIMs were resized). Without the lumped tail
+   units the move was 4.9 nA, so the tail's line carried most of it, through
+   the units' drain-to-gate capacitance. The charge that the bright columns
+   put on the line spreads over every column's MIM and leaks away through
+   800 kohm only over tens of microseconds, so the move falls with the local
+   capacitance and hardly with the number of columns. The tail's line now
+   has 2.8 pF and J's 2.2 pF in each slice.
 
 Bright scenes
 -------------

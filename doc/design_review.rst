@@ -335,11 +335,22 @@ Review of the finished column
    * - 31
      - The column does not reach its operating point in an integrator's plain
        deck.
-     - Open: the operating-point work of the hard macro. The benches still
-       set the shifters' nodes by ``.ic``; ``signoff/pending`` lists it.
+     - Each level shifter's latch prefers the level of the reset state, and
+       the XFER and idle-pixel shifters are driven inverted, so every shifter
+       rests in its preferred state. The bench ``integrator`` drives the
+       column from kit buffers in the reset state and solves a plain
+       operating point: rows ``integrator_op`` and ``integrator_state``, met
+       by gmin stepping at the four corners with no transient fallback
+       (RUNREF). No bench sets a node inside the column. ``make
+       source_nodes`` moved a read by at most 2.6 nA with the deselected
+       pixels' source nodes started at 0.9 V (commit d2e984e).
    * - 32
      - The column cannot tile at the pixel pitch.
-     - Open: the slice and periphery of the hard macro; ``signoff/pending``.
+     - In part. column_amp, sample_hold and output_mirror are drawn 20 um
+       wide, twice the pitch, with each column's tail units, J and pedestal,
+       and the bias is the periphery's shared generator; each cell passes DRC
+       and LVS (RUNREF). The whole column as one layout, two abutted slices
+       and the periphery's drivers stay in ``signoff/pending``.
    * - 33
      - The light between the reset pulse and STROBE took 1.8% (tt) to 3.5%
        (ff_hot) of full scale off a 100 pA read.
@@ -359,13 +370,19 @@ Review of the finished column
        (``make signoff``, commit 3364436).
    * - 35
      - Shared gate lines couple columns in an array.
-     - Open: the hard macro's crosstalk bench; ``signoff/pending``.
+     - In part. Each slice decouples the tail's gate line with 2.8 pF and
+       J's with 2.2 pF. The bench ``crosstalk`` loads one generator with 64
+       columns, one dark beside 63 reading full scale, and its row holds the
+       dark read's move to CROSSTALK (RUNREF). The start-up and the rails of
+       the LEF follow with the periphery.
    * - 36
      - The filtered lines settle slowly after power-up in a large array.
      - Open: the periphery's start-up; ``signoff/pending``.
    * - 37
      - At 10 um pitch the devices stand about 250 um tall.
-     - Open: the slice's layout; ``signoff/pending``.
+     - At twice the pitch the slice stands 336.6 um from the pixels to IOUT
+       (column_amp 109, sample_hold 115.4, output_mirror 112.2 um), with each
+       MIM over its own cell's devices; see the datasheet's layout section.
    * - 38
      - At VDD 3.6 V a 1 uA pixel put 3.33 V from gate to drain on its select
        device in idle slots, where COLD fell to about 0.27 V.

@@ -4,24 +4,29 @@ navpix is one column of a current-mode active pixel sensor, delivered as hard IP
 
 The column works from 3.0 to 3.6 V and from -20 to 85 C with a 52 us frame of 26 row slots of 2 us: sixteen read slots and ten idle ones. EXPOSE[4:0] sets the integration from one row slot (1.6 us) to the whole frame (49.6 us). The sequencer is synthesisable SystemVerilog on the 1.2 V logic supply, and 35 level shifters turn its outputs into gate drive.
 
+An imaging chip places the column as a slice and a periphery. The slice is 20 um wide, twice the pixel pitch, with alternate columns read at opposite ends of the array. It carries each column's pixels, column amplifier, sample-and-hold and output mirror, with the column's own tail units, J and pedestal, and it decouples the shared gate lines with its own MIMs. The periphery holds the bias generator, which one array of up to 64 columns shares, the level shifters and the sequencer.
+
 ## Block diagram
 
 ```
  pixel k (x16 as 4 x pixel4)            column
  -----------------------------          -------------------------------------------------
-  VRST --[M_rst, RST[k]]--+-- PD[k]      bias: IBIAS -> long PMOS diode -> J 20 uA + cascode
-                          |                    and pedestal 2 uA (filtered); NMOS mirror ->
-              M_in (PMOS, gate PD[k],          TAIL 20 uA (filtered); cascode biases, VMID
+  VRST --[M_rst, RST[k]]--+-- PD[k]      bias (shared): IBIAS -> long PMOS diode -> J's gate
+                          |                    line VJ (filtered); NMOS mirror -> the tail's
+              M_in (PMOS, gate PD[k],          VBP (filtered); cascode biases, VMID
                     source and well TAIL)
                           |              idle pixel: M_in's copy with its gate at VRST,
                [M_sel, SELB[k]]                      selected by SELBD in idle slots
                           |
                         COLD ---------> column_amp: M_ref (M_in's unit, gate VREF), select
                                                     dummy, PMOS cascode -> COL; load mirror
-                                                    M_l1 diode on COLD, M_l2 copy into COL
+                                                    M_l1 diode on COLD, M_l2 copy into COL;
+                                                    tail 20 uA on VBP, J 20 uA + cascode
+                                                    into COL, 2.8 pF on VBP
 
   sample_hold:    cascoded NMOS memory on COL, 3 pF MIM on its gate, switch + half dummy (SAMPLE)
-  output_mirror:  XFER switch (8 ns RC) from COL into M_o (+ 2 uA pedestal), cascoded copy -> IOUT
+  output_mirror:  XFER switch (8 ns RC) from COL into M_o (+ 2 uA pedestal on VJ), cascoded copy -> IOUT,
+                  2.2 pF on VJ
   level_shifter:  x35, VDDD logic -> VDD drive of SELB, RST, SAMPLE, XFER, SELBD, stacked on VMID
   sequencer:      SystemVerilog on VDDD, run in ngspice by d_cosim on Icarus
 ```
@@ -142,6 +147,10 @@ Run the whole column at typical, with the sequencer, and print its reads:
 
     make column
 
+Solve the column's operating point in an integrator's plain deck, with every line driven from a kit buffer in the sequencer's reset state and no node inside the column set, and print the memory gate, COL, TAIL, the shifter outputs and how ngspice reached the point:
+
+    signoff sim signoff/navpix.toml integrator --corner tt
+
 Run the tests, which are the unit tests of the measurement scripts and `signoff run` on `signoff/navpix.toml` and on the drawn blocks' own configurations (`signoff/pixel4.toml`, `signoff/sample_hold.toml`, `signoff/bias.toml`):
 
     make test
@@ -159,6 +168,12 @@ Measure the largest voltage between two terminals of every device of the column 
     make column_stress
 
 This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), with row 3 lit at 1 uA, reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit, which it also applies between a MIM capacitor's plates and a resistor's ends. It took 15 minutes on one core on commit 149078b, beside CI. No device exceeds 3.3 V across gate and channel (the largest is 3.15 V, a bias device from drain to source), and about 90 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate. The page in `doc/` names the commit of its run.
+
+Rerun the whole-column bench at tt with every pixel's source node, between its input device and its select, started at 0.9 V and at 3.3 V instead of where the circuit puts it, and print how far each read moves:
+
+    make source_nodes
+
+This target is not part of CI. The plain run is the bench as CI runs it, and the two reruns add an `.ic` on the sixteen source nodes, which no bench of the project carries. On commit d2e984e the largest change of a read was 2.6 nA with the nodes started at 0.9 V, and 14.5 nA (the dark read, 0.13% of full scale) with them started at 3.3 V, above TAIL, where each node's junction to the pixel's well conducts while the operating point is solved. It took about 17 minutes with the two reruns side by side, beside `make signoff`.
 
 Fit the column model at typical and rewrite its committed parameters, which the sequencer bench reads:
 
