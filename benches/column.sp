@@ -31,7 +31,9 @@ Xns IOUT VNS next_stage
 * unit, and a 25 ns step rejected after a clock edge voided a run with 'time reversal'.
 * KLU factors this matrix in a fraction of SPARSE's time. With SPARSE the pivot order that the
 * operating point's gmin stepping left behind made each factorisation 27 times slower at ss_cold.
-.options klu method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
+* Pivots are taken only within a tenth of their column's largest entry: at the default thousandth
+* the solves lost accuracy and each time point took three times the Newton iterations.
+.options klu pivrel=0.1 method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .save i(Vns) i(Vdd) i(Vdddcol) v(STROBE) v(VALID) v(IOUT) v(VDD)
 + v(xcol.xcore.tail) v(xcol.col) v(xcol.xcore.xamp.dr) v(xcol.xcore.xhold.md) v(xcol.xcore.xhold.g)
 .tran 5n 58.6u 0 10n
