@@ -57,6 +57,7 @@ class Subcircuit:
     name: str
     ports: list
     lines: list = field(default_factory=list)
+    start: object = None
 
 
 @dataclass
@@ -141,6 +142,17 @@ def logical_lines(path, seen=()):
             yield Line(path, number, words)
 
 
+def keep_first(deck, subcircuit):
+    """Keep a subcircuit's first definition, as ngspice does, when a later one has the same text."""
+    first = deck.subcircuits.get(subcircuit.name)
+    if first is None:
+        deck.subcircuits[subcircuit.name] = subcircuit
+        return
+    if (first.ports, [line.words for line in first.lines]) != (subcircuit.ports, [line.words for line in subcircuit.lines]):
+        raise StressError(f"{subcircuit.start.where()}: subcircuit {subcircuit.name} defined twice, differently")
+    progress(f"{subcircuit.start.where()}: the same {subcircuit.name} again, ignored as ngspice ignores it")
+
+
 def read_deck(path):
     progress(f"reading the deck {path}")
     deck = Deck()
@@ -158,12 +170,11 @@ def read_deck(path):
                     break
                 ports.append(word)
             current = Subcircuit(line.words[1], ports)
-            if current.name in deck.subcircuits:
-                raise StressError(f"{line.where()}: subcircuit {current.name} defined twice")
-            deck.subcircuits[current.name] = current
+            current.start = line
         elif keyword == ".ends":
             if current is None:
                 raise StressError(f"{line.where()}: .ends without .subckt")
+            keep_first(deck, current)
             current = None
         elif current is not None:
             current.lines.append(line)

@@ -71,6 +71,12 @@ def test_tiny_case_gives_every_pair(tmp_path):
             assert got[1] == pytest.approx(time_ns * 1e-9, abs=1e-18), (name, pair)
 
 
+def test_repeated_cell_is_read_once(tmp_path):
+    once = measure(CASES / "stress_tiny.sp", tiny_raw(tmp_path))
+    twice = measure(CASES / "stress_repeated_cell.sp", tiny_raw(tmp_path))
+    assert twice == once
+
+
 def test_worst_pair_and_order(tmp_path):
     results = measure(CASES / "stress_tiny.sp", tiny_raw(tmp_path))
     assert results["xdut.xa.xn1"].pair == ("g", "b")
@@ -171,6 +177,7 @@ def test_ngspice_names_match_the_flattened_deck(tmp_path):
         ("stress_tiny.sp", "ascii", "not a binary raw file"),
         ("stress_unknown_element.sp", "good", "cannot classify"),
         ("stress_undefined_cell.sp", "good", "neither defined nor a kit device"),
+        ("stress_conflicting_cell.sp", "good", "defined twice, differently"),
         ("stress_short_device.sp", "good", "has 1 nodes, the kit's has 2"),
         ("missing.sp", "good", "cannot read"),
     ],

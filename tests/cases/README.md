@@ -13,7 +13,8 @@ Every file here is written for the project's own tests.
 | `crossings_deck.sp` | the model lines of a signoff deck at ss_cold, typed in, for the passives swap |
 | `empty.txt`, `header_only.txt`, `ragged.txt`, `bad_field.txt`, `nan_field.txt` | garbled inputs that must fail |
 | `stress_tiny.sp`, `stress_tiny_waves.txt` | typed in: one of each kit device in two levels of subcircuits, and node voltages with a worked answer for every terminal pair; the tests write the waves into a binary raw file |
-| `stress_unknown_element.sp`, `stress_undefined_cell.sp`, `stress_short_device.sp` | the same deck with an element that is not a kit device, an undefined subcircuit and a MIM capacitor without its second plate, to be refused |
+| `stress_unknown_element.sp`, `stress_undefined_cell.sp`, `stress_short_device.sp`, `stress_conflicting_cell.sp` | the same deck with an element that is not a kit device, an undefined subcircuit, a MIM capacitor without its second plate and a subcircuit defined twice differently, to be refused |
+| `stress_repeated_cell.sp` | the same deck with a subcircuit defined twice alike, as the kit's library and signoff's cell file both define a kit cell, read as one |
 | `stress_ngspice.sp` | run by ngspice in the tests, with resistor stand-ins for the kit's MOS, so that the node names of a real raw file are checked |
 | `layout_*.txt` | typed in: rectangles (layer and corners in um) that meet or break the substrate tie distance and the wide-metal spacing rules by 0.01 to 0.2 um, built into GDS by the tests |
 | `model_reads.txt`, `model_reads_unfinished.txt`, `model_reads_garbled.txt` | typed in: the read lines of the model bench in Icarus, with the resets that each read held, whole, without its closing line and with a garbled current |
