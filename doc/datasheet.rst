@@ -38,6 +38,8 @@ Operating conditions
        to 1 uA reads at or above full scale
    * - EXPOSE[4:0]
      - 0 to 31, taken at START and at each frame start
+   * - Columns on one bias generator
+     - 1 to 64
 
 Every figure below is judged at four corners: tt (3.3 V, 27 C), ss_cold (3.0 V,
 -20 C), ss_hot (3.0 V, 85 C) and ff_hot (3.6 V, 85 C), with the corner's
