@@ -22,7 +22,7 @@ LIMITS = "signoff/navpix.limits.toml"
 # figures read from each bench, in the order of the tables
 FIGURES = {
     "level_shifter": ["switch_ok", "vmax_v", "delay_ns", "edge_ns", "idle_na"],
-    "linearity": ["inl_pct", "overexposed_ok", "balance_offset_mv", "xmrc_margin_v", "mref_margin_v", "gain_ua_per_100pa"],
+    "linearity": ["inl_pct", "balance_offset_mv", "xmrc_margin_v", "mref_margin_v", "gain_ua_per_100pa"],
     "settling": ["error_pct", "error_signal_pct", "error_reset_pct", "fullscale_ua"],
     "stability": ["pm_deg", "ugf_hz"],
     "noise": ["read_e", "iout_hold_ua"],

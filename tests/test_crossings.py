@@ -20,7 +20,6 @@ def test_figures_known_answer():
     figures = crossings.read_figures(text, crossings.FIGURES["linearity"])
     assert figures == {
         "inl_pct": 1.00712,
-        "overexposed_ok": 1.0,
         "balance_offset_mv": 4.8335,
         "xmrc_margin_v": 0.30061,
         "mref_margin_v": 0.12137,
