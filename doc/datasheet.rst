@@ -115,10 +115,10 @@ earlier setting, are flagged.
      - 1.6 us
      - 3.16 nA
 
-The full scales are the model's at tt (``make signoff``, commit 3364436),
+The full scales are the model's at tt (``make signoff``, commit d74a8b9),
 and the other corners differ by less than 1%. At EXPOSE 2 a read with the light
 scaled to the whole frame's charge agrees with the whole-frame read within
-0.78% (tt) to 1.11% (ss_hot) of full scale on the transistors (``exposure``
+0.80% (tt) to 1.09% (ss_hot) of full scale on the transistors (``exposure``
 bench, same run). At EXPOSE 1 the sense node falls at about 0.28 V/us at
 full scale while the sample-and-hold tracks it, and its sampling lag of about
 30 ns takes part of the signal: the model needs 3.16 nA for full scale where
@@ -180,9 +180,10 @@ Ports
 Simulating the column
 ---------------------
 
-The column is the subcircuit ``column`` in ``cells/column.spice``, which
-includes the leaf blocks from the other files in ``cells/`` and the kit's
-``sg13g2_inv_1``. Its ports come in this order: VDD, VSS, VDDD, IBIAS, VRST,
+The column is the subcircuit ``column`` in ``cells/column.spice``. It
+instances the leaf blocks of the other files in ``cells/`` and the kit's
+``sg13g2_inv_1``, so include those files and the kit's standard-cell netlist
+beside it. Its ports come in this order: VDD, VSS, VDDD, IBIAS, VRST,
 VREF, IOUT, PD0 to PD15, the sequencer's VDDD-level lines SELB0 to SELB15 and
 RST0 to RST15, then SAMPLE, XFER and SELBD (the idle pixel's select, active
 low). Drive the lines from logic cells, as the sequencer's outputs do on a
@@ -209,7 +210,7 @@ with ngspice's default options::
 
 ngspice reaches the point by dynamic gmin stepping at all four corners, with
 no transient fallback (rows ``integrator_op`` and ``integrator_state``,
-``make signoff``, commit d2e984e):
+``make signoff``, commit d74a8b9):
 
 .. list-table:: Operating point of the integrator's deck
    :header-rows: 1
@@ -265,8 +266,8 @@ Performance
 
 pixel4, sample_hold and bias are drawn, and the transistor figures simulate
 their extracted netlists (capacitance only) with the other blocks from their
-schematics. Every figure is from ``make signoff`` on commit 3364436, which
-ended in SIGNOFF PASS. The model takes its parameters from block runs of the
+schematics. Every figure is from ``make signoff`` on commit d74a8b9, the slice
+drawn at a 20 um pitch, which ended in SIGNOFF PASS. The model takes its parameters from block runs of the
 same netlists at each corner. Open items are listed in ``signoff/pending``.
 
 .. list-table::
@@ -285,88 +286,94 @@ same netlists at each corner. Open items are listed in ``signoff/pending``.
    * - Output at 50 pA, model against transistors
      - tt; ss_cold; ss_hot; ff_hot
      -
-     - -0.14; -0.03; -0.05; -0.35%
+     - -0.11; -0.003; -0.002; -0.30%
      - within 3%
    * - Nonlinearity, endpoint fit, nine points
      - tt
-     - 1.78%
+     - 1.79%
      - 1.71%
      - 2% at most
    * - 256-level model sweep against the nine transistor reads
      - tt
      -
-     - 0.22% of full scale at worst
+     - 0.17% of full scale at worst
      - 3% (0.5% project)
    * - Fixed-pattern sigma at 10 pA
      - tt, 30 samples
-     - 38.7 nA
+     - 50.6 nA
      -
      - 60 nA at most
    * - Fixed-pattern sigma of the dark read
      - tt, 30 samples
-     - 38.4 nA
+     - 40.2 nA
      -
      - 60 nA at most (project)
    * - Read noise at the sense node, estimate from .noise
      - 85 C, tt; ss; ff
-     - 27.2; 27.0; 27.7 e-
+     - 26.8; 26.8; 27.2 e-
      -
      - 60 e- at most
    * - Dynamic range, reset kTC excluded
      - whole frame, tt; ss_cold; ss_hot; ff_hot
      -
-     - 62.0; 62.1; 61.8; 61.7 dB
+     - 62.1; 62.1; 61.9; 61.9 dB
      - 56 dB (stretch)
    * - Dynamic range over the EXPOSE settings
      - tt; ss_cold; ss_hot; ff_hot
      -
-     - 92.0; 92.1; 91.8; 91.7 dB
+     - 92.1; 92.1; 91.9; 91.9 dB
      -
    * - Row settling, both samples
      - ss_cold
-     - 0.081%
+     - 0.036%
      -
      - 0.5% at most
    * - Supply current averaged over a row
      - tt
-     - 70.5 uA
+     - 70.6 uA
      -
      - 120 uA at most
    * - Sample-and-hold phase margin, dark pixel
      - four corners
-     - 88.8 to 89.0 deg
+     - 88.8 to 88.9 deg
      -
      - 60 deg at least
    * - Image lag, pixel given a full-scale charge before its shortest reset
      - four corners
-     - 0.011 to 0.024%
+     - 0.007 to 0.040%
      -
      - 0.5% at most (project)
    * - Least read from 300 pA to 1 uA less the 100 pA read, beside a dark row
      - tt; ss_cold; ss_hot; ff_hot
-     - 10.40; 10.59; 8.79; 9.26 uA
+     - 10.37; 10.55; 8.78; 9.24 uA
      - 2.05; 2.14; 1.67; 1.89 uA (12 lights a decade from 100 pA)
      - 0 at least (project)
    * - Largest IOUT, any light up to 1 uA, next stage on 3.7 V
      - tt; ss_cold; ss_hot; ff_hot
-     - 26.3; 27.1; 22.7; 24.9 uA
+     - 26.3; 27.0; 22.6; 24.9 uA
      -
      -
    * - Model at 1 nA; 10 nA; 1 uA beside a dark row, against the transistors
      - worst corner (ss_cold)
      -
-     - 0.85; 0.88; 0.95% of full scale
+     - 0.45; 0.46; 0.49% of full scale
      - 3% (project)
    * - Dark read spread over EXPOSE 25, 24, 10 and 1
      - tt; ss_cold; ss_hot; ff_hot
-     - 0.5; 6.1; 3.1; 3.6 nA
+     - 3.2; 3.7; 3.2; 0.4 nA
      -
      - 20 nA at most (project)
    * - Read at EXPOSE 2 lit to the whole frame's 100 pA charge, against the whole-frame read
      - tt; ss_cold; ss_hot; ff_hot
-     - 0.78; 0.81; 1.11; 0.90%
-     - 0.15; 0.16; 0.13; 0.33% against the transistors
+     - 0.80; 0.83; 1.09; 0.91%
+     - 0.12; 0.08; 0.06; 0.26% against the transistors
      - 2% (project; 3% for the model)
+   * - Move of a dark column's read when the other 63 columns on its bias
+       generator read full scale in the same row
+     - tt; ss_cold; ff_hot
+     - 12.5; 11.9; 13.9 nA
+     -
+     - 20 nA at most (project)
    * - Sense-node capacitance
      - tt
      - 11.1 fF (noise bench)
@@ -390,7 +397,7 @@ integration. It is not cancelled and is not part of the read noise above.
 Computed as sqrt(kTC)/q from the fitted sense-node capacitance (11.71 to
 11.77 fF), it is 43.5 e- rms at tt and 27 C, 39.9 e- at ss_cold and -20 C,
 and 47.5 to 47.6 e- at 85 C (``model`` bench, ``make signoff`` on commit
-3364436). Add it to the read noise in quadrature for a single read. Before
+d74a8b9). Add it to the read noise in quadrature for a single read. Before
 the reset was held, a read carried two independent resets, 59 e- at 27 C.
 
 Column model
@@ -647,14 +654,14 @@ on commit 041ea3b.
      - 43.5 e- at 27 C, 47.5 e- at 85 C (one reset)
    * - Dynamic range
      - 64 dB, estimated
-     - 62.0 dB on the model at the whole frame, reset kTC excluded; 92.0 dB
+     - 62.1 dB on the model at the whole frame, reset kTC excluded; 92.1 dB
        over the EXPOSE settings
 
 Supply
    navpix must work down to 3.0 V at ss and -20 C. The tail and J are simple
    and cascoded PMOS sources, and the pixel's well sits on TAIL. The
-   whole-column bench leaves at least 0.67 V across the tail at ss_cold and
-   0.64 V at ss_hot during a 100 pA read (``make signoff``, commit 3364436).
+   whole-column bench leaves at least 0.66 V across the tail at ss_cold and
+   0.64 V at ss_hot during a 100 pA read (``make signoff``, commit d74a8b9).
 
 Threshold
    The HV devices' thresholds and body effect leave no room for an NMOS pair

@@ -187,6 +187,11 @@ Pivot order after a flat start
    spent 94 s factoring against 3.5 s, with the pivot order left behind by
    the gmin stepping of the operating point. The bench now uses KLU, which
    took 14 s for the same 1.5 us, and the whole bench 7.0 minutes at ss_cold.
+   On the slice's netlist KLU at its default pivot threshold needed 14,377
+   Newton iterations in the first 1.5 us at tt, against 4,224 with pivots
+   taken within a tenth of their column's largest entry, so the bench sets
+   pivrel to 0.1 as well. The whole bench then took 6.2 to 7.1 minutes a
+   corner (``make signoff``, commit d74a8b9).
 
 Ideal current source on IBIAS
    During gmin stepping the ideal 5 uA sink pulled IBIAS far below ground and

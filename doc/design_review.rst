@@ -341,15 +341,16 @@ Review of the finished column
        column from kit buffers in the reset state and solves a plain
        operating point: rows ``integrator_op`` and ``integrator_state``, met
        by gmin stepping at the four corners with no transient fallback
-       (RUNREF). No bench sets a node inside the column. ``make
-       source_nodes`` moved a read by at most 2.6 nA with the deselected
+       (``make signoff``, commit d74a8b9). No bench sets a node inside the
+       column. ``make source_nodes`` moved a read by at most 2.6 nA with the deselected
        pixels' source nodes started at 0.9 V (commit d2e984e).
    * - 32
      - The column cannot tile at the pixel pitch.
      - In part. column_amp, sample_hold and output_mirror are drawn 20 um
        wide, twice the pitch, with each column's tail units, J and pedestal,
        and the bias is the periphery's shared generator; each cell passes DRC
-       and LVS (RUNREF). The whole column as one layout, two abutted slices
+       and LVS (``make signoff``, commit d74a8b9). The whole column as one
+       layout, two abutted slices
        and the periphery's drivers stay in ``signoff/pending``.
    * - 33
      - The light between the reset pulse and STROBE took 1.8% (tt) to 3.5%
@@ -373,7 +374,8 @@ Review of the finished column
      - In part. Each slice decouples the tail's gate line with 2.8 pF and
        J's with 2.2 pF. The bench ``crosstalk`` loads one generator with 64
        columns, one dark beside 63 reading full scale, and its row holds the
-       dark read's move to CROSSTALK (RUNREF). The start-up and the rails of
+       dark read's move to 11.9 to 13.9 nA (``make signoff``, commit d74a8b9).
+       The start-up and the rails of
        the LEF follow with the periphery.
    * - 36
      - The filtered lines settle slowly after power-up in a large array.

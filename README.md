@@ -33,65 +33,88 @@ An imaging chip places the column as a slice and a periphery. The slice is 20 um
 
 ## Results
 
-pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they, the idle pixel, the XFER delay and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name, so `signoff` writes "met on the schematic" beside those rows. Every figure below is from `make signoff` on commit 3364436, which ended in SIGNOFF PASS for all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`), with its five planted faults caught, unless the row names another run. Rows marked (own) are the project's, beside the specification's. `signoff/pending` lists the hard macro's items, which are not built yet: the drawn column and level shifter, the integrator's plain deck, the crosstalk bench and the periphery's start-up.
+pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they, the idle pixel, the XFER delay and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name, so `signoff` writes "met on the schematic" beside those rows. Every figure below is from `make signoff` on commit d74a8b9, the slice drawn at a 20 um pitch, which ended in SIGNOFF PASS for all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`), with its five planted faults caught, unless the row names another run. Rows marked (own) are the project's, beside the specification's. `signoff/pending` lists what is not built yet: the whole column as one layout with two abutted slices and the periphery's drivers, the level shifter drawn inside it, the periphery's start-up, and the FPN margin that the slice was to keep.
 
 | Figure | Specification | Result | Bench |
 |---|---|---|---|
 | Whole column with its sequencer reads dark, 50 pA and 100 pA in order | rising reads at every corner | met at all four corners | column |
 | Output swing, dark to 100 pA | at least 6 uA | 11.36 (tt), 11.94 (ss_cold), 9.44 (ss_hot), 10.49 uA (ff_hot) | column |
-| Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.78% | linearity |
-| Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 38.7 nA | fpn |
-| Fixed-pattern sigma of the dark read, 30 samples (own) | within 60 nA | 38.4 nA | fpn |
-| Read noise at the sense node, 85 C, from .noise | within 60 e- | 27.2 (tt), 27.0 (ss), 27.7 e- (ff) | noise |
-| Row settling, both samples, ss_cold | within 0.5% | 0.081% | settling |
-| Column supply current over a row, tt | within 120 uA | 70.5 uA | column |
-| Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.8 to 89.0 deg | stability |
-| Image lag, a pixel given a full-scale charge before its shortest reset against its clean read (own) | within 0.5% | 0.011 to 0.024% | lag |
-| Least read from 300 pA to 1 uA less the 100 pA read, beside a dark row (own) | at least 0 | 10.40 (tt), 10.59 (ss_cold), 8.79 (ss_hot), 9.26 uA (ff_hot) | bright |
-| Spread of one dark pixel's read over EXPOSE 25, 24, 10 and 1, shutter in idle and read slots (own) | within 20 nA | 0.5 (tt), 6.1 (ss_cold), 3.1 (ss_hot), 3.6 nA (ff_hot) | exposure |
-| Read at EXPOSE 2 lit to the whole frame's 100 pA charge, against the whole-frame read (own) | within 2% of full scale | 0.78 (tt), 0.81 (ss_cold), 1.11 (ss_hot), 0.90% (ff_hot) | exposure |
+| Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.79% | linearity |
+| Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 50.6 nA | fpn |
+| Fixed-pattern sigma of the dark read, 30 samples (own) | within 60 nA | 40.2 nA | fpn |
+| Read noise at the sense node, 85 C, from .noise | within 60 e- | 26.8 (tt), 26.8 (ss), 27.2 e- (ff) | noise |
+| Row settling, both samples, ss_cold | within 0.5% | 0.036% | settling |
+| Column supply current over a row, tt | within 120 uA | 70.6 uA | column |
+| Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.8 to 88.9 deg | stability |
+| Image lag, a pixel given a full-scale charge before its shortest reset against its clean read (own) | within 0.5% | 0.007 to 0.040% | lag |
+| Least read from 300 pA to 1 uA less the 100 pA read, beside a dark row (own) | at least 0 | 10.37 (tt), 10.55 (ss_cold), 8.78 (ss_hot), 9.24 uA (ff_hot) | bright |
+| Spread of one dark pixel's read over EXPOSE 25, 24, 10 and 1, shutter in idle and read slots (own) | within 20 nA | 3.2 (tt), 3.7 (ss_cold), 3.2 (ss_hot), 0.4 nA (ff_hot) | exposure |
+| Read at EXPOSE 2 lit to the whole frame's 100 pA charge, against the whole-frame read (own) | within 2% of full scale | 0.80 (tt), 0.83 (ss_cold), 1.09 (ss_hot), 0.91% (ff_hot) | exposure |
+| Operating point of an integrator's plain deck, no node inside the column set (own) | no transient fallback | gmin stepping at all four corners | integrator |
+| That operating point is the reset state (own) | yes | yes at all four corners | integrator |
+| Move of a dark column's read when the other 63 columns on its generator read full scale (own) | within 20 nA | 12.5 (tt), 11.9 (ss_cold), 13.9 nA (ff_hot) | crosstalk |
 | Layout rules of the project (own) | no violation | 0 on all five drawn blocks | layout_rules |
 | Level shifter at ss, -20 C, VDD 3.6 V, VDDD 1.08 V | switches | switches | level_shifter |
 | Largest voltage on a shifter device at VDD 3.6 V | at most 3.3 V | 2.84 to 2.95 V | level_shifter, four corners |
 | Sequencer run by d_cosim follows the timing table, a second START changes nothing (own) | yes | yes | sequencer_drive |
-| Swing through the signal path with all five core blocks extracted (pixel4 and bias configurations) | at least 6 uA | 11.41 (tt), 11.97 (ss_cold), 10.57 uA (ff_hot) | path |
+| Swing through the signal path with all five core blocks extracted (pixel4 and bias configurations) | at least 6 uA | 11.40 (tt), 11.96 (ss_cold), 10.57 uA (ff_hot) | path |
 | Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | hold |
-| Model output at 50 pA against the transistors, parameters fitted at the corner | within 3% | -0.14 (tt), -0.03 (ss_cold), -0.05 (ss_hot), -0.35% (ff_hot) | model |
-| Model's 256-level sweep against the transistors at the nine points, worst share of full scale | within 3%, and 0.5% (own) | 0.22% at tt | model |
+| Model output at 50 pA against the transistors, parameters fitted at the corner | within 3% | -0.11 (tt), -0.003 (ss_cold), -0.002 (ss_hot), -0.30% (ff_hot) | model |
+| Model's 256-level sweep against the transistors at the nine points, worst share of full scale | within 3%, and 0.5% (own) | 0.17% at tt | model |
 | Model's own swing, dark to 100 pA (own) | at least 6 uA | 11.39 (tt), 11.94 (ss_cold), 9.46 (ss_hot), 10.56 uA (ff_hot) | model |
-| Model's endpoint nonlinearity against the transistors' (own) | within 0.3 points | 1.714% against 1.792% at tt (0.078 points) | model |
-| Model at 1 nA, 10 nA and 1 uA beside a dark row against the transistors, share of full scale (own) | within 3% | at most 0.71, 0.73, 0.83 (tt), 0.85, 0.88, 0.95 (ss_cold), 0.43, 0.44, 0.56 (ss_hot), 0.56, 0.59, 0.71% (ff_hot) | model |
-| Model at EXPOSE 2 lit to the whole frame's 100 pA charge against the transistors (own) | within 3% | 0.15 (tt), 0.16 (ss_cold), 0.13 (ss_hot), 0.33% (ff_hot) | model |
+| Model's endpoint nonlinearity against the transistors' (own) | within 0.3 points | 1.715% against 1.804% at tt (0.089 points) | model |
+| Model at 1 nA, 10 nA and 1 uA beside a dark row against the transistors, share of full scale (own) | within 3% | at most 0.41, 0.41, 0.47 (tt), 0.45, 0.46, 0.49 (ss_cold), 0.20, 0.22, 0.27 (ss_hot), 0.38, 0.40, 0.49% (ff_hot) | model |
+| Model at EXPOSE 2 lit to the whole frame's 100 pA charge against the transistors (own) | within 3% | 0.12 (tt), 0.08 (ss_cold), 0.06 (ss_hot), 0.26% (ff_hot) | model |
 | Least model read above 100 pA up to 1 uA, 12 lights a decade, less its 100 pA read (own) | at least 0 | 2.05 (tt), 2.14 (ss_cold), 1.67 (ss_hot), 1.89 uA (ff_hot) | model |
-| Dynamic range on the model at the whole frame, reset kTC excluded (stretch) | at least 56 dB | 62.0 (tt), 62.1 (ss_cold), 61.8 (ss_hot), 61.7 dB (ff_hot) | model |
+| Dynamic range on the model at the whole frame, reset kTC excluded (stretch) | at least 56 dB | 62.1 (tt), 62.1 (ss_cold), 61.9 (ss_hot), 61.9 dB (ff_hot) | model |
 | Sequencer self-checking bench around the model, every EXPOSE code, changes in mid-frame, START and RST_N in a shutter | no failure | RTL with the model in Icarus: 0 failures | sequencer |
 | Unknown sequencer outputs after reset, Icarus | none | RTL in Icarus: 0 | sequencer |
 | Sequencer after the stock OpenROAD flow: routing and antenna violations | none | routed layout: 0 | flow |
 | Worst setup or hold slack with a 5% derate, slow and fast corners | at least 0 ns | routed layout with its SPEF: 0.375 ns (slow), 0.128 ns (fast), both hold | flow |
 
+The FPN at 10 pA is 50.6 nA on the slice against 38.7 nA on the earlier cut (commit 3364436). The slice moved the tail units, J and the pedestal from the bias block into the slice's cells, which reorders the devices of the netlist and so gives every device another draw of the fixed-seed mismatch run. With 30 samples the sigma itself is known to about 13%, and the dark read, from the same samples, moved only from 38.4 to 40.2 nA. The FPN is met, but it is not the 50% margin (30 nA) that the slice was to keep, and `signoff/pending` lists it.
+
+### The slice beside the earlier cut
+
+The earlier cut is `make signoff` on commit 3364436, with the tail, J and pedestal inside the bias block and the cells drawn up to 112 um wide. The slice is `make signoff` on commit d74a8b9.
+
+| Figure | Earlier cut | Slice |
+|---|---|---|
+| Swing, worst corner (ss_hot) | 9.44 uA | 9.44 uA |
+| Nonlinearity at tt | 1.78% | 1.79% |
+| FPN at 10 pA, dark read | 38.7 nA, 38.4 nA | 50.6 nA, 40.2 nA |
+| Read noise at 85 C, worst corner | 27.7 e- | 27.2 e- |
+| Settling at ss_cold | 0.081% | 0.036% |
+| Supply at tt | 70.5 uA | 70.6 uA |
+| Phase margin | 88.8 to 89.0 deg | 88.8 to 88.9 deg |
+| Bright margin, worst corner | 8.79 uA | 8.78 uA |
+| Exposure error at EXPOSE 2, worst corner | 1.11% | 1.09% |
+| Swing through the extracted path, tt | 11.41 uA | 11.40 uA |
+| Operating point from a flat start | needed 204 .ic lines | gmin stepping, no node set |
+| Crosstalk from 63 bright columns | not measured | 11.9 to 13.9 nA |
+| Widest drawn cell of the column | 112 um (bias) | 20 um (each slice cell) |
+
 Other figures of the same run, unless a row names another:
 
 | Figure | Value |
 |---|---|
+| Slice | 20 um wide, 336.6 um from the pixels to IOUT (6,732 um2), 496.6 um with four pixel4 cells; column_amp 20 x 109, sample_hold 20 x 115.4, output_mirror 20 x 112.2 um |
+| Bias generator, drawn once for the periphery | 112.1 x 58.1 um (6,514 um2) |
 | Sense-node capacitance, fitted by the model bench | 11.74 fF (tt), 11.71 to 11.77 fF over the corners |
 | Reset kTC noise of a read, one reset, sqrt(kTC)/q from that capacitance | 43.5 e- (tt, 27 C), 39.9 e- (ss_cold, -20 C), 47.5 to 47.6 e- (85 C) |
-| Read noise split at tt, 85 C | sampled 22.8 e-, live 12.8 e-, dark shot 7.6 e- |
-| Largest share of the read noise at tt, 85 C | column_amp 31%, then sample_hold 29%, bias 14%, pixel4 13% |
+| Read noise split at tt, 85 C | sampled 22.6 e-, live 12.4 e-, dark shot 7.6 e- |
+| Largest share of the read noise at tt, 85 C | column_amp 44% (the pair, its load and J, which now lie in it), then sample_hold 30%, pixel4 13%, output_mirror 2%, bias 1% |
 | Pair balance point against VREF (0.81 V) | +7.1 mV at tt |
-| Least voltage across M_ref's cascode (XMrc) above saturation in the linearity bench | 0.17 V at tt |
-| Largest IOUT read, any light up to 1 uA, next stage on 3.7 V | 26.3 (tt), 27.1 (ss_cold), 22.7 (ss_hot), 24.9 uA (ff_hot), with IOUT at 1.42 V or more |
+| Largest IOUT read, any light up to 1 uA, next stage on 3.7 V | 26.3 (tt), 27.0 (ss_cold), 22.6 (ss_hot), 24.9 uA (ff_hot) |
 | Full-scale photocurrent against EXPOSE, from the model at tt | 100 pA (25), 253 pA (10), 1.39 nA (2), 3.16 nA (1) |
-| Dynamic range over the EXPOSE settings, model | 92.0 (tt), 92.1 (ss_cold), 91.8 (ss_hot), 91.7 dB (ff_hot) |
-| Least voltage across the tail during the 100 pA row slot | 1.04 V (tt), 0.67 V (ss_cold), 0.64 V (ss_hot), 1.42 V (ff_hot) |
-| Least voltage across M_ref's cascode in the 100 pA row slot | 0.36 V (tt), 0.42 V (ss_cold), 0.41 V (ss_hot), 0.29 V (ff_hot) |
+| Dynamic range over the EXPOSE settings, model | 92.1 (tt), 92.1 (ss_cold), 91.9 (ss_hot), 91.9 dB (ff_hot) |
+| Least voltage across the tail during the 100 pA row slot | 1.04 V (tt), 0.66 V (ss_cold), 0.64 V (ss_hot), 1.42 V (ff_hot) |
+| Least voltage across M_ref's cascode in the 100 pA row slot | 0.36 V (tt), 0.43 V (ss_cold), 0.41 V (ss_hot), 0.29 V (ff_hot) |
 | Least voltage across the memory cascode while IOUT is read | 0.38 V (tt), 0.37 V (ss_cold), 0.42 V (ss_hot), 0.40 V (ff_hot) |
-| Least voltage across the memory cascode over the whole 100 pA slot | 0.10 to 0.13 V, in the 100 ns between XFER closing and the reset pulse |
 | IOUT at the dark and 100 pA reads, next stage on 3.7 V | 2.13 and 1.79 V (tt), 1.95 and 1.61 V (ss_cold), 2.16 and 1.80 V (ss_hot), 2.34 and 1.99 V (ff_hot) |
 | Memory gate and COL at t = 0, the reset state | 0.976 V (tt), 1.042 V (ss_cold), 1.006 V (ss_hot), 0.904 V (ff_hot), equal because SAMPLE is closed |
-| IOUT 50 ns after STROBE falls, against the strobed value | within 0.002% of full scale at every corner |
-| Largest voltage across gate and channel of any device, 1 uA pixel in the column, ff_hot, VDD 3.6 V | 3.15 V, a bias device from drain to source (`make column_stress`, see its page in `doc/`) |
-| Drawn area | pixel4 10 x 40 um (400 um2), column_amp 203 um2, sample_hold 2,566 um2, bias 6,957 um2, output_mirror 90.3 x 18.1 um (1,633 um2) |
-| Extracted wiring capacitance | pixel4 30.1 fF, column_amp 11.2 fF, sample_hold 21.5 fF, bias 397.6 fF, output_mirror 89.1 fF |
+| Integrator's deck at its operating point, VDD current with its own 5 uA IBIAS reference | 75.1 (tt), 74.3 (ss_cold), 74.0 (ss_hot), 76.0 uA (ff_hot) |
+| Extracted wiring capacitance | pixel4 30.1 fF, column_amp 126.0 fF, sample_hold 46.8 fF, bias 288.4 fF, output_mirror 136.6 fF |
 
 ### Bright scenes, before and after
 
@@ -123,13 +146,13 @@ The sequencer (`rtl/sequencer.sv`, the same RTL that d_cosim runs) is placed and
 
 ### Run time
 
-The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. In `make signoff` on commit 3364436, with up to nine runs sharing the eight cores, it took 7.5 min at tt, 9.1 min at ss_cold, 7.0 min at ss_hot and 6.7 min at ff_hot, each on one core, within the 10 minutes a corner that the column aims at. A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale (commit 186109f).
+The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. In `make signoff` on commit d74a8b9, with up to nine runs sharing the eight cores, it took 6.7 min at tt, 7.1 min at ss_cold, 6.5 min at ss_hot and 6.2 min at ff_hot, each on one core, within the 10 minutes a corner that the column aims at. It runs on KLU with pivots taken within a tenth of their column's largest entry. On SPARSE, and on KLU at the default pivot threshold, the same bench without the .ic lines took three to four times as long (see the design notes). A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale (commit 186109f, before the flat start).
 
-In the same run the model bench took 1.0 to 1.4 min a corner, the bright bench 0.8 to 1.2 min, the exposure bench 0.5 to 0.7 min, and the sequencer bench about 30 s. `signoff sim signoff/navpix.toml bright --corner ss_cold` alone took 1.2 min on commit 9391b60. The sequencer's flow (`make flow`, also the bench `flow`), which runs every tool on one thread, took 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
+In the same run the model bench took 1.1 to 1.5 min a corner, the bright bench 0.8 to 1.1 min, the exposure bench 0.5 to 0.8 min, the crosstalk bench 0.4 to 0.9 min, the integrator's deck under 0.5 min, and the sequencer bench about 30 s. The sequencer's flow (`make flow`, also the bench `flow`), which runs every tool on one thread, took 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
 
-The whole `make signoff` of the four configurations, with the fault reruns, DRC, LVS, extraction and the flow, took 14.3 minutes of wall time on this 8-core machine and 55.1 core-minutes (54.3 user and 0.8 system) on commit 3364436, while `make column_stress` ran on a ninth thread for part of it. The whole-column bench takes about 30 of those core-minutes. On a two-core machine the same work needs about 28 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
+The whole `make signoff` of the four configurations, with the fault reruns, DRC, LVS, extraction and the flow, took 11.9 minutes of wall time on this 8-core machine and 51.4 core-minutes (50.7 user and 0.7 system) on commit d74a8b9, while `make column_stress` ran beside it for part of the time. The whole-column bench takes about 27 of those core-minutes. On a two-core machine the same work needs about 26 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
-`.ci/run` on a clean clone of commit 6ef3068, in an empty folder with an empty HOME, took 14.2 minutes on this 8-core machine and 58.9 core-minutes (57.9 user and 0.9 system). It ran the unit tests and the whole `signoff run` of the four configurations, and each ended in SIGNOFF PASS. An earlier run on commit d496677 took 16.8 minutes and 66.1 core-minutes while `make column_stress` shared the machine. On a two-core machine the same work needs about 30 to 33 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
+CITIME
 
 ## Tools
 
@@ -199,12 +222,18 @@ Build the drawn blocks' GDS (never committed) from their KLayout scripts in `lay
 
     make gds
 
+Stack the slice's cells under four pixel4 cells as they sit on the chip (`layout/slice.py`, into `build/gds/slice.gds`) and redraw the slice's picture, `doc/layout_slice.png`, which is generated and committed:
+
+    make slice
+
+The stacked GDS is for the picture alone. Its abutments are not checked for DRC or LVS yet.
+
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `column.spice` joins them |
-| `layout/` | one KLayout script a drawn block (pixel4, sample_hold, bias, column_amp, output_mirror) and their shared drawing steps |
+| `layout/` | one KLayout script a drawn block (pixel4, sample_hold, bias, column_amp, output_mirror), their shared drawing steps and the slice's stacking for its picture |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `model/` | the real-number model of the column and its parameters at tt, which `make model-params` writes |
 | `flow/` | the sequencer's OpenROAD flow: its configuration, constraints, routing tracks and the script that runs and judges it |
