@@ -256,10 +256,10 @@ takes from VDD.
 
 The source nodes of deselected pixels, between each input device and its
 select, are held near TAIL by the input device's channel. With all sixteen started at
-0.9 V, no read of the whole-column bench at tt moved by more than 2.6 nA, and with all started at
-3.3 V, where their junctions to the pixel's well conduct while the operating
-point is solved, the dark read moved by 14.5 nA (0.13% of full scale)
-(``make source_nodes``, commit d2e984e).
+0.9 V, no read of the whole-column bench at tt moved by more than 2.9 nA,
+and with all started at 3.3 V, where their junctions to the pixel's well
+conduct while the operating point is solved, the dark read moved by 16.5 nA
+(0.15% of full scale) (``make source_nodes``, commit 33dc84e).
 
 Performance
 -----------

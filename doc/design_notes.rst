@@ -180,6 +180,15 @@ Floating sense nodes at the operating point
 Testbenches
 -----------
 
+Kit cells in the stress run
+   With the two kit inverters in the column, ``make column_stress`` stopped
+   twice. The inverter is defined both in signoff's cell file and in the
+   kit's standard-cell netlist, which ngspice takes once, and its LV devices
+   were not among the kit devices the script knew. The script now keeps the
+   first of two identical definitions, as ngspice does, and refuses two
+   different ones. It reports the LV devices without judging them, since
+   the kit's files on this machine give them no rating.
+
 Pivot order after a flat start
    Without the .ic lines the whole-column bench took over 35 minutes at
    ss_cold, against 9 before. It took the same 1189 time points and 4482

@@ -342,8 +342,8 @@ Review of the finished column
        operating point: rows ``integrator_op`` and ``integrator_state``, met
        by gmin stepping at the four corners with no transient fallback
        (``make signoff``, commit d74a8b9). No bench sets a node inside the
-       column. ``make source_nodes`` moved a read by at most 2.6 nA with the deselected
-       pixels' source nodes started at 0.9 V (commit d2e984e).
+       column. ``make source_nodes`` moved a read by at most 2.9 nA with the
+       deselected pixels' source nodes started at 0.9 V (commit 33dc84e).
    * - 32
      - The column cannot tile at the pixel pitch.
      - In part. column_amp, sample_hold and output_mirror are drawn 20 um

@@ -15,12 +15,17 @@ import numpy as np
 LEAVES = {
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "sg13_lv_pmos": ("d", "g", "s", "b"),
     "cap_cmim": ("plus", "minus"),
     "rppd": ("1", "2", "bn"),
     "rhigh": ("1", "2", "bn"),
 }
 GROUND = ("0", "gnd")
 LIMIT_V = 3.3
+# The kit's LV devices sit in the column's VDDD inverters. The kit's files on this machine give them
+# no rating, so they are reported and not judged.
+LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
@@ -401,11 +406,16 @@ def by_block(results):
     return blocks
 
 
+def rating(model, limit):
+    """The voltage a device of this model is held to: none for the kit's LV MOS, else the limit."""
+    return math.inf if model in LV_MODELS else limit
+
+
 def over_limit(results, limit):
-    """Devices above the limit, grouped by their name in the cell and the pairs above it."""
+    """Devices above their rating, grouped by their name in the cell and the pairs above it."""
     groups = {}
     for result in results:
-        pairs = tuple(pair for pair, (volts, _) in result.worst.items() if volts > limit)
+        pairs = tuple(pair for pair, (volts, _) in result.worst.items() if volts > rating(result.device.model, limit))
         if pairs:
             key = (result.device.block, result.device.name.rsplit(".", 1)[-1], pairs)
             groups.setdefault(key, []).append(result)
@@ -460,6 +470,8 @@ def report(results, ideal, limit, context):
         f"during one whole-column transient, with the sequencer, the {shifters(results)} level shifters and every analog block in place.",
         f"The same {limit} V is applied between a MIM capacitor's plates and between a resistor's ends, which have no rating of",
         "their own in the kit's files on this machine.",
+        "The kit's LV devices, in the column's two VDDD inverters, are reported and not judged, because the kit's files on",
+        "this machine give them no rating. They run on VDDD, at most 1.32 V.",
         "",
         "How it was run",
         "--------------",
@@ -534,7 +546,7 @@ def report(results, ideal, limit, context):
         f"{channel_pair[0]} and {channel_pair[1]} terminals of ``{channel[0].device.name}`` ({channel[0].device.block})",
         f"at {microseconds(channel_time)}.",
     ]
-    above = [result for result in channel if result.without_bulk()[1] > limit]
+    above = [result for result in channel if result.without_bulk()[1] > rating(result.device.model, limit)]
     if above:
         lines += [f"{len(above)} devices exceed {limit} V across gate and channel alone.", ""]
     else:
@@ -633,7 +645,7 @@ def main(argv=None):
             handle.write(report(results, ideal, arguments.limit, context))
         progress(f"wrote {arguments.doc}")
 
-    over = [result for result in results if result.without_bulk()[1] > arguments.limit]
+    over = [result for result in results if result.without_bulk()[1] > rating(result.device.model, arguments.limit)]
     if over:
         progress(f"{len(over)} devices exceed {arguments.limit} V across gate and channel")
         return 1

@@ -71,6 +71,13 @@ def test_tiny_case_gives_every_pair(tmp_path):
             assert got[1] == pytest.approx(time_ns * 1e-9, abs=1e-18), (name, pair)
 
 
+def test_lv_devices_are_not_judged():
+    assert device_stress.rating("sg13_lv_nmos", 3.3) == float("inf")
+    assert device_stress.rating("sg13_lv_pmos", 3.3) == float("inf")
+    assert device_stress.rating("sg13_hv_nmos", 3.3) == pytest.approx(3.3)
+    assert device_stress.rating("cap_cmim", 2.0) == pytest.approx(2.0)
+
+
 def test_repeated_cell_is_read_once(tmp_path):
     once = measure(CASES / "stress_tiny.sp", tiny_raw(tmp_path))
     twice = measure(CASES / "stress_repeated_cell.sp", tiny_raw(tmp_path))

@@ -114,6 +114,8 @@ Other figures of the same run, unless a row names another:
 | IOUT at the dark and 100 pA reads, next stage on 3.7 V | 2.13 and 1.79 V (tt), 1.95 and 1.61 V (ss_cold), 2.16 and 1.80 V (ss_hot), 2.34 and 1.99 V (ff_hot) |
 | Memory gate and COL at t = 0, the reset state | 0.976 V (tt), 1.042 V (ss_cold), 1.006 V (ss_hot), 0.904 V (ff_hot), equal because SAMPLE is closed |
 | Integrator's deck at its operating point, VDD current with its own 5 uA IBIAS reference | 75.1 (tt), 74.3 (ss_cold), 74.0 (ss_hot), 76.0 uA (ff_hot) |
+| Largest voltage across gate and channel of any HV device, 1 uA pixel in the column, ff_hot, VDD 3.6 V | 3.15 V, a bias device from drain to source (`make column_stress` on commit 6e89163, see its page in `doc/`) |
+| IOUT 50 ns after STROBE falls, against the strobed value | within 0.0005% of full scale at every corner |
 | Extracted wiring capacitance | pixel4 30.1 fF, column_amp 126.0 fF, sample_hold 46.8 fF, bias 288.4 fF, output_mirror 136.6 fF |
 
 ### Bright scenes, before and after
@@ -182,7 +184,7 @@ Run the shortest bench of every block at the corner crossings (slow and cold at 
 
     make crossings
 
-This takes a few minutes with three runs at a time and is not part of CI. The run folders go to `/tmp/navpix_crossings` unless you set `CROSSINGS_OUT`.
+This takes a few minutes with three runs at a time and is not part of CI. The run folders go to `/tmp/navpix_crossings` unless you set `CROSSINGS_OUT`. On commit 33dc84e it recorded 8 misses and no failed run: the linearity bench's M_ref saturation margin at all five crossings, its nonlinearity at ss_hot_bcs (2.23%) and ff_hot_wcs (2.03%), where the specification does not set it, and its balance point at ff_hot_wcs (11.1 mV against 10 mV). `signoff/pending` lists the M_ref margin.
 
 All these commands build what they need from source. Open items stay in `signoff/pending`, which CI prints, and a run that fails only on those ends in SIGNOFF OPEN.
 
@@ -190,13 +192,13 @@ Measure the largest voltage between two terminals of every device of the column 
 
     make column_stress
 
-This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), with row 3 lit at 1 uA, reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit, which it also applies between a MIM capacitor's plates and a resistor's ends. It took 15 minutes on one core on commit 149078b, beside CI. No device exceeds 3.3 V across gate and channel (the largest is 3.15 V, a bias device from drain to source), and about 90 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate. The page in `doc/` names the commit of its run.
+This target is not part of CI. It runs the column bench through `signoff sim` at ff_hot only, the corner of the highest VDD (3.6 V), with row 3 lit at 1 uA, reruns its deck with every node saved, and exits with status 1 while any device is above 3.3 V across gate and channel, the kit's limit, which it also applies between a MIM capacitor's plates and a resistor's ends. On commit 6e89163, the slice, its two runs took 6 minutes each beside `make signoff` and `make crossings`. No device exceeds 3.3 V across gate and channel (the largest is 3.15 V, a bias device from drain to source), and 94 devices see more than 3.3 V from gate or drain to bulk, where a gate or drain at VDD faces the grounded substrate. The kit's LV devices of the column's two VDDD inverters are reported and not judged, because the kit's files on this machine give them no rating. The page in `doc/` names the commit of its run.
 
 Rerun the whole-column bench at tt with every pixel's source node, between its input device and its select, started at 0.9 V and at 3.3 V instead of where the circuit puts it, and print how far each read moves:
 
     make source_nodes
 
-This target is not part of CI. The plain run is the bench as CI runs it, and the two reruns add an `.ic` on the sixteen source nodes, which no bench of the project carries. On commit d2e984e the largest change of a read was 2.6 nA with the nodes started at 0.9 V, and 14.5 nA (the dark read, 0.13% of full scale) with them started at 3.3 V, above TAIL, where each node's junction to the pixel's well conducts while the operating point is solved. It took about 17 minutes with the two reruns side by side, beside `make signoff`.
+This target is not part of CI. The plain run is the bench as CI runs it, and the two reruns add an `.ic` on the sixteen source nodes, which no bench of the project carries. On commit 33dc84e, the slice, the largest change of a read was 2.9 nA (0.03% of full scale) with the nodes started at 0.9 V, and 16.5 nA (the dark read, 0.15% of full scale) with them started at 3.3 V, above TAIL, where each node's junction to the pixel's well conducts while the operating point is solved. The earlier run on commit d2e984e gave 2.6 and 14.5 nA. It took about 14 minutes with the two reruns side by side.
 
 Fit the column model at typical and rewrite its committed parameters, which the sequencer bench reads:
 
