@@ -33,7 +33,7 @@ An imaging chip places the column as a slice and a periphery. The slice is 20 um
 
 ## Results
 
-pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they, the idle pixel, the XFER delay and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name, so `signoff` writes "met on the schematic" beside those rows. Every figure below is from `make signoff` on commit d74a8b9, the slice drawn at a 20 um pitch, which ended in SIGNOFF PASS for all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`), with its five planted faults caught, unless the row names another run. Rows marked (own) are the project's, beside the specification's. `signoff/pending` lists what is not built yet: the whole column as one layout with two abutted slices and the periphery's drivers, the level shifter drawn inside it, the periphery's start-up, and the FPN margin that the slice was to keep.
+pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they, the idle pixel, the XFER delay and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name, so `signoff` writes "met on the schematic" beside those rows. Every figure below is from `make signoff` on commit d74a8b9, the slice drawn at a 20 um pitch, which ended in SIGNOFF PASS for all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`), with its five planted faults caught, unless the row names another run. Rows marked (own) are the project's, beside the specification's. `signoff/pending` lists what is not built or met yet: the whole column as one layout with two abutted slices and the periphery's drivers, the level shifter drawn inside it, the periphery's start-up, the FPN margin that the slice was to keep, and the M_ref saturation margin that the linearity bench reads.
 
 | Figure | Specification | Result | Bench |
 |---|---|---|---|
@@ -154,7 +154,7 @@ In the same run the model bench took 1.1 to 1.5 min a corner, the bright bench 0
 
 The whole `make signoff` of the four configurations, with the fault reruns, DRC, LVS, extraction and the flow, took 11.9 minutes of wall time on this 8-core machine and 51.4 core-minutes (50.7 user and 0.7 system) on commit d74a8b9, while `make column_stress` ran beside it for part of the time. The whole-column bench takes about 27 of those core-minutes. On a two-core machine the same work needs about 26 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
-CITIME
+`.ci/run` on a clean clone of commit 0a0c300, the flat start before the slice, in an empty folder with an empty HOME, took 13.8 minutes on this 8-core machine and 57.1 core-minutes (56.2 user and 0.9 system). It ran the unit tests and the whole `signoff run` of the four configurations, and each ended in SIGNOFF PASS. On a two-core machine the same work needs about 30 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
 ## Tools
 
