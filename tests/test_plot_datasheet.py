@@ -21,7 +21,7 @@ DARK_UA = [2.1 + (0.01 if index % 2 else -0.01) for index in range(30)]
 FREQUENCY = np.logspace(1, 9, 17)
 BLOCK_LEVELS = {"pixel4": 4e-16, "column_amp": 1e-16, "sample_hold": 9e-16, "bias": 1e-18, "output_mirror": 2.5e-17}
 DEVICES = {"pixel4": "xc.xpix0.xm1", "column_amp": "xc.xamp.xml1", "sample_hold": "xc.xhold.xmm",
-           "bias": "xc.xbias.xmj1", "output_mirror": "xc.xout.xmo"}
+           "bias": "xbias.xmjd", "output_mirror": "xc.xout.xmo"}
 SHARES = {"pixel4": 12.5, "column_amp": 26.25, "sample_hold": 33.0, "bias": 16.0, "output_mirror": 2.75}
 
 
