@@ -680,7 +680,7 @@ Plots
 -----
 
 The plots are made by ``scripts/plot_datasheet.py`` from the run folders of
-``make signoff``, and each names its run.
+a whole sign-off run (``make signoff`` or ``.ci/run``), and each names its run.
 
 .. image:: figures/transfer.png
 .. image:: figures/transfer_bright.png

@@ -1,13 +1,15 @@
 Bias layout
 ===========
 
-The bias block is drawn by ``layout/bias.py``, a KLayout script that places
-the kit's PCells in five rows and routes them on straight tracks. The cell is
-112.06 x 62.08 um (6,957 um2). Each row carries its gate and drain tracks on
-Metal2 above it, and the sources run down to a well tap rail (PMOS) or to the
-substrate tie along the bottom (NMOS). Nets that leave a row go to vertical
-Metal3 spines at the right of the rows. The three MIMs lie over the rows, and
-the resistors stand beside the spines.
+The bias block is the periphery's bias generator, drawn once for an array of
+up to 64 columns. ``layout/bias.py``, a KLayout script, places the kit's PCells
+in five rows and routes them on straight tracks. The cell is 112.06 x 58.13 um
+(6,514 um2). Each row carries its gate and drain tracks on Metal2 above it, and
+the sources run down to a well tap rail (PMOS) or to the substrate tie along
+the bottom (NMOS). Nets that leave a row go to vertical Metal3 spines at the
+right of the rows. The three MIMs lie over the rows, and the resistors stand
+beside the spines. Each column's tail units, J and its cascode, and pedestal
+are drawn in the slice, in column_amp and output_mirror.
 
 .. image:: layout_bias.png
 
@@ -24,17 +26,13 @@ NMOS                   XMn1, XMn0, XMn2, XMna and XMnb,      plain, over the sub
                        XMnd and XMne, then XMv2, XMv1 and    PMOS in a well and with a tap of its own
                        XMk2
 Cascode copies         XMb3, XMb2, XMb4                      XMb2 right under the tail reference XMb0
-Tail                   ``DTTRTTD``, R = XMb0, T = XMt1-4     14/2 um units (ng=2) at a 6.06 um pitch
-J                      ``DJJRJJD``, R = XMjd, J = XMj1-4     4/8 um units at a 9.68 um pitch
-Pedestal               XMk1, XMjc, XMb1, XMp, D              XMp centred right above XMjd
+Tail reference         ``DRD``, R = XMb0                     14/2 um devices (ng=2)
+J reference            ``DRD``, R = XMjd                     4/8 um devices
+Top                    XMk1, XMb1                            at the left of the row
 =====================  ====================================  ==========================================
 
-The tail, cascode copy, J and pedestal rows share one vertical axis through
-XMjd and XMb0, so each mirror's units are centred on their reference. Every
-PMOS of these rows has the same orientation, with the source at the left.
-XMp (4/20 um) cannot be built from the 4/8 um unit, so it sits directly
-above XMjd, between XMb1 and a dummy of the unit size. The five dummies are in
-``cells/bias.spice`` with all terminals on VDD, and LVS drops them.
+The four dummies are in ``cells/bias.spice`` with all terminals on VDD, and
+LVS drops them.
 
 Passives
 --------
@@ -53,45 +51,18 @@ from there to its spine.
 Ports
 -----
 
-======  =======  ============================================
-Port    Layer    Label
-======  =======  ============================================
-IBIAS   Metal3   its spine
-TAIL    Metal2   the tail row's track
-JOUT    Metal2   the pedestal row's track
-PED     Metal2   the pedestal row's track
-VCP     Metal3   its spine
-VCN     Metal3   its spine
-VCNO    Metal3   its spine
-VMID    Metal3   its spine
-VDD     Metal1   the strap at the left of the rows
-VSS     Metal1   the substrate tie rail along the bottom
-======  =======  ============================================
+Every port but VDD and VSS is labelled on its Metal3 spine: IBIAS, VJ, VJC,
+VBP, VCP, VCN, VCNO and VMID. VDD is labelled on the Metal1 strap at the left
+of the rows and VSS on the substrate tie rail along the bottom.
 
 Verification
 ------------
 
-The following were run on the GDS from ``make gds``:
-
-=============================================  =====================================================
-Check                                          Result
-=============================================  =====================================================
-Kit DRC, one thread, no density                no violations
-Kit antenna rules (``--antenna_only``)         no violations
-LVS by ``signoff`` (Magic and netgen)          circuits match uniquely, device sizes read back
-                                               from ``build/extracted/bias.spice`` equal the
-                                               schematic's
-Wiring capacitance (``bias.wiring_fF``)        397.6 fF
-Path swing, bias extracted, tt                 9.279 uA
-Path swing, bias extracted, ss_cold            9.536 uA
-Path swing, bias extracted, ff_hot             8.108 uA
-Path swing, schematic, tt                      9.279 uA
-=============================================  =====================================================
-
-The swing is at least 6 uA. The other blocks of the path bench (pixel4,
-column_amp, sample_hold and output_mirror) have no layout, so signoff counts
-the row as met on the schematic only, and ``signoff/pending`` holds it open.
-The last line of ``signoff run signoff/bias.toml`` is therefore SIGNOFF OPEN.
+In ``make signoff`` on commit d74a8b9 the bias configuration ended in SIGNOFF
+PASS: no DRC violation, LVS matched (27 devices and 10 ports), 288.4 fF of
+wiring capacitance, and a swing through the extracted path of 11.40 uA (tt),
+11.96 uA (ss_cold) and 10.57 uA (ff_hot). The project's layout rules found no
+violation.
 
 Note that netgen does not compare a resistor's third terminal: a schematic
 with XRj's body on VSS matched as well. The body is VDD in the extracted
@@ -114,4 +85,4 @@ Run DRC, LVS, extraction and the path bench at tt, ss_cold and ff_hot::
 
 Render the picture above from the GDS::
 
-    $PYTHON_EXE scripts/layout_png_bias.py bias build/gds/bias.gds doc/layout_bias.png
+    $PYTHON_EXE scripts/layout_png.py bias build/gds/bias.gds doc/layout_bias.png

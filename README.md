@@ -72,7 +72,7 @@ pixel4, sample_hold and bias are drawn and extracted (capacitance only), and eve
 | Sequencer after the stock OpenROAD flow: routing and antenna violations | none | routed layout: 0 | flow |
 | Worst setup or hold slack with a 5% derate, slow and fast corners | at least 0 ns | routed layout with its SPEF: 0.375 ns (slow), 0.128 ns (fast), both hold | flow |
 
-The FPN at 10 pA is 50.6 nA on the slice against 38.7 nA on the earlier cut (commit 3364436). The slice moved the tail units, J and the pedestal from the bias block into the slice's cells, which reorders the devices of the netlist and so gives every device another draw of the fixed-seed mismatch run. With 30 samples the sigma itself is known to about 13%, and the dark read, from the same samples, moved only from 38.4 to 40.2 nA. The FPN is met, but it is not the 50% margin (30 nA) that the slice was to keep, and `signoff/pending` lists it.
+The FPN at 10 pA is 50.6 nA on the slice against 38.7 nA on the earlier cut (commit 3364436). The slice moved the tail units, J and the pedestal from the bias block into the slice's cells, which changes the netlist that the fixed-seed mismatch run draws over, so the 30 samples are not the earlier ones. With 30 samples the sigma itself is known to about 13%, and the dark read, from the same samples, moved only from 38.4 to 40.2 nA. Whether the rise is more than a new draw has not been examined. The FPN is met, but it is not the 50% margin (30 nA) that the slice was to keep, and `signoff/pending` lists it.
 
 ### The slice beside the earlier cut
 
@@ -154,7 +154,7 @@ In the same run the model bench took 1.1 to 1.5 min a corner, the bright bench 0
 
 The whole `make signoff` of the four configurations, with the fault reruns, DRC, LVS, extraction and the flow, took 11.9 minutes of wall time on this 8-core machine and 51.4 core-minutes (50.7 user and 0.7 system) on commit d74a8b9, while `make column_stress` ran beside it for part of the time. The whole-column bench takes about 27 of those core-minutes. On a two-core machine the same work needs about 26 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
-`.ci/run` on a clean clone of commit 0a0c300, the flat start before the slice, in an empty folder with an empty HOME, took 13.8 minutes on this 8-core machine and 57.1 core-minutes (56.2 user and 0.9 system). It ran the unit tests and the whole `signoff run` of the four configurations, and each ended in SIGNOFF PASS. On a two-core machine the same work needs about 30 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
+`.ci/run` on a clean clone of commit 6fc5b36, the slice, in an empty folder with an empty HOME, took 11.8 minutes on this 8-core machine and 49.7 core-minutes (48.9 user and 0.8 system). It ran the unit tests and the whole `signoff run` of the four configurations, and each ended in SIGNOFF PASS. An earlier run on commit 0a0c300, the flat start before the slice, took 13.8 minutes and 57.1 core-minutes. On a two-core machine the same work needs about 25 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
 ## Tools
 
@@ -204,7 +204,7 @@ Fit the column model at typical and rewrite its committed parameters, which the 
 
     make model-params
 
-This runs the bench `model` through `signoff sim` at tt. The bench simulates the blocks on their own: the sense node over a frame, its step as its row is selected, its floor under light from 100 pA to 1 uA and its drop through the closed reset switch, the column's source current and the memory's current on a grid of sense-node (down to -0.8 V), gate and COL voltages, the held current after the transfer edge, the lag of the held current behind a falling sense node, the output mirror with its pedestal, and the read-noise bench at 85 C. It fits the model's parameters with numpy and scipy and runs the model in Icarus with the sequencer at EXPOSE 25, 10, 2 and 1. It then compares the model's reads with transistor reads of the same netlist: the nine linearity points at tt (dark, 50 pA and 100 pA at the other corners), 1 nA, 10 nA and 1 uA beside a dark row, and a row at EXPOSE 2 lit to gather the charge of a 100 pA frame. Each comparison is printed as a share of the transistors' full scale (`model_1na_pct`, `model_10na_pct`, `model_1ua_pct`, `model_expose2_pct`), with the full scale at each setting (`full_scale_e25_pa` and so on) and the dynamic range over the settings (`dr_exposure_db`). `signoff run` runs the same bench at all four corners. It takes about 1.0 to 1.4 minutes of one core a corner (`make signoff`, commit 3364436).
+This runs the bench `model` through `signoff sim` at tt. The bench simulates the blocks on their own: the sense node over a frame, its step as its row is selected, its floor under light from 100 pA to 1 uA and its drop through the closed reset switch, the column's source current and the memory's current on a grid of sense-node (down to -0.8 V), gate and COL voltages, the held current after the transfer edge, the lag of the held current behind a falling sense node, the output mirror with its pedestal, and the read-noise bench at 85 C. It fits the model's parameters with numpy and scipy and runs the model in Icarus with the sequencer at EXPOSE 25, 10, 2 and 1. It then compares the model's reads with transistor reads of the same netlist: the nine linearity points at tt (dark, 50 pA and 100 pA at the other corners), 1 nA, 10 nA and 1 uA beside a dark row, and a row at EXPOSE 2 lit to gather the charge of a 100 pA frame. Each comparison is printed as a share of the transistors' full scale (`model_1na_pct`, `model_10na_pct`, `model_1ua_pct`, `model_expose2_pct`), with the full scale at each setting (`full_scale_e25_pa` and so on) and the dynamic range over the settings (`dr_exposure_db`). `signoff run` runs the same bench at all four corners. It takes about 1.1 to 1.5 minutes of one core a corner (`make signoff`, commit d74a8b9).
 
 Every fitted curve of the model is clipped to the range that its block run covered, and a state beyond that range (a light above the floor run's 1 uA, for example) stops the model with `$fatal` and a message that names it.
 
