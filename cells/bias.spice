@@ -52,7 +52,7 @@ XMnd NC NC VSS VSS sg13_hv_nmos w=2u l=2u ng=1 $ narrower, about 0.8 V at 2 uA
 XMne VCNO VCNO NC VSS sg13_hv_nmos w=2u l=2u ng=1 $ as XMnd with body effect, puts VCNO near 1.8 V
 
 * mid-rail for the level shifters: two equal PMOS diodes, each in its own well, split VDD in half
-* about 1 uA, so the 34 shifters' cascode gates see 0.5 Mohm behind the 1 pF
+* about 1 uA, so the 35 shifters' cascode gates see 0.5 Mohm behind the 1 pF
 XMv1 VMID VMID VDD VDD sg13_hv_pmos w=0.3u l=5u ng=1
 XMv2 VSS VSS VMID VMID sg13_hv_pmos w=0.3u l=5u ng=1
 XCv VMID VSS cap_cmim w=25.8u l=25.8u

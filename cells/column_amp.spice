@@ -21,6 +21,7 @@ XMt1 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMt2 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMt3 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMt4 TAIL VBP VDD VDD sg13_hv_pmos w=14u l=2u ng=2
+* layout dummies at the ends of the tail row, held off on VDD
 XMdt1 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 XMdt2 VDD VDD VDD VDD sg13_hv_pmos w=14u l=2u ng=2
 
@@ -30,6 +31,7 @@ XMj2 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
 XMj3 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
 XMj4 JD VJ VDD VDD sg13_hv_pmos w=4u l=8u ng=1
 XMjc COL VJC JD VDD sg13_hv_pmos w=4u l=0.5u ng=1 $ Vov near 0.4 V at 20 uA; COL stays below VJC plus its threshold
+* layout dummies at the ends of the J row, held off on VDD
 XMdj1 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
 XMdj2 VDD VDD VDD VDD sg13_hv_pmos w=4u l=8u ng=1
 

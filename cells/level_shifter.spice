@@ -25,7 +25,7 @@ XPCR OUT VDDD LATCHR LATCHR sg13_hv_pmos w=2u l=0.45u  $ as XPCL
 * The left half is weaker, so the latch prefers OUT high. A symmetric latch let the operating point of
 * a column fail through gmin and source stepping whenever its shifters held both states, and the
 * preference also brings the column up in the sequencer's reset state.
-XLPL LATCHL LATCHR VDD VDD sg13_hv_pmos w=0.3u l=2u $ longer than XLPR, for the preference; OUTB rises in up to 26 ns
+XLPL LATCHL LATCHR VDD VDD sg13_hv_pmos w=0.3u l=2u $ longer than XLPR, for the preference; OUTB rises in about 35 ns at tt and 40 ns at ss_cold, 3.0 V
 XLPR LATCHR LATCHL VDD VDD sg13_hv_pmos w=0.3u l=1u $ narrow and long to lose to the pull-down; OUT rises in 12 to 20 ns
 
 * latch floors

@@ -180,6 +180,18 @@ Floating sense nodes at the operating point
 Testbenches
 -----------
 
+Crossings behind the linearity bench
+   ``make crossings`` failed every linearity run on the slice, because it
+   still expected ``overexposed_ok``, a figure that the linearity bench
+   stopped printing when the bright bench took over overexposure. The
+   script now reads the figures that the bench prints.
+
+Planted fault on a reshaped plate
+   The hold-capacitor fault patched the 44.7 um square plate, which the
+   slice's 18 x 111 um plate replaced, so the patch no longer applied. It now
+   slips the decimal point of the new length (11.1 um for 111 um), which
+   leaves the same 0.3 pF as before.
+
 Kit cells in the stress run
    With the two kit inverters in the column, ``make column_stress`` stopped
    twice. The inverter is defined both in signoff's cell file and in the
