@@ -39,7 +39,7 @@ Xpd13 PD13 0 photodiode
 Xpd14 PD14 0 photodiode
 Xpd15 PD15 0 photodiode
 
-* pair harness: a second pixel, amplifier and bias, with ammeters on the tail and the pixel's drain
+* pair harness: a second pixel, amplifier and bias, with an ammeter on the pixel's drain
 * The amplifier's J is held off with its gate line on VDD, so its own supply carries the tail alone.
 Xhbias HIBIAS HVJ HVJC HVBP HVCP HVCN HVCNO HVMID VDD 0 bias
 Ihbias HIBIAS 0 5u
