@@ -87,6 +87,23 @@ def compose(source, header, netlist, control=""):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
+def localise(folder, text):
+    """The deck with each included project file that names $ROOT itself copied into the run folder with
+    the path filled in, since ngspice reads an included file as it stands."""
+    lines = []
+    for line in text.splitlines():
+        match = re.fullmatch(r"\.include\s+(\S+)\s*", line, re.IGNORECASE)
+        if match and Path(match.group(1)).is_relative_to(ROOT):
+            source = Path(match.group(1))
+            body = source.read_text()
+            if "$ROOT" in body:
+                copy = folder / source.name
+                copy.write_text(body.replace("$ROOT", str(ROOT)))
+                line = f".include {copy}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def ngspice(folder, name, text, outputs=()):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -256,6 +273,17 @@ def transistor_reads(folder, env, runs):
     return [(-float(ia), -float(ib), float(vb)) for *_, ia, ib, vb in rows]
 
 
+def whole_column(folder, env):
+    """Dark, 50 pA and 100 pA reads of the whole-column bench: the sequencer in d_cosim, the level
+    shifters and every row driven."""
+    text = localise(folder, compose(ROOT / "benches" / "column.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    output = ngspice(folder, "column", text)
+    figures = model_fit.printed_figures(output, ("dark_ua", "read50_ua", "read100_ua", "read_ok"))
+    if figures["read_ok"] != 1:
+        raise MeasureError("the whole column's reads do not rise with the light, or VALID was low")
+    return {name: figures[name] * 1e-6 for name in ("dark_ua", "read50_ua", "read100_ua")}
+
+
 def read_at(reads, light):
     """The read taken at a photocurrent, from (photocurrent, read) pairs, matched to within 1 fA."""
     for iph, iout in reads:
@@ -373,17 +401,52 @@ def fit(folder, env):
     return parameters, figures
 
 
-def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    typical = env["SIGNOFF_CORNER"] == "tt"
-
+def fitted(folder, env):
+    """Parameters fitted at the corner, written to the model's parameter file, and the fit's figures."""
     parameters, figures = fit(folder, env)
     parameter_file = folder / "model_params.txt"
     header = f"# column model parameters at {env['SIGNOFF_CORNER']}, written by scripts/model.py from its block runs\n"
     parameter_file.write_text(header + "\n".join(model_fit.parameter_lines(parameters)) + "\n")
+    return parameters, parameter_file, figures
+
+
+def against_column(folder, env):
+    """The model's dark and 50 pA reads against the whole-column bench at the same corner."""
+    _, parameter_file, _ = fitted(folder, env)
+    binary = compile_model(folder)
+    points, _ = run_model(folder, binary, parameter_file, "points", NINE_POINTS)
+    reads = whole_column(folder, env)
+    model_dark = read_at(points, 0.0)
+    model_50 = read_at(points, FIFTY)
+    error = model_fit.error_pct(model_50, reads["read50_ua"])
+    figures = {
+        "error_abs_pct": abs(error),
+        "error_pct": error,
+        "dark_error_pct": model_fit.error_pct(model_dark, reads["dark_ua"]),
+        "signal_error_pct": model_fit.error_pct(model_50 - model_dark, reads["read50_ua"] - reads["dark_ua"]),
+        "read50_ua": model_50 * 1e6,
+        "column_read50_ua": reads["read50_ua"] * 1e6,
+        "dark_ua": model_dark * 1e6,
+        "column_dark_ua": reads["dark_ua"] * 1e6,
+        "column_swing_ua": (reads["read100_ua"] - reads["dark_ua"]) * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv):
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    if argv == ["column"]:
+        return against_column(folder, env)
+    if argv:
+        raise MeasureError(f"unknown arguments {' '.join(argv)}; give none, or 'column'")
+    typical = env["SIGNOFF_CORNER"] == "tt"
+
+    parameters, parameter_file, figures = fitted(folder, env)
 
     # transistor reads: the nine linearity points at typical, or dark and 50 pA, with row 1 at EXPOSE 2
     # in the last run, and the bright lights beside a dark row
@@ -499,7 +562,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (MeasureError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

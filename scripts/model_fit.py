@@ -443,6 +443,30 @@ def model_reads(text):
     return reads
 
 
+def printed_figures(text, names):
+    """Figures that a deck printed as 'name = number', each of the names exactly once."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if len(words) < 2 or words[1] != "=" or words[0] not in names:
+            continue
+        if len(words) != 3:
+            raise MeasureError(f"line {number}: {line.strip()!r} is not a figure")
+        if words[0] in found:
+            raise MeasureError(f"line {number}: {words[0]} printed twice")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise MeasureError(f"line {number}: {line.strip()!r} is not a figure") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"line {number}: {words[0]} is not finite")
+        found[words[0]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    return found
+
+
 def reset_counts(text):
     """Independent resets that each read held, as the model bench printed them: one number a read."""
     counts = []

@@ -373,6 +373,21 @@ def test_model_reads_refuse(name):
         model_fit.model_reads((CASES / name).read_text())
 
 
+COLUMN_READS = ("dark_ua", "read50_ua", "read100_ua", "read_ok")
+
+
+def test_printed_figures_of_the_column_bench():
+    figures = model_fit.printed_figures((CASES / "column_log.txt").read_text(), COLUMN_READS)
+    assert figures == {"dark_ua": 4.36696, "read50_ua": 9.83367, "read100_ua": 14.857, "read_ok": 1.0}
+
+
+@pytest.mark.parametrize("name", ["column_log_garbled.txt", "column_log_missing.txt", "column_log_twice.txt",
+                                  "empty.txt"])
+def test_printed_figures_refuse(name):
+    with pytest.raises(MeasureError):
+        model_fit.printed_figures((CASES / name).read_text(), COLUMN_READS)
+
+
 def test_parameter_lines_by_index():
     lines = model_fit.parameter_lines({"c0": 11e-15, "out_v": [0.9, 0.05], "pair": np.array([[1.0, 2.0], [3.0, 4.0]])})
     assert lines[0] == "c0 0 0 1.1000000000e-14"
