@@ -17,13 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 MODEL_SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "column_model.sv", ROOT / "benches" / "model_reads.sv"]
 
-# timing of core_rows: rows start at 0.55 us, 100 ns clocks, 20-clock slots, 26-slot frames
-# A falling line takes 3 ns from 10 to 90%, so 3.75 ns in all.
+# timing of logic_rows: rows start at 0.55 us, 100 ns clocks, 20-clock slots, 26-slot frames
+# A level shifter's falling output is low 2.5 ns after its clock edge at tt.
 TSTART = 0.55e-6
 TCLK = 100e-9
 SLOT = 20 * TCLK
 FRAME = 26 * SLOT
-FALL = 3.75e-9
+FALL = 2.5e-9
 READ_ROW0 = TSTART + FRAME + 19 * TCLK
 READ_ROW1 = READ_ROW0 + SLOT
 SAMPLE_ROW1 = TSTART + FRAME + SLOT + 8 * TCLK
@@ -87,29 +87,12 @@ def compose(source, header, netlist, control=""):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def localise(folder, text):
-    """The deck with each included project file that names $ROOT itself copied into the run folder with
-    the path filled in, since ngspice reads an included file as it stands."""
-    lines = []
-    for line in text.splitlines():
-        match = re.fullmatch(r"\.include\s+(\S+)\s*", line, re.IGNORECASE)
-        if match and Path(match.group(1)).is_relative_to(ROOT):
-            source = Path(match.group(1))
-            body = source.read_text()
-            if "$ROOT" in body:
-                copy = folder / source.name
-                copy.write_text(body.replace("$ROOT", str(ROOT)))
-                line = f".include {copy}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def ngspice(folder, name, text, outputs=()):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     progress(f"running {name}")
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder)
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, stdout=subprocess.DEVNULL)
     output = log.read_text(errors="replace") if log.exists() else ""
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {result.returncode}")
@@ -273,15 +256,12 @@ def transistor_reads(folder, env, runs):
     return [(-float(ia), -float(ib), float(vb)) for *_, ia, ib, vb in rows]
 
 
-def whole_column(folder, env):
-    """Dark, 50 pA and 100 pA reads of the whole-column bench: the sequencer in d_cosim, the level
-    shifters and every row driven."""
-    text = localise(folder, compose(ROOT / "benches" / "column.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
-    output = ngspice(folder, "column", text)
-    figures = model_fit.printed_figures(output, ("dark_ua", "read50_ua", "read100_ua", "read_ok"))
+def whole_column(log):
+    """Dark, 50 pA and 100 pA reads that the whole-column bench printed in its log."""
+    figures = model_fit.printed_figures(log.read_text(errors="replace"), ("dark_ua", "read50_ua", "read100_ua", "read_ok"))
     if figures["read_ok"] != 1:
-        raise MeasureError("the whole column's reads do not rise with the light, or VALID was low")
-    return {name: figures[name] * 1e-6 for name in ("dark_ua", "read50_ua", "read100_ua")}
+        raise MeasureError(f"{log.name}: the whole column's reads do not rise with the light, or VALID was low")
+    return {name: figures[f"{name}_ua"] * 1e-6 for name in ("dark", "read50", "read100")}
 
 
 def read_at(reads, light):
@@ -410,25 +390,43 @@ def fitted(folder, env):
     return parameters, parameter_file, figures
 
 
-def against_column(folder, env):
-    """The model's dark and 50 pA reads against the whole-column bench at the same corner."""
+def deck_header(folder, deck):
+    """The corner's models, temperature and supplies from the top of a deck that signoff wrote, up to its
+    cell file. A deck's post is given no header file of its own."""
+    lines = []
+    for line in deck.read_text().splitlines():
+        if line.strip() == ".include cells.spice":
+            break
+        lines.append(line)
+    else:
+        raise MeasureError(f"{deck.name} does not include cells.spice")
+    text = "\n".join(lines) + "\n"
+    for pattern in (r"^\.lib ", r"^\.temp ", r"^\.param vdd=", r"^\.param vddd="):
+        if not re.search(pattern, text, re.MULTILINE):
+            raise MeasureError(f"{deck.name} has no line {pattern[2:]!r} before its cell file")
+    header = folder / "model_header.spice"
+    header.write_text(text)
+    return header
+
+
+def against_column(folder, env, log):
+    """The model's dark and 50 pA reads against the whole-column bench's, fitted at the same corner."""
+    reads = whole_column(log)
+    if not Path(env["SIGNOFF_HEADER"]).exists():
+        env = dict(env, SIGNOFF_HEADER=str(deck_header(folder, folder / "run.sp")))
     _, parameter_file, _ = fitted(folder, env)
     binary = compile_model(folder)
     points, _ = run_model(folder, binary, parameter_file, "points", NINE_POINTS)
-    reads = whole_column(folder, env)
     model_dark = read_at(points, 0.0)
     model_50 = read_at(points, FIFTY)
-    error = model_fit.error_pct(model_50, reads["read50_ua"])
+    error = model_fit.error_pct(model_50, reads["read50"])
     figures = {
-        "error_abs_pct": abs(error),
-        "error_pct": error,
-        "dark_error_pct": model_fit.error_pct(model_dark, reads["dark_ua"]),
-        "signal_error_pct": model_fit.error_pct(model_50 - model_dark, reads["read50_ua"] - reads["dark_ua"]),
-        "read50_ua": model_50 * 1e6,
-        "column_read50_ua": reads["read50_ua"] * 1e6,
-        "dark_ua": model_dark * 1e6,
-        "column_dark_ua": reads["dark_ua"] * 1e6,
-        "column_swing_ua": (reads["read100_ua"] - reads["dark_ua"]) * 1e6,
+        "model_error_abs_pct": abs(error),
+        "model_error_pct": error,
+        "model_dark_error_pct": model_fit.error_pct(model_dark, reads["dark"]),
+        "model_signal_error_pct": model_fit.error_pct(model_50 - model_dark, reads["read50"] - reads["dark"]),
+        "model_read50_ua": model_50 * 1e6,
+        "model_dark_ua": model_dark * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -440,10 +438,10 @@ def main(argv):
     folder = Path(env["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    if argv == ["column"]:
-        return against_column(folder, env)
+    if len(argv) == 2 and argv[0] == "column":
+        return against_column(folder, env, folder / argv[1])
     if argv:
-        raise MeasureError(f"unknown arguments {' '.join(argv)}; give none, or 'column'")
+        raise MeasureError(f"unknown arguments {' '.join(argv)}; give none, or 'column' and the column bench's log")
     typical = env["SIGNOFF_CORNER"] == "tt"
 
     parameters, parameter_file, figures = fitted(folder, env)
@@ -454,8 +452,7 @@ def main(argv):
         linear = [(0.0, 12.5e-12), (25e-12, 37.5e-12), (50e-12, 62.5e-12), (75e-12, 87.5e-12), (FULL, EXPOSE2_LIGHT)]
     else:
         linear = [(0.0, FULL), (FIFTY, EXPOSE2_LIGHT)]
-    # The bright runs take steps of up to 250 ns, which read within 0.1 nA of the linearity bench's 50 ns
-    # at tt in half the time.
+    # The bright runs take steps of up to 250 ns, which read within 0.1 nA of 50 ns steps at tt.
     runs = [(ipa, ipb, WHOLE_FRAME, "50n") for ipa, ipb in linear[:-1]] + [(*linear[-1], 2, "50n")]
     runs += [(0.0, light, WHOLE_FRAME, "250n") for light in COMPARED.values()]
     measured = transistor_reads(folder, env, runs)

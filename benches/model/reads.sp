@@ -1,23 +1,19 @@
 navpix model reference: transistor reads of rows 0 and 1 in frame 1
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/include/fixture.spice
-.include $ROOT/benches/include/core_rows.spice
+.include $ROOT/benches/include/logic_rows.spice
 
 * supplies and references
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
-* rows 0 and 1 read after the timing table, the rest held in reset
-Xc VDD 0 VRST VREF IOUT COL COL VDDD
+* rows 0 and 1 driven through their level shifters, the rest held in reset
+Xcol VDD 0 VDDD IBIAS VRST VREF IOUT
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
-+ SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
-+ RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
-+ SAMPLE SAMPLEB XFER SELBD
-+ VJ VJC VBP VCP VCN VCNO
-+ column_core
-Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
-Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd} expose1={expose}
++ SELBL0 SELBL1 RSTL0 RSTL1 SAMPLEL XFERL SELBDL
++ column_rows vhigh={vdd}
+Xdrive SELBL0 SELBL1 RSTL0 RSTL1 SAMPLEL XFERL SELBDL 0 logic_rows vhigh={vddd} expose1={expose}
 
 * rows 0 and 1 take the photocurrents ipa and ipb
 .param ipa=0 ipb=0 expose=25
@@ -42,7 +38,7 @@ Xpd15 PD15 0 photodiode
 Vns VNS 0 {vdd}
 Xns IOUT VNS next_stage
 
-* settings of the linearity bench, whose reads these repeat
+* tolerances of the linearity bench
 .options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
 .save i(Vns) v(PD1)
 * The control section, one run for each pair of photocurrents, is added by scripts/model.py.

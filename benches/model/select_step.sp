@@ -1,6 +1,7 @@
 navpix model block run: step of the sense node as its row is selected
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/include/fixture.spice
+.include $ROOT/benches/include/logic_rows.spice
 
 * supplies and references
 Vdd VDD 0 {vdd}
@@ -8,15 +9,11 @@ Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
 * row 0 released, lit to a level and selected in its sampling phase; the other rows held in reset
-Xc VDD 0 VRST VREF IOUT COL COL VDDD
+Xcol VDD 0 VDDD IBIAS VRST VREF IOUT
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
-+ SELB0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
-+ RST0 HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
-+ HIGH 0 0 SELBD
-+ VJ VJC VBP VCP VCN VCNO
-+ column_core
-Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
-Vhigh HIGH 0 {vdd}
++ SELBL0 HIGHL RSTL0 HIGHL HIGHL 0 SELBDL
++ column_rows vhigh={vdd}
+Vhighl HIGHL 0 {vddd}
 Xpd0 PD0 0 photodiode
 Xpd1 PD1 0 photodiode
 Xpd2 PD2 0 photodiode
@@ -39,14 +36,11 @@ Xpd15 PD15 0 photodiode
 .param light=0
 Ilight PD0 0 PWL(0 0 0.3u 0 {0.3u + 1n} {light} 1.3u {light} {1.3u + 1n} 0)
 
-* lines with the level shifter's edges and 6 kohm, as in core_rows
-.param h={vdd} ef={3n/0.8} er={9n/0.8} erb={35n/0.8} dr=3.5n rout=6k
-Vrst0 RSTA0 0 PWL(0 {h} 0.2u {h} {0.2u + ef} 0)
-Vselb0 SELBA0 0 PWL(0 {h} 1.5u {h} {1.5u + ef} 0)
-Vselbd SELBDA 0 PWL(0 0 {1.5u + dr} 0 {1.5u + dr + erb} {h})
-Rrst0 RSTA0 RST0 {rout}
-Rselb0 SELBA0 SELB0 {rout}
-Rselbd SELBDA SELBD {rout}
+* logic lines on VDDD with 1 ns edges, into the level shifters
+.param h={vddd} e=1n
+Vrst0 RSTL0 0 PWL(0 {h} 0.2u {h} {0.2u + e} 0)
+Vselb0 SELBL0 0 PWL(0 {h} 1.5u {h} {1.5u + e} 0)
+Vselbd SELBDL 0 PWL(0 0 1.5u 0 {1.5u + e} {h})
 
 * next stage
 Vns VNS 0 {vdd}

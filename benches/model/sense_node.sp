@@ -1,23 +1,19 @@
 navpix model block run: sense node of two pixels over a frame
 .include $ROOT/cells/column.spice
 .include $ROOT/benches/include/fixture.spice
-.include $ROOT/benches/include/core_rows.spice
+.include $ROOT/benches/include/logic_rows.spice
 
 * supplies and references
 Vdd VDD 0 {vdd}
 Vddd VDDD 0 {vddd}
 Xref IBIAS VRST VREF 0 references
 
-* rows 0 and 1 read after the timing table, the rest held in reset
-Xc VDD 0 VRST VREF IOUT COL COL VDDD
+* rows 0 and 1 driven through their level shifters, the rest held in reset
+Xcol VDD 0 VDDD IBIAS VRST VREF IOUT
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
-+ SELB0 SELB1 OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF OFF
-+ RST0 RST1 ON ON ON ON ON ON ON ON ON ON ON ON ON ON
-+ SAMPLE SAMPLEB XFER SELBD
-+ VJ VJC VBP VCP VCN VCNO
-+ column_core
-Xbias IBIAS VJ VJC VBP VCP VCN VCNO VMID VDD 0 bias
-Xdrive SELB0 SELB1 RST0 RST1 SAMPLE SAMPLEB XFER SELBD OFF ON 0 core_rows vhigh={vdd}
++ SELBL0 SELBL1 RSTL0 RSTL1 SAMPLEL XFERL SELBDL
++ column_rows vhigh={vdd}
+Xdrive SELBL0 SELBL1 RSTL0 RSTL1 SAMPLEL XFERL SELBDL 0 logic_rows vhigh={vddd}
 
 * row 0 integrates 100 pA for the capacitance, row 1 stays dark for the steps and the leakage
 Xpd0 PD0 0 photodiode iph=100p

@@ -18,5 +18,6 @@ Every file here is written for the project's own tests.
 | `stress_ngspice.sp` | run by ngspice in the tests, with resistor stand-ins for the kit's MOS, so that the node names of a real raw file are checked |
 | `layout_*.txt` | typed in: rectangles (layer and corners in um) that meet or break the substrate tie distance and the wide-metal spacing rules by 0.01 to 0.2 um, built into GDS by the tests |
 | `model_reads.txt`, `model_reads_unfinished.txt`, `model_reads_garbled.txt` | typed in: the read lines of the model bench in Icarus, with the resets that each read held, whole, without its closing line and with a garbled current |
-| `column_log.txt`, `column_log_garbled.txt`, `column_log_missing.txt`, `column_log_twice.txt` | typed in from the whole-column bench's printed figures at ff_hot: whole, with a unit after a read, without the 100 pA read and with the 50 pA read printed twice |
+| `column_log.txt`, `column_log_garbled.txt`, `column_log_missing.txt`, `column_log_twice.txt`, `column_log_falling.txt` | typed in from the whole-column bench's printed figures at ff_hot: whole, with a unit after a read, without the 100 pA read, with the 50 pA read printed twice and with reads that do not rise |
+| `column_deck.sp`, `column_deck_without_cells.sp`, `column_deck_without_temp.sp` | typed in: the top of a deck as signoff writes it at ff_hot, whole, without its cell file and without its temperature |
 | `op_log_*.txt` | typed in from ngspice logs of the integrator bench: an operating point reached directly, by gmin stepping, by source stepping and by the transient fallback, and logs that must fail (a fallback that never finished, a stepping that stalled, no analysis, an ngspice error) |
