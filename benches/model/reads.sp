@@ -38,7 +38,9 @@ Xpd15 PD15 0 photodiode
 Vns VNS 0 {vdd}
 Xns IOUT VNS next_stage
 
-* tolerances of the linearity bench
-.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
+* tolerances of the linearity bench but for the charge
+* The charge tolerance is 1e-15 C, not 1e-16 C, to halve the time spent on the shifters' edges. The
+* reads at tt moved by at most 0.6 nA.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-15 vntol=1e-6 itl1=500 itl4=100
 .save i(Vns) v(PD1)
 * The control section, one run for each pair of photocurrents, is added by scripts/model.py.

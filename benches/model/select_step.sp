@@ -46,7 +46,8 @@ Vselbd SELBDL 0 PWL(0 0 1.5u 0 {1.5u + e} {h})
 Vns VNS 0 {vdd}
 Xns IOUT VNS next_stage
 
-.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
+* charge tolerance as in the transistor reads
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-15 vntol=1e-6 itl1=500 itl4=100
 .save v(PD0)
 .control
 * sense node 20 ns before the select and 150 ns after it

@@ -37,7 +37,8 @@ Xpd15 PD15 0 photodiode
 Vns VNS 0 {vdd}
 Xns IOUT VNS next_stage
 
-.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 vntol=1e-6 itl1=500 itl4=100
+* charge tolerance as in the transistor reads
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-15 vntol=1e-6 itl1=500 itl4=100
 .control
 * frame 0 and the signal samples of rows 0 and 1 in frame 1, sampled every 10 ns
 tran 10n 55.4u 0 50n
