@@ -115,7 +115,7 @@ earlier setting, are flagged.
      - 1.6 us
      - 3.16 nA
 
-The full scales are the model's at tt (``make signoff``, commit d74a8b9),
+The full scales are the model's at tt (``make signoff``, commit d34d020),
 and the other corners differ by less than 1%. At EXPOSE 2 a read with the light
 scaled to the whole frame's charge agrees with the whole-frame read within
 0.80% (tt) to 1.09% (ss_hot) of full scale on the transistors (``exposure``
@@ -268,7 +268,9 @@ pixel4, sample_hold and bias are drawn, and the transistor figures simulate
 their extracted netlists (capacitance only) with the other blocks from their
 schematics. Every figure is from ``make signoff`` on commit d74a8b9, the slice
 drawn at a 20 um pitch, which ended in SIGNOFF PASS. The model takes its parameters from block runs of the
-same netlists at each corner. Open items are listed in ``signoff/pending``.
+same netlists at each corner, and its figures are from ``make signoff`` on
+commit d34d020, which also ended in SIGNOFF PASS. Open items are listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -281,22 +283,27 @@ same netlists at each corner. Open items are listed in ``signoff/pending``.
    * - Output swing, dark to 100 pA
      - tt; ss_cold; ss_hot; ff_hot
      - 11.36; 11.94; 9.44; 10.49 uA
-     - 11.39; 11.94; 9.46; 10.56 uA
+     - 11.35; 11.92; 9.44; 10.49 uA
      - 6 uA at least
    * - Output at 50 pA, model against transistors
      - tt; ss_cold; ss_hot; ff_hot
      -
-     - -0.11; -0.003; -0.002; -0.30%
+     - 0.07; 0.05; 0.06; -0.005%
      - within 3%
+   * - Output at 50 pA, model against the whole-column bench
+     - tt; ss_cold; ss_hot; ff_hot
+     -
+     - -0.05; -0.02; -0.02; -0.07%
+     - within 3% (project)
    * - Nonlinearity, endpoint fit, nine points
      - tt
      - 1.79%
-     - 1.71%
+     - 1.90%
      - 2% at most
    * - 256-level model sweep against the nine transistor reads
      - tt
      -
-     - 0.17% of full scale at worst
+     - 0.08% of full scale at worst
      - 3% (0.5% project)
    * - Fixed-pattern sigma at 10 pA
      - tt, 30 samples
@@ -316,12 +323,12 @@ same netlists at each corner. Open items are listed in ``signoff/pending``.
    * - Dynamic range, reset kTC excluded
      - whole frame, tt; ss_cold; ss_hot; ff_hot
      -
-     - 62.1; 62.1; 61.9; 61.9 dB
+     - 62.0; 62.1; 61.8; 61.8 dB
      - 56 dB (stretch)
    * - Dynamic range over the EXPOSE settings
      - tt; ss_cold; ss_hot; ff_hot
      -
-     - 92.1; 92.1; 91.9; 91.9 dB
+     - 92.0; 92.1; 91.9; 91.8 dB
      -
    * - Row settling, both samples
      - ss_cold
@@ -346,7 +353,7 @@ same netlists at each corner. Open items are listed in ``signoff/pending``.
    * - Least read from 300 pA to 1 uA less the 100 pA read, beside a dark row
      - tt; ss_cold; ss_hot; ff_hot
      - 10.37; 10.55; 8.78; 9.24 uA
-     - 2.05; 2.14; 1.67; 1.89 uA (12 lights a decade from 100 pA)
+     - 2.02; 2.13; 1.67; 1.85 uA (12 lights a decade from 100 pA)
      - 0 at least (project)
    * - Largest IOUT, any light up to 1 uA, next stage on 3.7 V
      - tt; ss_cold; ss_hot; ff_hot
@@ -356,7 +363,7 @@ same netlists at each corner. Open items are listed in ``signoff/pending``.
    * - Model at 1 nA; 10 nA; 1 uA beside a dark row, against the transistors
      - worst corner (ss_cold)
      -
-     - 0.45; 0.46; 0.49% of full scale
+     - 0.43; 0.45; 0.48% of full scale
      - 3% (project)
    * - Dark read spread over EXPOSE 25, 24, 10 and 1
      - tt; ss_cold; ss_hot; ff_hot
@@ -366,7 +373,7 @@ same netlists at each corner. Open items are listed in ``signoff/pending``.
    * - Read at EXPOSE 2 lit to the whole frame's 100 pA charge, against the whole-frame read
      - tt; ss_cold; ss_hot; ff_hot
      - 0.80; 0.83; 1.09; 0.91%
-     - 0.12; 0.08; 0.06; 0.26% against the transistors
+     - 0.01; 0.07; 0.04; 0.06% against the transistors
      - 2% (project; 3% for the model)
    * - Move of a dark column's read when the other 63 columns on its bias
        generator read full scale in the same row
@@ -380,10 +387,14 @@ same netlists at each corner. Open items are listed in ``signoff/pending``.
      - 11.74 fF (fitted)
      -
 
-The specification sets the nonlinearity at tt. The bright reads come from the
-``bright`` bench, where the next stage sits on 3.7 V and IOUT stays at or
-above 1.42 V. The model bench's own transistor reads put the next stage on VDD,
-as its block runs do, and read within 0.2% of the bright bench. The reset
+The specification sets the nonlinearity at tt. The transistors' 1.79% is the
+``linearity`` bench's, whose lines come from PWL sources behind 6 kohm. The
+model bench's transistor reads drive the rows through the column's own level
+shifters, whose faster reset edge leaves each dark sample lower, and there the
+nine points give 2.01% at tt, which ``signoff/pending`` lists. The bright
+reads come from the ``bright`` bench, where the next stage sits on 3.7 V and
+IOUT stays at or above 1.42 V. The model bench's own transistor reads put the
+next stage on VDD, as its block runs do. The reset
 held through the reset sample changed several figures. The design notes
 compare each one before and after it (section Bright scenes, Cost of the held
 reset).
@@ -441,10 +452,14 @@ shutter resets through the sequencer's RST lines, so it reads every EXPOSE
 setting as the RTL does.
 
 The bench ``model`` fits every parameter at each corner from block runs of the
-corner's netlists and checks the model against transistor reads. You can
+corner's netlists and checks the model against transistor reads. The
+sense-node and select-step runs and the transistor reads drive rows 0 and 1
+through the column's own level shifters, so the reset feedthrough and the
+select step are those of the column's gate lines. The whole-column bench fits
+the model again at each corner and compares it with its own reads. You can
 refit the typical parameters with ``make model-params``.
 
-.. list-table:: Parameters from the block runs (make signoff, commit 3364436)
+.. list-table:: Parameters from the block runs (make signoff, commit d34d020)
    :header-rows: 1
 
    * - Parameter
@@ -458,20 +473,20 @@ refit the typical parameters with ``make model-params``.
      - 11.71 fF
      - 11.77 fF
    * - Select step of a dark pixel
-     - -31.9 mV
-     - -29.6 mV
-     - -31.9 mV
-     - -34.6 mV
+     - -32.7 mV
+     - -29.9 mV
+     - -32.2 mV
+     - -35.8 mV
    * - Reset feedthrough
-     - -34.8 mV
-     - -34.2 mV
-     - -35.6 mV
-     - -35.6 mV
+     - -47.3 mV
+     - -39.5 mV
+     - -40.1 mV
+     - -55.1 mV
    * - Pixel leakage beyond the photodiode
-     - 0.05 fA
-     - -0.09 fA
-     - 1.85 fA
-     - 1.64 fA
+     - 0.11 fA
+     - -0.03 fA
+     - 1.92 fA
+     - 1.65 fA
    * - Sense-node floor at 1 uA
      - -0.534 V
      - -0.617 V
@@ -483,15 +498,15 @@ refit the typical parameters with ``make model-params``.
      - 13.1 kohm
      - 8.1 kohm
    * - Sampling lag
-     - 29.8 ns
-     - 31.5 ns
-     - 37.6 ns
-     - 29.0 ns
+     - 30.5 ns
+     - 32.2 ns
+     - 38.2 ns
+     - 29.5 ns
    * - Held-current gain error after the transfer edge
-     - -0.12%
-     - -0.09%
+     - -0.13%
+     - -0.10%
      - -0.08%
-     - -0.12%
+     - -0.11%
    * - Pedestal
      - 2.00 uA
      - 1.99 uA
@@ -654,8 +669,8 @@ on commit 041ea3b.
      - 43.5 e- at 27 C, 47.5 e- at 85 C (one reset)
    * - Dynamic range
      - 64 dB, estimated
-     - 62.1 dB on the model at the whole frame, reset kTC excluded; 92.1 dB
-       over the EXPOSE settings
+     - 62.0 dB on the model at the whole frame, reset kTC excluded; 92.0 dB
+       over the EXPOSE settings (``make signoff``, commit d34d020)
 
 Supply
    navpix must work down to 3.0 V at ss and -20 C. The tail and J are simple

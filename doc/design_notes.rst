@@ -675,6 +675,20 @@ Sampling switch still on when XFER closed
    over the crossings (``make crossings``, commit 4817ed3), and the held
    current at ff_hot is 0.09% below what was sampled.
 
+Reset feedthrough through PWL lines
+   The model's block runs and its transistor reads drove the pixel lines from
+   PWL sources with 3 ns edges behind 6 kohm, and the model followed those
+   reads within 0.3%. In the column the lines come from the level shifters,
+   whose outputs fall in about 0.5 ns, and the faster edge leaves more of the
+   reset switch's charge on the sense node: -47.3 mV at tt against -34.8 mV.
+   The whole-column bench read the dark pixel 0.34 uA above the model at tt
+   and 0.50 uA above it at ff_hot, so the model read 3.46% and 5.11% low at
+   50 pA (``signoff sim`` on commit 8bc1e40). The sense-node run, the
+   select-step run and the transistor reads now drive rows 0 and 1 through
+   the column's own shifters from 1 ns logic edges, and the column bench
+   compares the model with its own reads at every corner: within 0.07% at
+   50 pA (``make signoff``, commit d34d020).
+
 Operating point of the column's DC run at ss_hot
    The sweep of the column's source current started from a sense node of
    0.45 V and COL at 0.55 V, and at ss_hot gmin and source stepping both failed

@@ -399,3 +399,8 @@ Review of the finished column
      - With the reset held through the reset sample a read carries the kTC of
        one reset, the release before the integration. The datasheet gives it
        from the sense-node capacitance and that count.
+   * - 40
+     - The model took its reset feedthrough from PWL lines behind 6 kohm and
+       read 5.1% below the whole column at 50 pA at ff_hot.
+     - Its block runs and reads drive rows through the column's shifters;
+       ``model_column_50pa`` row.

@@ -33,7 +33,7 @@ An imaging chip places the column as a slice and a periphery. The slice is 20 um
 
 ## Results
 
-pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they, the idle pixel, the XFER delay and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name, so `signoff` writes "met on the schematic" beside those rows. Every figure below is from `make signoff` on commit d74a8b9, the slice drawn at a 20 um pitch, which ended in SIGNOFF PASS for all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`), with its five planted faults caught, unless the row names another run. Rows marked (own) are the project's, beside the specification's. `signoff/pending` lists what is not built or met yet: the whole column as one layout with two abutted slices and the periphery's drivers, the level shifter drawn inside it, the periphery's start-up, the FPN margin that the slice was to keep, and the M_ref saturation margin that the linearity bench reads.
+pixel4, sample_hold and bias are drawn and extracted (capacitance only), and every bench of `signoff/navpix.toml` simulates their extracted netlists, so linearity, fpn and read noise, which the specification sets on schematic transistors, are judged in the stricter extracted case. column_amp and output_mirror are drawn too, and the pixel4 and bias configurations judge their extracted netlists. In `signoff/navpix.toml` they, the idle pixel, the XFER delay and the level shifters are simulated from their schematics, because the linearity bench reads M_ref's and its cascode's saturation margins by device name, so `signoff` writes "met on the schematic" beside those rows. Every figure below is from `make signoff` on commit d74a8b9, the slice drawn at a 20 um pitch, which ended in SIGNOFF PASS for all four configurations (`navpix`, `pixel4`, `sample_hold`, `bias`), with its five planted faults caught, unless the row names another run. The model's rows are from `make signoff` on commit d34d020, which also ended in SIGNOFF PASS for all four and gave the same figures on every other row. Rows marked (own) are the project's, beside the specification's. `signoff/pending` lists what is not built or met yet: the whole column as one layout with two abutted slices and the periphery's drivers, the level shifter drawn inside it, the periphery's start-up, the FPN margin that the slice was to keep, the M_ref saturation margin that the linearity bench reads, and the nonlinearity of rows driven through the column's level shifters (2.01% at tt in the model bench's transistor reads), which the linearity bench, whose lines come from PWL sources, does not see.
 
 | Figure | Specification | Result | Bench |
 |---|---|---|---|
@@ -59,14 +59,15 @@ pixel4, sample_hold and bias are drawn and extracted (capacitance only), and eve
 | Sequencer run by d_cosim follows the timing table, a second START changes nothing (own) | yes | yes | sequencer_drive |
 | Swing through the signal path with all five core blocks extracted (pixel4 and bias configurations) | at least 6 uA | 11.40 (tt), 11.96 (ss_cold), 10.57 uA (ff_hot) | path |
 | Held-current error after the 800 ns sample (sample_hold configuration) | within 0.5% | below 1e-4% at tt, ss_cold and ff_hot | hold |
-| Model output at 50 pA against the transistors, parameters fitted at the corner | within 3% | -0.11 (tt), -0.003 (ss_cold), -0.002 (ss_hot), -0.30% (ff_hot) | model |
-| Model's 256-level sweep against the transistors at the nine points, worst share of full scale | within 3%, and 0.5% (own) | 0.17% at tt | model |
-| Model's own swing, dark to 100 pA (own) | at least 6 uA | 11.39 (tt), 11.94 (ss_cold), 9.46 (ss_hot), 10.56 uA (ff_hot) | model |
-| Model's endpoint nonlinearity against the transistors' (own) | within 0.3 points | 1.715% against 1.804% at tt (0.089 points) | model |
-| Model at 1 nA, 10 nA and 1 uA beside a dark row against the transistors, share of full scale (own) | within 3% | at most 0.41, 0.41, 0.47 (tt), 0.45, 0.46, 0.49 (ss_cold), 0.20, 0.22, 0.27 (ss_hot), 0.38, 0.40, 0.49% (ff_hot) | model |
-| Model at EXPOSE 2 lit to the whole frame's 100 pA charge against the transistors (own) | within 3% | 0.12 (tt), 0.08 (ss_cold), 0.06 (ss_hot), 0.26% (ff_hot) | model |
-| Least model read above 100 pA up to 1 uA, 12 lights a decade, less its 100 pA read (own) | at least 0 | 2.05 (tt), 2.14 (ss_cold), 1.67 (ss_hot), 1.89 uA (ff_hot) | model |
-| Dynamic range on the model at the whole frame, reset kTC excluded (stretch) | at least 56 dB | 62.1 (tt), 62.1 (ss_cold), 61.9 (ss_hot), 61.9 dB (ff_hot) | model |
+| Model output at 50 pA against the transistors, parameters fitted at the corner | within 3% | 0.07 (tt), 0.05 (ss_cold), 0.06 (ss_hot), -0.005% (ff_hot) | model |
+| Model output at 50 pA against the whole-column bench's read, parameters fitted at the corner (own) | within 3% | -0.05 (tt), -0.02 (ss_cold), -0.02 (ss_hot), -0.07% (ff_hot) | column |
+| Model's 256-level sweep against the transistors at the nine points, worst share of full scale | within 3%, and 0.5% (own) | 0.08% at tt | model |
+| Model's own swing, dark to 100 pA (own) | at least 6 uA | 11.35 (tt), 11.92 (ss_cold), 9.44 (ss_hot), 10.49 uA (ff_hot) | model |
+| Model's endpoint nonlinearity against the transistors' (own) | within 0.3 points | 1.901% against 2.010% at tt (0.109 points) | model |
+| Model at 1 nA, 10 nA and 1 uA beside a dark row against the transistors, share of full scale (own) | within 3% | at most 0.35, 0.35, 0.41 (tt), 0.43, 0.45, 0.48 (ss_cold), 0.17, 0.20, 0.25 (ss_hot), 0.25, 0.28, 0.38% (ff_hot) | model |
+| Model at EXPOSE 2 lit to the whole frame's 100 pA charge against the transistors (own) | within 3% | 0.01 (tt), 0.07 (ss_cold), 0.04 (ss_hot), 0.06% (ff_hot) | model |
+| Least model read above 100 pA up to 1 uA, 12 lights a decade, less its 100 pA read (own) | at least 0 | 2.02 (tt), 2.13 (ss_cold), 1.67 (ss_hot), 1.85 uA (ff_hot) | model |
+| Dynamic range on the model at the whole frame, reset kTC excluded (stretch) | at least 56 dB | 62.0 (tt), 62.1 (ss_cold), 61.8 (ss_hot), 61.8 dB (ff_hot) | model |
 | Sequencer self-checking bench around the model, every EXPOSE code, changes in mid-frame, START and RST_N in a shutter | no failure | RTL with the model in Icarus: 0 failures | sequencer |
 | Unknown sequencer outputs after reset, Icarus | none | RTL in Icarus: 0 | sequencer |
 | Sequencer after the stock OpenROAD flow: routing and antenna violations | none | routed layout: 0 | flow |
@@ -107,7 +108,7 @@ Other figures of the same run, unless a row names another:
 | Pair balance point against VREF (0.81 V) | +7.1 mV at tt |
 | Largest IOUT read, any light up to 1 uA, next stage on 3.7 V | 26.3 (tt), 27.0 (ss_cold), 22.6 (ss_hot), 24.9 uA (ff_hot) |
 | Full-scale photocurrent against EXPOSE, from the model at tt | 100 pA (25), 253 pA (10), 1.39 nA (2), 3.16 nA (1) |
-| Dynamic range over the EXPOSE settings, model | 92.1 (tt), 92.1 (ss_cold), 91.9 (ss_hot), 91.9 dB (ff_hot) |
+| Dynamic range over the EXPOSE settings, model (`make signoff`, commit d34d020) | 92.0 (tt), 92.1 (ss_cold), 91.9 (ss_hot), 91.8 dB (ff_hot) |
 | Least voltage across the tail during the 100 pA row slot | 1.04 V (tt), 0.66 V (ss_cold), 0.64 V (ss_hot), 1.42 V (ff_hot) |
 | Least voltage across M_ref's cascode in the 100 pA row slot | 0.36 V (tt), 0.43 V (ss_cold), 0.41 V (ss_hot), 0.29 V (ff_hot) |
 | Least voltage across the memory cascode while IOUT is read | 0.38 V (tt), 0.37 V (ss_cold), 0.42 V (ss_hot), 0.40 V (ff_hot) |
@@ -148,11 +149,11 @@ The sequencer (`rtl/sequencer.sv`, the same RTL that d_cosim runs) is placed and
 
 ### Run time
 
-The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. In `make signoff` on commit d74a8b9, with up to nine runs sharing the eight cores, it took 6.7 min at tt, 7.1 min at ss_cold, 6.5 min at ss_hot and 6.2 min at ff_hot, each on one core, within the 10 minutes a corner that the column aims at. It runs on KLU with pivots taken within a tenth of their column's largest entry. On SPARSE, and on KLU at the default pivot threshold, the same bench without the .ic lines took three to four times as long (see the design notes). A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale (commit 186109f, before the flat start).
+The whole-column bench runs 56.6 us: frame 0 and the first three row slots of frame 1. Its post then fits the model at the same corner (about 1 to 2 minutes) and compares it with the reads. Run alone with `signoff sim` on commit d34d020, two corners side by side on this 8-core machine, the bench took 9.0 min at tt (7.9 for the deck, 1.1 for the post) and 10.3 min at ss_cold (8.5 and 1.8), so ss_cold is 0.3 min over the 10 minutes a corner that the column aims at. The deck alone took 6.2 to 7.1 min a corner in `make signoff` on commit d74a8b9 on the machine of that session. It runs on KLU with pivots taken within a tenth of their column's largest entry. On SPARSE, and on KLU at the default pivot threshold, the same bench without the .ic lines took three to four times as long (see the design notes). A reltol 1e-5 run of it at tt read dark, 50 pA and 100 pA within 0.2 nA of the bench's reltol 1e-4 run, 0.003% of full scale (commit 186109f, before the flat start).
 
-In the same run the model bench took 1.1 to 1.5 min a corner, the bright bench 0.8 to 1.1 min, the exposure bench 0.5 to 0.8 min, the crosstalk bench 0.4 to 0.9 min, the integrator's deck under 0.5 min, and the sequencer bench about 30 s. The sequencer's flow (`make flow`, also the bench `flow`), which runs every tool on one thread, took 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
+In `make signoff` on commit d34d020, with up to nine runs sharing the eight cores, the whole-column bench took 10.2 to 12.0 min a corner (its post 1.2 to 2.0 min of that), and the model bench 2.9 to 5.2 min. The model bench's block runs and transistor reads drive rows through the column's level shifters, which takes two to three times as long as with the PWL lines of the other core benches. The planted output-mirror fault reruns the model bench at each corner in turn, about 10 minutes of wall time. The bright bench took 0.8 to 1.1 min a corner, the exposure bench 0.5 to 0.8 min, the crosstalk bench 0.4 to 0.9 min, the integrator's deck under 0.5 min, and the sequencer bench about 30 s (`make signoff`, commit d74a8b9). The sequencer's flow (`make flow`, also the bench `flow`), which runs every tool on one thread, took 2.1 minutes of wall time and 2.2 core-minutes (1.9 user and 0.3 system) on commit 39b55b4.
 
-The whole `make signoff` of the four configurations, with the fault reruns, DRC, LVS, extraction and the flow, took 11.9 minutes of wall time on this 8-core machine and 51.4 core-minutes (50.7 user and 0.7 system) on commit d74a8b9, while `make column_stress` ran beside it for part of the time. The whole-column bench takes about 27 of those core-minutes. On a two-core machine the same work needs about 26 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
+The whole `make signoff` of the four configurations, with the fault reruns, DRC, LVS, extraction and the flow, took 22.9 minutes of wall time on this 8-core machine and 95.6 core-minutes (94.4 user and 1.2 system) on commit d34d020. Eight runs at a time slow each other: the whole-column deck took 9.0 to 10.0 min a corner there against 7.9 to 8.5 min alone. On a two-core machine the same work needs about 50 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
 `.ci/run` on a clean clone of commit 6fc5b36, the slice, in an empty folder with an empty HOME, took 11.8 minutes on this 8-core machine and 49.7 core-minutes (48.9 user and 0.8 system). It ran the unit tests and the whole `signoff run` of the four configurations, and each ended in SIGNOFF PASS. An earlier run on commit 0a0c300, the flat start before the slice, took 13.8 minutes and 57.1 core-minutes. On a two-core machine the same work needs about 25 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
@@ -168,9 +169,11 @@ The whole `make signoff` of the four configurations, with the fault reruns, DRC,
 
 ## Use
 
-Run the whole column at typical, with the sequencer, and print its reads:
+Run the whole column at typical, with the sequencer, and print its reads and the model's reads beside them:
 
     make column
+
+After the deck, the bench fits the model at the corner from the same block runs as the bench `model` and prints the model's dark and 50 pA reads against the column's (`model_error_pct` and the row `model_column_50pa`).
 
 Solve the column's operating point in an integrator's plain deck, with every line driven from a kit buffer in the sequencer's reset state and no node inside the column set, and print the memory gate, COL, TAIL, the shifter outputs and how ngspice reached the point:
 
@@ -204,7 +207,7 @@ Fit the column model at typical and rewrite its committed parameters, which the 
 
     make model-params
 
-This runs the bench `model` through `signoff sim` at tt. The bench simulates the blocks on their own: the sense node over a frame, its step as its row is selected, its floor under light from 100 pA to 1 uA and its drop through the closed reset switch, the column's source current and the memory's current on a grid of sense-node (down to -0.8 V), gate and COL voltages, the held current after the transfer edge, the lag of the held current behind a falling sense node, the output mirror with its pedestal, and the read-noise bench at 85 C. It fits the model's parameters with numpy and scipy and runs the model in Icarus with the sequencer at EXPOSE 25, 10, 2 and 1. It then compares the model's reads with transistor reads of the same netlist: the nine linearity points at tt (dark, 50 pA and 100 pA at the other corners), 1 nA, 10 nA and 1 uA beside a dark row, and a row at EXPOSE 2 lit to gather the charge of a 100 pA frame. Each comparison is printed as a share of the transistors' full scale (`model_1na_pct`, `model_10na_pct`, `model_1ua_pct`, `model_expose2_pct`), with the full scale at each setting (`full_scale_e25_pa` and so on) and the dynamic range over the settings (`dr_exposure_db`). `signoff run` runs the same bench at all four corners. It takes about 1.1 to 1.5 minutes of one core a corner (`make signoff`, commit d74a8b9).
+This runs the bench `model` through `signoff sim` at tt. The bench simulates the blocks on their own: the sense node over a frame and its step as its row is selected, each with rows 0 and 1 driven through the column's own level shifters from logic edges on the timing table (`benches/include/logic_rows.spice`), its floor under light from 100 pA to 1 uA and its drop through the closed reset switch, the column's source current and the memory's current on a grid of sense-node (down to -0.8 V), gate and COL voltages, the held current after the transfer edge, the lag of the held current behind a falling sense node, the output mirror with its pedestal, and the read-noise bench at 85 C. It fits the model's parameters with numpy and scipy and runs the model in Icarus with the sequencer at EXPOSE 25, 10, 2 and 1. It then compares the model's reads with transistor reads of the same netlist, driven through the same level shifters: the nine linearity points at tt (dark, 50 pA and 100 pA at the other corners), 1 nA, 10 nA and 1 uA beside a dark row, and a row at EXPOSE 2 lit to gather the charge of a 100 pA frame. Each comparison is printed as a share of the transistors' full scale (`model_1na_pct`, `model_10na_pct`, `model_1ua_pct`, `model_expose2_pct`), with the full scale at each setting (`full_scale_e25_pa` and so on) and the dynamic range over the settings (`dr_exposure_db`). `signoff run` runs the same bench at all four corners. It took 2.9 to 5.2 minutes of one core a corner in `make signoff` on commit d34d020, and 3.4 minutes at tt run alone.
 
 Every fitted curve of the model is clipped to the range that its block run covered, and a state beyond that range (a light above the floor run's 1 uA, for example) stops the model with `$fatal` and a message that names it.
 
