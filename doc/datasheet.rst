@@ -50,10 +50,15 @@ Operation
 
 A row slot is 20 clocks of the 10 MHz clock, and a frame is 26 slots, rows 0
 to 15 in slots 0 to 15 and ten idle slots after them. One START pulse after
-RST_N begins continuous frames. Later START pulses are ignored, and only RST_N
-stops the frames. Until START every pixel is held in reset, and after START
-each row stays in reset until its first release, so no reset is ever released
-at START.
+RST_N begins continuous frames. START must wait until the bias lines (VBP, VJ
+and the cascode biases that follow them, each filtered) have settled after
+the supplies and IBIAS rise. Reads taken earlier are wrong although VALID is
+high, and a START 5 us after the supplies fails in this way. The wait for one
+column is not characterised yet, and the start-up of a larger array is open
+(``signoff/pending``, periphery_startup). Later START pulses are ignored, and
+only RST_N stops the frames. Until START every pixel is held in reset, and
+after START each row stays in reset until its first release, so no reset is
+ever released at START.
 
 .. list-table:: Timing of the slot of row k
    :header-rows: 1
@@ -158,7 +163,9 @@ Ports
        dark signal sample and its full-scale fall
    * - IOUT
      - output
-     - 2 uA pedestal plus signal, held between 1.4 and 2.6 V by the next stage
+     - dark read of 3.69 to 4.37 uA over the corners (the 2 uA pedestal plus
+       each pixel's reset and select offsets, ``make signoff``, commit
+       d34d020) plus signal, held between 1.4 and 2.6 V by the next stage
      - current sunk from the next stage's input
    * - CLK, RST_N, START
      - input
@@ -285,6 +292,12 @@ commit d34d020, which also ended in SIGNOFF PASS. Open items are listed in
      - 11.36; 11.94; 9.44; 10.49 uA
      - 11.35; 11.92; 9.44; 10.49 uA
      - 6 uA at least
+   * - Dark read, the 2 uA pedestal plus each pixel's reset and select offsets
+     - tt; ss_cold; ss_hot; ff_hot, whole column (``make signoff``, commit
+       d34d020)
+     - 4.18; 3.93; 3.69; 4.37 uA
+     - 4.18; 3.95; 3.69; 4.37 uA
+     -
    * - Output at 50 pA, model against transistors
      - tt; ss_cold; ss_hot; ff_hot
      -
@@ -316,12 +329,15 @@ commit d34d020, which also ended in SIGNOFF PASS. Open items are listed in
      -
      - 60 nA at most (project)
    * - Read noise at the sense node, estimate from .noise
-     - 85 C, tt; ss; ff
+     - 85 C, tt; ss; ff; next stage's band a first-order pole at the output
+       mirror's own pole (2.4 MHz in the noise bench, ``make signoff``, commit
+       d34d020)
      - 26.8; 26.8; 27.2 e-
      -
      - 60 e- at most
    * - Dynamic range, reset kTC excluded
-     - whole frame, tt; ss_cold; ss_hot; ff_hot
+     - whole frame, tt; ss_cold; ss_hot; ff_hot; next stage as for the read
+       noise, worse with a wider band
      -
      - 62.0; 62.1; 61.8; 61.8 dB
      - 56 dB (stretch)
@@ -366,7 +382,8 @@ commit d34d020, which also ended in SIGNOFF PASS. Open items are listed in
      - 0.43; 0.45; 0.48% of full scale
      - 3% (project)
    * - Dark read spread over EXPOSE 25, 24, 10 and 1
-     - tt; ss_cold; ss_hot; ff_hot
+     - tt; ss_cold; ss_hot; ff_hot; each shutter release alone, as in the
+       exposure bench
      - 3.2; 3.7; 3.2; 0.4 nA
      -
      - 20 nA at most (project)
@@ -386,6 +403,16 @@ commit d34d020, which also ended in SIGNOFF PASS. Open items are listed in
      - 11.1 fF (noise bench)
      - 11.74 fF (fitted)
      -
+
+A next stage with a wider band samples more of the output's live noise, so the
+read noise and the dynamic range are then worse than given.
+
+The dark read spread holds for a shutter release that is alone, as in the
+``exposure`` bench, which drives rows 0 and 1. With every row driven by the
+sequencer at EXPOSE 1 to 24, a shutter release coincides with the release of
+the row read one slot earlier, and a dark pixel's read moves by more than
+20 nA at tt, failing this row. That was seen in a whole-column run outside
+the project's benches, and no bench of the project reproduces it yet.
 
 The specification sets the nonlinearity at tt. The transistors' 1.79% is the
 ``linearity`` bench's, whose lines come from PWL sources behind 6 kohm. The
@@ -670,7 +697,8 @@ on commit 041ea3b.
    * - Dynamic range
      - 64 dB, estimated
      - 62.0 dB on the model at the whole frame, reset kTC excluded; 92.0 dB
-       over the EXPOSE settings (``make signoff``, commit d34d020)
+       over the EXPOSE settings (``make signoff``, commit d34d020); both worse
+       with a next stage of wider band than the output mirror's pole
 
 Supply
    navpix must work down to 3.0 V at ss and -20 C. The tail and J are simple

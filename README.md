@@ -42,13 +42,13 @@ pixel4, sample_hold and bias are drawn and extracted (capacitance only), and eve
 | Nonlinearity, endpoint fit over nine points | within 2% at tt | 1.79% | linearity |
 | Fixed-pattern sigma at 10 pA, 30 samples | within 60 nA | 50.6 nA | fpn |
 | Fixed-pattern sigma of the dark read, 30 samples (own) | within 60 nA | 40.2 nA | fpn |
-| Read noise at the sense node, 85 C, from .noise | within 60 e- | 26.8 (tt), 26.8 (ss), 27.2 e- (ff) | noise |
+| Read noise at the sense node, 85 C, from .noise, next stage's band a first-order pole at the output mirror's own pole (2.4 MHz in the noise bench, `make signoff`, commit d34d020) | within 60 e- | 26.8 (tt), 26.8 (ss), 27.2 e- (ff) | noise |
 | Row settling, both samples, ss_cold | within 0.5% | 0.036% | settling |
 | Column supply current over a row, tt | within 120 uA | 70.6 uA | column |
 | Sample-and-hold phase margin, dark pixel | at least 60 deg | 88.8 to 88.9 deg | stability |
 | Image lag, a pixel given a full-scale charge before its shortest reset against its clean read (own) | within 0.5% | 0.007 to 0.040% | lag |
 | Least read from 300 pA to 1 uA less the 100 pA read, beside a dark row (own) | at least 0 | 10.37 (tt), 10.55 (ss_cold), 8.78 (ss_hot), 9.24 uA (ff_hot) | bright |
-| Spread of one dark pixel's read over EXPOSE 25, 24, 10 and 1, shutter in idle and read slots (own) | within 20 nA | 3.2 (tt), 3.7 (ss_cold), 3.2 (ss_hot), 0.4 nA (ff_hot) | exposure |
+| Spread of one dark pixel's read over EXPOSE 25, 24, 10 and 1, shutter in idle and read slots, each shutter release alone as in the exposure bench (own) | within 20 nA | 3.2 (tt), 3.7 (ss_cold), 3.2 (ss_hot), 0.4 nA (ff_hot) | exposure |
 | Read at EXPOSE 2 lit to the whole frame's 100 pA charge, against the whole-frame read (own) | within 2% of full scale | 0.80 (tt), 0.83 (ss_cold), 1.09 (ss_hot), 0.91% (ff_hot) | exposure |
 | Operating point of an integrator's plain deck, no node inside the column set (own) | no transient fallback | gmin stepping at all four corners | integrator |
 | That operating point is the reset state (own) | yes | yes at all four corners | integrator |
@@ -67,7 +67,7 @@ pixel4, sample_hold and bias are drawn and extracted (capacitance only), and eve
 | Model at 1 nA, 10 nA and 1 uA beside a dark row against the transistors, share of full scale (own) | within 3% | at most 0.35, 0.35, 0.41 (tt), 0.43, 0.45, 0.48 (ss_cold), 0.17, 0.20, 0.25 (ss_hot), 0.25, 0.28, 0.38% (ff_hot) | model |
 | Model at EXPOSE 2 lit to the whole frame's 100 pA charge against the transistors (own) | within 3% | 0.01 (tt), 0.07 (ss_cold), 0.04 (ss_hot), 0.06% (ff_hot) | model |
 | Least model read above 100 pA up to 1 uA, 12 lights a decade, less its 100 pA read (own) | at least 0 | 2.02 (tt), 2.13 (ss_cold), 1.67 (ss_hot), 1.85 uA (ff_hot) | model |
-| Dynamic range on the model at the whole frame, reset kTC excluded (stretch) | at least 56 dB | 62.0 (tt), 62.1 (ss_cold), 61.8 (ss_hot), 61.8 dB (ff_hot) | model |
+| Dynamic range on the model at the whole frame, reset kTC excluded, next stage as for the read noise (stretch) | at least 56 dB | 62.0 (tt), 62.1 (ss_cold), 61.8 (ss_hot), 61.8 dB (ff_hot) | model |
 | Sequencer self-checking bench around the model, every EXPOSE code, changes in mid-frame, START and RST_N in a shutter | no failure | RTL with the model in Icarus: 0 failures | sequencer |
 | Unknown sequencer outputs after reset, Icarus | none | RTL in Icarus: 0 | sequencer |
 | Sequencer after the stock OpenROAD flow: routing and antenna violations | none | routed layout: 0 | flow |
