@@ -155,7 +155,7 @@ In `make signoff` on commit d34d020, with up to nine runs sharing the eight core
 
 The whole `make signoff` of the four configurations, with the fault reruns, DRC, LVS, extraction and the flow, took 22.9 minutes of wall time on this 8-core machine and 95.6 core-minutes (94.4 user and 1.2 system) on commit d34d020. Eight runs at a time slow each other: the whole-column deck took 9.0 to 10.0 min a corner there against 7.9 to 8.5 min alone. On a two-core machine the same work needs about 50 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
-`.ci/run` on a clean clone of commit 6fc5b36, the slice, in an empty folder with an empty HOME, took 11.8 minutes on this 8-core machine and 49.7 core-minutes (48.9 user and 0.8 system). It ran the unit tests and the whole `signoff run` of the four configurations, and each ended in SIGNOFF PASS. An earlier run on commit 0a0c300, the flat start before the slice, took 13.8 minutes and 57.1 core-minutes. On a two-core machine the same work needs about 25 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
+`.ci/run` on a clean clone of commit 36aa725, in an empty folder with an empty HOME, took 21.7 minutes on this 8-core machine and 79.9 core-minutes (78.8 user and 1.1 system). It ran the unit tests and the whole `signoff run` of the four configurations, and each ended in SIGNOFF PASS. Of that, the planted faults took 10.3 minutes, most of it the output-mirror fault's four model benches in turn. An earlier run on commit 6fc5b36, before the model's block runs were driven through the level shifters, took 11.8 minutes and 49.7 core-minutes. On a two-core machine the same work needs about 45 minutes of wall time, within CI's 120 minutes and its 120 core-minutes.
 
 ## Tools
 
