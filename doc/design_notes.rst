@@ -689,6 +689,21 @@ Reset feedthrough through PWL lines
    compares the model with its own reads at every corner: within 0.07% at
    50 pA (``make signoff``, commit d34d020).
 
+Model fitted in the column bench's post without a header
+   The first post of the whole-column bench stopped at its first block run:
+   signoff sets SIGNOFF_HEADER for a deck's post, but the file it names is
+   not written. The post now takes the corner's models, temperature and
+   supplies from the top of the deck that the bench ran, up to its cell file.
+
+Sign-off over its core-minutes with shifter-driven model runs
+   With the model's block runs and transistor reads driven through the level
+   shifters at the linearity bench's charge tolerance of 1e-16 C, ``make
+   signoff`` took 129 core-minutes (commit 7026502), over the 120 that CI
+   allows, and the model bench 4.4 to 8.6 minutes a corner. The shifters'
+   edges took most of the steps. Those runs now use 1e-15 C: the reads at tt
+   moved by at most 0.6 nA, and the whole run took 95.6 core-minutes
+   (commit d34d020).
+
 Operating point of the column's DC run at ss_hot
    The sweep of the column's source current started from a sense node of
    0.45 V and COL at 0.55 V, and at ss_hot gmin and source stepping both failed

@@ -392,7 +392,7 @@ def fitted(folder, env):
 
 def deck_header(folder, deck):
     """The corner's models, temperature and supplies from the top of a deck that signoff wrote, up to its
-    cell file. A deck's post is given no header file of its own."""
+    cell file."""
     lines = []
     for line in deck.read_text().splitlines():
         if line.strip() == ".include cells.spice":
@@ -412,8 +412,10 @@ def deck_header(folder, deck):
 def against_column(folder, env, log):
     """The model's dark and 50 pA reads against the whole-column bench's, fitted at the same corner."""
     reads = whole_column(log)
-    if not Path(env["SIGNOFF_HEADER"]).exists():
-        env = dict(env, SIGNOFF_HEADER=str(deck_header(folder, folder / "run.sp")))
+
+    # fit at the corner that the deck ran at
+    # signoff names a header file for a deck's post but does not write one.
+    env = dict(env, SIGNOFF_HEADER=str(deck_header(folder, folder / "run.sp")))
     _, parameter_file, _ = fitted(folder, env)
     binary = compile_model(folder)
     points, _ = run_model(folder, binary, parameter_file, "points", NINE_POINTS)
