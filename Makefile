@@ -38,10 +38,15 @@ DRAWN_GDS  := $(patsubst %,$(BUILD)/gds/%.gds,$(filter $(DRAWN),$(basename $(not
 
 gds: $(DRAWN_GDS)
 
+# Each drawing takes its own temporary folder, because the kit's PCell library writes and then
+# deletes fixed file names there, and drawings that run at once lose each other's files.
+DRAW = tmp=$$(mktemp -d) && KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$$tmp $(KLAYOUT) -zz -r $< -rd output=$(abspath $@); \
+	status=$$?; rm -rf $$tmp; exit $$status
+
 $(BUILD)/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p $(dir $@)
 	@echo "Drawing $@"
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$(abspath $@)
+	$(DRAW)
 
 # the slice's cells stacked as on the chip, and its picture in doc/
 
@@ -49,7 +54,7 @@ slice: $(BUILD)/gds/slice.gds
 	$(PYTHON_EXE) scripts/layout_png.py slice $< doc/layout_slice.png
 
 $(BUILD)/gds/slice.gds: layout/slice.py $(DRAWN_GDS)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r $< -rd output=$(abspath $@)
+	$(DRAW)
 
 # sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 

@@ -417,6 +417,16 @@ PCell errors that still write a GDS
    passed. The layout scripts give numbers there, and the sample_hold script
    stops when a PCell draws nothing.
 
+Two drawings at once lose the kit's PCell modules
+   The .ci/run on commit 1aa9798 failed one planted fault: the layout rules
+   of the patched pixel4 stopped with "nmosHV drew nothing". The kit's PCell
+   library writes each preprocessed module under a fixed name in the
+   temporary folder, loads it and deletes it, so a drawing that starts while
+   another (here a fault's ``make gds``) is loading finds its file gone. Six
+   drawings of pixel4 at once failed one in six. Each drawing, in the
+   Makefile and in ``scripts/layout_rules.py``, now gets its own temporary
+   folder, and eighteen drawings in three rounds of six all passed.
+
 Body terminal of rhigh in LVS
    The filter resistors' body terminal is VDD in the schematic. Magic extracts
    the NWell under them as that terminal, but netgen does not compare it: with

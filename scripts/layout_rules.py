@@ -5,6 +5,7 @@ import argparse
 import os
 import subprocess
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -124,9 +125,14 @@ def draw(script, output):
     env = dict(os.environ)
     env.setdefault("KLAYOUT_PATH", os.path.join(
         os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout"))
-    result = subprocess.run(
-        ["klayout", "-zz", "-r", script, "-rd", f"output={output}"],
-        env=env, capture_output=True, text=True)
+
+    # Give each drawing its own temporary folder, because the kit's PCell library writes and then
+    # deletes fixed file names there, and two drawings at once lose each other's files.
+    with tempfile.TemporaryDirectory(prefix="navpix_draw_") as private:
+        env["TMPDIR"] = private
+        result = subprocess.run(
+            ["klayout", "-zz", "-r", script, "-rd", f"output={output}"],
+            env=env, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(output):
         raise RuleError(f"drawing {script} failed: {result.stderr.strip()[-400:]}")
 
